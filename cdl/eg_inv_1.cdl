@@ -1,0 +1,6 @@
+* eg_inv_1: Y = !A
+.SUBCKT eg_inv_1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1 m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=0.90u l=0.45u ng=1 m=1
+.ENDS

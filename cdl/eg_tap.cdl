@@ -1,0 +1,4 @@
+* eg_tap: NWell tie to VDD and substrate tie to VSS
+.SUBCKT eg_tap VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,211 @@
+# Row template for eghv cells, drawn with the kit's Magic technology.
+# Lengths are in um and are turned into Magic's internal units here.
+
+namespace eval template {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cell ""
+    variable width 0
+    variable height 0
+    variable rows 1
+    variable pins {}
+    variable metal1 {}
+}
+
+source [file join $template::root spec load.tcl]
+
+# GRID AND TRACKS
+proc template::on_track {x y height} {
+    set m2_pitch [spec::get m2_pitch]
+    set m2_offset [spec::get m2_offset]
+    set m1_pitch [spec::get m1_pitch]
+    set m1_offset [spec::get m1_offset]
+    set column [expr {($x - $m2_offset) / $m2_pitch}]
+    if {abs($column - round($column)) > 1e-6 || $column < -1e-6} {
+        error "template: x = $x is off the Metal2 tracks (pitch $m2_pitch, offset $m2_offset)"
+    }
+    set row_height [spec::get row_height]
+    set local [expr {fmod($y, $row_height)}]
+    set row [expr {int(floor(($y + 1e-6) / $row_height))}]
+    if {$row % 2} {
+        set local [expr {$row_height - $local}]
+    }
+    set free [spec::free_tracks]
+    set hit 0
+    foreach track $free {
+        if {abs($local - $track) < 1e-6} {
+            set hit 1
+        }
+    }
+    if {!$hit || $y < 0 || $y > $height} {
+        error "template: y = $y is not on a free Metal1 track ($free in each row)"
+    }
+    return ok
+}
+
+# MAGIC ACCESS
+proc template::box_um {x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+}
+
+proc template::internal {value} {
+    box_um $value $value $value $value
+    return [lindex [box values] 0]
+}
+
+proc template::rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "template: empty $layer rectangle $x1 $y1 $x2 $y2 in $template::cell"
+    }
+    if {$layer eq "metal1"} {
+        lappend template::metal1 [list $x1 $y1 $x2 $y2]
+    }
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc template::on_metal1 {x y} {
+    foreach shape $template::metal1 {
+        lassign $shape x1 y1 x2 y2
+        if {$x >= $x1 - 1e-6 && $x <= $x2 + 1e-6 && $y >= $y1 - 1e-6 && $y <= $y2 + 1e-6} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc template::hint {mask rectangles} {
+    set values {}
+    foreach rectangle $rectangles {
+        foreach value $rectangle {
+            lappend values [internal $value]
+        }
+    }
+    property MASKHINTS_$mask [join $values " "]
+}
+
+# CELL FRAME
+proc template::begin {name sites {rows 1}} {
+    variable cell
+    variable width
+    variable height
+    variable pins
+    variable root
+    set cell $name
+    set pins {}
+    set template::metal1 {}
+    set template::rows $rows
+    set width [expr {$sites * [spec::get site_width]}]
+    set height [expr {$rows * [spec::get row_height]}]
+
+    load $name -silent
+    select top cell
+    erase
+    box_um 0 0 $width $height
+    property FIXED_BBOX [box values]
+    property LEFclass CORE
+    if {$rows == 1} {
+        property LEFsite eghv_sc
+        property LEFsymmetry "Y"
+    } else {
+        property LEFsite eghv_dbl
+        property LEFsymmetry "X Y"
+    }
+
+    # rails on every row edge
+    set half [expr {[spec::get rail_width] / 2.0}]
+    for {set row 0} {$row <= $rows} {incr row} {
+        set y [expr {$row * [spec::get row_height]}]
+        rect metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
+    }
+
+    # wells, implant and thick oxide as bands that merge with every neighbour
+    set side [spec::get nwell_side]
+    set wells {}
+    set implants {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lassign [band $row [spec::get well_bottom] [expr {[spec::get row_height] + [spec::get nwell_over_vdd]}]] y1 y2
+        rect nwell [expr {-$side}] $y1 [expr {$width + $side}] $y2
+        lappend wells [list [expr {-$side}] $y1 [expr {$width + $side}] $y2]
+        lappend implants [concat 0 [band $row [spec::get well_bottom] [spec::get psd_top]] $width]
+    }
+    set implants [lmap r $implants {list [lindex $r 0] [lindex $r 1] [lindex $r 3] [lindex $r 2]}]
+    hint NWELL $wells
+    hint PSD $implants
+    set grow_x [spec::get tgo_grow_x]
+    set grow_y [spec::get tgo_grow_y]
+    hint THKOX [list [list [expr {-$grow_x}] [expr {-$grow_y}] [expr {$width + $grow_x}] [expr {$height + $grow_y}]]]
+    return $name
+}
+
+# A band given for an upright row, placed in row ROW of the cell (odd rows are flipped).
+proc template::band {row y1 y2} {
+    set row_height [spec::get row_height]
+    set base [expr {$row * $row_height}]
+    if {$row % 2} {
+        set top [expr {$base + $row_height}]
+        return [list [expr {$top - $y2}] [expr {$top - $y1}]]
+    }
+    return [list [expr {$base + $y1}] [expr {$base + $y2}]]
+}
+
+# DEVICES AND WIRES
+proc template::contact {type xc yc} {
+    set half [expr {0.16 / 2.0}]
+    rect $type [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+}
+
+proc template::gate {xc y1 y2} {
+    set half [expr {[spec::get gate_length] / 2.0}]
+    rect poly [expr {$xc - $half}] $y1 [expr {$xc + $half}] $y2
+}
+
+proc template::pin {name x y class use} {
+    variable height
+    on_track $x $y $height
+    port_label $name $x $y $class $use
+}
+
+proc template::port_label {name x y class use} {
+    variable pins
+    variable cell
+    box_um $x $y $x $y
+    if {![on_metal1 $x $y]} {
+        error "template: pin $name of $cell at $x $y is not on Metal1"
+    }
+    if {[lsearch -exact $pins $name] < 0} {
+        lappend pins $name
+    }
+    label $name c metal1
+    select clear
+    select area label
+    port make [expr {[lsearch -exact $pins $name] + 1}]
+    port class $class
+    port use $use
+    if {$use ne "signal"} {
+        port shape abutment
+    }
+    select clear
+}
+
+proc template::end {mag_dir gds_dir} {
+    variable cell
+    variable width
+    variable rows
+    set row_height [spec::get row_height]
+    foreach name {VDD VSS} use {power ground} {
+        for {set row 0} {$row <= $rows} {incr row} {
+            set y [expr {$row * $row_height}]
+            if {($row % 2 ? "VDD" : "VSS") eq $name} {
+                port_label $name [expr {$width / 2.0}] $y inout $use
+            }
+        }
+    }
+    file mkdir $mag_dir $gds_dir
+    set gds [file normalize [file join $gds_dir $cell.gds]]
+    set here [pwd]
+    cd $mag_dir
+    save $cell
+    gds write $gds
+    cd $here
+    return $cell
+}

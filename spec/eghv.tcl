@@ -1,0 +1,57 @@
+# eghv row template and bench settings, in um unless the name says otherwise.
+# Every generator and bench reads this file through spec/load.tcl.
+
+# SITES
+value site_width        0.48   ;# Metal2 pitch, one vertical pin track a site
+value row_height        3.78   ;# NW.d1 + NW.c1 between the device bands, and the ntap of eg_tap
+value dbl_height        7.56   ;# two rows sharing the VDD rail
+
+# RAILS
+value rail_width        0.44   ;# M1.e 0.22 to wide metal, kept by a free track beside each rail
+
+# PIN TRACKS
+value m1_pitch          0.42   ;# M1.a 0.16 plus M1.b 0.18 with via landing
+value m1_offset         0.21
+value m2_pitch          0.48   ;# equals the site width
+value m2_offset         0.24   ;# site centres
+
+# DEVICE BANDS
+value nmos_bottom       0.30   ;# pSD.j1 0.40 to the ptap implant of a flipped row's eg_tap
+value nmos_top          1.06   ;# NW.d1 0.62 below the NWell edge
+value well_bottom       1.68   ;# NWell and pSD lower edge, full cell width
+value pmos_bottom       2.30   ;# NW.c1 0.62 above the NWell edge
+value pmos_top          3.20   ;# pSD.i1 0.40 below the pSD edge
+value finger_max        0.90   ;# pmos_top less pmos_bottom
+value psd_top           3.60   ;# Magic grows pSD 0.40 around hv PMOS gates (pSD.i1)
+value gate_length       0.45   ;# Gat.a3, applied to both device types
+
+# TAP CELL
+value ntap_bottom       3.63   ;# pSD.d1 0.03 clear of this row's pSD
+value ntap_top          3.93   ;# pSD.d1 0.03 clear of the flipped row's pSD
+value ptap_bottom       0.19   ;# pSD.b 0.31 to the ptap implant of a flipped row's eg_tap
+value ptap_top          0.53   ;# pSD.k 0.25 um2 of implant around a ptap 0.58 um long
+value tap_pitch         36.0   ;# LU.a and LU.b allow 20 um to a tie, so half the pitch
+
+# WELL, IMPLANT AND THICK OXIDE BANDS
+value nwell_side        0.62   ;# NW.e1 around an ntap at the cell edge
+value nwell_over_vdd    0.77   ;# NW.e1 0.62 past the ntap top
+value tgo_grow_x        0.27   ;# TGO.a past the outermost diffusion
+value tgo_grow_y        0.42   ;# TGO.a 0.27 past the ntap top
+
+# CORNERS
+corner tt  {models mos_tt vdd 3.3 temp 25  lib lib/eghv_typ_3p30V_25C.lib}
+corner ss  {models mos_ss vdd 3.0 temp 125 lib lib/eghv_slow_3p00V_125C.lib}
+
+# CHARGE INJECTION
+value tau_rise_ps       50
+value tau_fall_ps       200
+value step_max_ps       20
+value observe_ns        10
+value strike_delay_ns   5      ;# after the closing clock edge
+value charge_ladder_fc  {10 30 100 300 1000}
+value pair_grid_fc      {100 300 1000}
+value bisect_fc         1
+
+# REDUNDANT NODE SEPARATION
+value pair_spacing      2.0
+value guarded_pairs     {{S1 S5} {S2 S6} {S3 S7} {S4 S8} {S4 F4} {S8 F10}}

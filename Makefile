@@ -1,18 +1,24 @@
 # eghv-hardcells build
-CELLS    := eg_inv_1 eg_tap eg_fill_1
+CELLS    := eg_inv_1 eg_nand2_1 eg_tiel_1 eg_tap eg_fill_1
 KIT_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(KIT_RC)
 TCLSH    := tclsh
 SIGNOFF  := signoff
 CONFIG   := signoff/eghv.toml
 
+LOGIC    := eg_inv_1 eg_nand2_1 eg_tiel_1
+LIB_TT   := build/lib/eghv_typ_3p30V_25C.lib
+LIB_SS   := build/lib/eghv_slow_3p00V_125C.lib
+
 MAG      := $(CELLS:%=build/mag/%.mag)
 LEF      := $(CELLS:%=build/lef/%.lef) build/lef/eghv_sites.lef
+VERILOG  := $(CELLS:%=build/verilog/%.v)
+CHAR_SRC := char/characterise.tcl char/char.tcl char/cells.tcl spec/eghv.tcl spec/load.tcl
 
-.PHONY: all cells lef lef-commit check test signoff kit clean
+.PHONY: all cells lef lib verilog views-commit check test signoff kit clean
 .DELETE_ON_ERROR:
 
-all: cells lef
+all: cells lef lib verilog
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
@@ -35,16 +41,48 @@ build/lef/%.lef: build/mag/%.mag lef/write.tcl | kit
 build/lef/eghv_sites.lef: lef/sites.tcl spec/eghv.tcl spec/load.tcl
 	$(TCLSH) lef/sites.tcl
 
-# Copies the rebuilt abstracts over the committed ones
-lef-commit: lef
+# EXTRACTION AND CHARACTERISATION
+build/extracted/%.spice: build/mag/%.mag cdl/%.cdl $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) $* > build/log.$*.extract 2>&1 || { cat build/log.$*.extract >&2; exit 1; }
+
+build/char/tt/%.lib: $(CHAR_SRC) build/lef/%.lef
+	$(TCLSH) char/characterise.tcl $* tt
+build/char/ss/%.lib: $(CHAR_SRC) build/lef/%.lef
+	$(TCLSH) char/characterise.tcl $* ss
+# logic cells are characterised on their extracted netlist
+define NETLIST_RULE
+build/char/$(1)/$(2).lib: build/extracted/$(2).spice
+endef
+$(foreach c,$(LOGIC),$(foreach k,tt ss,$(eval $(call NETLIST_RULE,$(k),$(c)))))
+
+lib: $(LIB_TT) $(LIB_SS)
+
+$(LIB_TT): char/merge.tcl $(CELLS:%=build/char/tt/%.lib)
+	$(TCLSH) char/merge.tcl tt $(CELLS)
+$(LIB_SS): char/merge.tcl $(CELLS:%=build/char/ss/%.lib)
+	$(TCLSH) char/merge.tcl ss $(CELLS)
+
+# VERILOG
+verilog: $(VERILOG)
+
+build/verilog/%.v: verilog/gen.tcl char/cells.tcl $(LIB_TT)
+	$(TCLSH) verilog/gen.tcl $(LIB_TT) $*
+
+# Copies the rebuilt LEF, Liberty and Verilog over the committed views
+views-commit: all
 	cp build/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # CHECKS
 test:
-	$(TCLSH) tests/all.tcl
+	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
+	echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	@start=$$(date +%s); $(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "make: signoff took $$(( $$(date +%s) - start )) s"; exit $$status
 
 check: test signoff
 

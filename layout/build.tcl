@@ -1,4 +1,3 @@
-# Draws one cell: magic -dnull -noconsole -rcfile KIT_RC layout/build.tcl CELL
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cell [lindex $argv end]
 set script [file join $root layout $cell.tcl]

@@ -1,5 +1,4 @@
-# Row template for eghv cells, drawn with the kit's Magic technology.
-# Lengths are in um and are turned into Magic's internal units here.
+# Lengths in um, turned into Magic's internal units by box_um
 
 namespace eval template {
     variable root [file dirname [file dirname [file normalize [info script]]]]

@@ -1,4 +1,3 @@
-# Writes build/lef/eghv_sites.lef from the spec: tclsh lef/sites.tcl
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root spec load.tcl]
 set out [file join $root build lef eghv_sites.lef]

@@ -1,4 +1,3 @@
-# Writes build/lef/CELL.lef: magic -dnull -noconsole -rcfile KIT_RC lef/write.tcl CELL
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cell [lindex $argv end]
 set mag [file join $root build mag $cell.mag]

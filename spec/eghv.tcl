@@ -1,5 +1,4 @@
-# eghv row template and bench settings, in um unless the name says otherwise.
-# Every generator and bench reads this file through spec/load.tcl.
+# Lengths in um unless the name gives the unit
 
 # SITES
 value site_width        0.48   ;# Metal2 pitch, one vertical pin track a site
@@ -11,9 +10,9 @@ value rail_width        0.44   ;# M1.e 0.22 to wide metal, kept by a free track 
 
 # PIN TRACKS
 value m1_pitch          0.42   ;# M1.a 0.16 plus M1.b 0.18 with via landing
-value m1_offset         0.21
-value m2_pitch          0.48   ;# equals the site width
-value m2_offset         0.24   ;# site centres
+value m1_offset         0.21   ;# M1.b, half a pitch so that flipped rows stay on track
+value m2_pitch          0.48   ;# M1.b with via landing, equal to the site width
+value m2_offset         0.24   ;# M1.b, site centres so that mirrored cells stay on track
 
 # DEVICE BANDS
 value nmos_bottom       0.30   ;# pSD.j1 0.40 to the ptap implant of a flipped row's eg_tap
@@ -21,7 +20,7 @@ value nmos_top          1.06   ;# NW.d1 0.62 below the NWell edge
 value well_bottom       1.68   ;# NWell and pSD lower edge, full cell width
 value pmos_bottom       2.30   ;# NW.c1 0.62 above the NWell edge
 value pmos_top          3.20   ;# pSD.i1 0.40 below the pSD edge
-value finger_max        0.90   ;# pmos_top less pmos_bottom
+value finger_max        0.90   ;# pSD.i1 and NW.c1 leave this much PMOS band
 value psd_top           3.60   ;# Magic grows pSD 0.40 around hv PMOS gates (pSD.i1)
 value gate_length       0.45   ;# Gat.a3, applied to both device types
 
@@ -41,6 +40,12 @@ value tgo_grow_y        0.42   ;# TGO.a 0.27 past the ntap top
 # CORNERS
 corner tt  {models mos_tt vdd 3.3 temp 25  lib lib/eghv_typ_3p30V_25C.lib}
 corner ss  {models mos_ss vdd 3.0 temp 125 lib lib/eghv_slow_3p00V_125C.lib}
+
+# TIMING TABLES
+# eg_inv_1 has an FO4 delay near 130 ps and drives about 100 fF within a 2.5 ns edge at ss, and
+# blocks clocked at 20 ns see edges from tens of picoseconds to a few nanoseconds.
+value slew_index_ns     {0.05 0.15 0.4 1.0 2.5}
+value load_index_pf     {0.001 0.005 0.015 0.04 0.1}
 
 # CHARGE INJECTION
 value tau_rise_ps       50

@@ -1,5 +1,3 @@
-# Reader and rule check for spec/eghv.tcl, usable from tclsh, Magic and OpenROAD.
-
 namespace eval spec {
     variable values [dict create]
     variable corners [dict create]
@@ -19,6 +17,7 @@ namespace eval spec {
         tau_rise_ps number  tau_fall_ps number  step_max_ps number  observe_ns number
         strike_delay_ns number  charge_ladder_fc numbers  pair_grid_fc numbers  bisect_fc number
         pair_spacing number  guarded_pairs pairs
+        slew_index_ns numbers  load_index_pf numbers
     }
     variable corner_keys {models vdd temp lib}
     variable free_tracks 7
@@ -49,12 +48,12 @@ proc spec::load {file} {
     set text [read $channel]
     close $channel
 
-    set reader [interp create -safe]
-    $reader alias value spec::_value
-    $reader alias corner spec::_corner
+    set reader [spec::reader {value spec::_value corner spec::_corner}]
     set failed [catch {$reader eval $text} message]
     interp delete $reader
     if {$failed} {
+        set values [dict create]
+        set corners [dict create]
         error "spec: $file: $message"
     }
 
@@ -89,6 +88,21 @@ proc spec::load {file} {
     return $values
 }
 
+# A safe interpreter that knows only the given commands, so any other line of a file is an error
+proc spec::reader {commands} {
+    set reader [interp create -safe]
+    foreach command [$reader eval {info commands}] {
+        if {$command ne "rename"} {
+            $reader hide $command
+        }
+    }
+    $reader hide rename
+    dict for {name target} $commands {
+        $reader alias $name $target
+    }
+    return $reader
+}
+
 proc spec::_value {args} {
     variable values
     if {[llength $args] != 2} {
@@ -106,6 +120,9 @@ proc spec::_corner {args} {
     variable corners
     if {[llength $args] != 2 || [catch {dict size [lindex $args 1]}]} {
         error "corner takes a name and a settings list, not '$args'"
+    }
+    if {[dict exists $corners [lindex $args 0]]} {
+        error "corner [lindex $args 0] is given twice"
     }
     dict set corners [lindex $args 0] [lindex $args 1]
     return

@@ -1,0 +1,8 @@
+* eg_nand2_1: Y = !(A & B)
+.SUBCKT eg_nand2_1 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 Y B net1 VSS sg13_hv_nmos w=0.60u l=0.45u ng=1 m=1
+MN1 net1 A VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1 m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=0.90u l=0.45u ng=1 m=1
+MP1 Y B VDD VDD sg13_hv_pmos w=0.90u l=0.45u ng=1 m=1
+.ENDS

@@ -1,0 +1,6 @@
+# Output functions in Liberty syntax; a cell with none carries area only
+function eg_inv_1   Y    {!A}
+function eg_nand2_1 Y    {!(A&B)}
+function eg_tiel_1  L_LO {0}
+physical eg_tap
+physical eg_fill_1

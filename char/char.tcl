@@ -1,0 +1,245 @@
+namespace eval char {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable functions [dict create]
+    variable physical {}
+    variable settle_share 0.10   ;# an output must end within this share of the supply from its rail
+}
+
+source [file join $char::root spec load.tcl]
+
+# CELL DESCRIPTIONS
+proc char::load_cells {{file ""}} {
+    variable root
+    variable functions
+    variable physical
+    if {$file eq ""} {
+        set file [file join $root char cells.tcl]
+    }
+    set functions [dict create]
+    set physical {}
+    set reader [spec::reader {function char::_function physical char::_physical}]
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set failed [catch {$reader eval $text} message]
+    interp delete $reader
+    if {$failed} {
+        error "char: $file: $message"
+    }
+}
+
+proc char::_function {cell pin expression} {
+    variable functions
+    dict set functions $cell $pin $expression
+}
+
+proc char::_physical {cell} {
+    variable physical
+    lappend physical $cell
+}
+
+proc char::is_physical {cell} {
+    variable physical
+    return [expr {[lsearch -exact $physical $cell] >= 0}]
+}
+
+proc char::outputs {cell} {
+    variable functions
+    if {![dict exists $functions $cell]} {
+        error "char: no function is given for cell '$cell' in char/cells.tcl"
+    }
+    return [dict get $functions $cell]
+}
+
+# Ports and their directions from the schematic's .SUBCKT and *.PININFO lines
+proc char::schematic_ports {file} {
+    if {![file readable $file]} {
+        error "char: cannot read the schematic $file"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line {^\.SUBCKT\s+\S+\s+(.*)$} $text -> ports]} {
+        error "char: $file has no .SUBCKT line"
+    }
+    if {![regexp -line {^\*\.PININFO\s+(.*)$} $text -> info]} {
+        error "char: $file has no *.PININFO line"
+    }
+    set directions [dict create]
+    foreach entry $info {
+        if {![regexp {^([^:]+):([IOB])$} $entry -> name kind]} {
+            error "char: $file has a garbled *.PININFO entry '$entry'"
+        }
+        dict set directions $name [dict get {I input O output B inout} $kind]
+    }
+    set result {}
+    foreach port $ports {
+        if {![dict exists $directions $port]} {
+            error "char: port $port of $file has no *.PININFO entry"
+        }
+        lappend result $port [dict get $directions $port]
+    }
+    return $result
+}
+
+# BOOLEAN FUNCTIONS
+proc char::evaluate {expression values} {
+    set text [string map {" " ""} $expression]
+    if {![regexp {^[A-Za-z0-9_!&|^*+()']*$} $text]} {
+        error "char: function '$expression' has characters outside Liberty syntax"
+    }
+    set tcl ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^*+()]} $text] {
+        switch -- $token {
+            & - * {append tcl " && "}
+            | - + {append tcl " || "}
+            ^ {append tcl " ^ "}
+            ! - ( - ) - 0 - 1 {append tcl $token}
+            default {
+                if {![dict exists $values $token]} {
+                    error "char: function '$expression' reads '$token', which is no input"
+                }
+                append tcl [dict get $values $token]
+            }
+        }
+    }
+    return [expr "($tcl) ? 1 : 0"]
+}
+
+# Every input vector of INPUTS, as dicts
+proc char::vectors {inputs} {
+    set result {}
+    set count [llength $inputs]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set vector [dict create]
+        for {set i 0} {$i < $count} {incr i} {
+            dict set vector [lindex $inputs $i] [expr {($code >> ($count - 1 - $i)) & 1}]
+        }
+        lappend result $vector
+    }
+    return $result
+}
+
+# Arcs as {input output sense sides}, where sides lists the side vectors that let input through
+proc char::arcs {inputs expression output} {
+    set result {}
+    foreach input $inputs {
+        set others [lsearch -all -inline -not -exact $inputs $input]
+        set sides {}
+        set senses {}
+        foreach side [char::vectors $others] {
+            set low [char::evaluate $expression [dict merge $side [list $input 0]]]
+            set high [char::evaluate $expression [dict merge $side [list $input 1]]]
+            if {$low != $high} {
+                lappend sides $side
+                lappend senses [expr {$high > $low ? "positive_unate" : "negative_unate"}]
+            }
+        }
+        if {[llength $sides] == 0} {
+            continue
+        }
+        set senses [lsort -unique $senses]
+        set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
+        lappend result [list $input $output $sense $sides]
+    }
+    return $result
+}
+
+# RESULT PARSING
+# Reads the 'point' lines of one ngspice run into a dict keyed by slew and load index.
+# Every expected point must be there, each with every field a number.
+proc char::parse_points {text fields slews loads} {
+    set points [dict create]
+    foreach line [split $text \n] {
+        if {![string match "point *" $line]} {
+            continue
+        }
+        set words [lrange $line 1 end]
+        if {[llength $words] != [llength $fields] + 2} {
+            error "char: garbled result line '$line'"
+        }
+        lassign $words i j
+        if {![string is integer -strict $i] || ![string is integer -strict $j]} {
+            error "char: garbled result line '$line'"
+        }
+        set values [dict create]
+        foreach field $fields value [lrange $words 2 end] {
+            if {![spec::is_number $value]} {
+                error "char: measurement $field is missing or garbled in '$line'"
+            }
+            dict set values $field $value
+        }
+        dict set points $i,$j $values
+    }
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            if {![dict exists $points $i,$j]} {
+                error "char: no result for slew index $i and load index $j"
+            }
+        }
+    }
+    return $points
+}
+
+# A settled output must lie within settle_share of the supply from its rail
+proc char::check_settled {name value rail vdd} {
+    variable settle_share
+    if {abs($value - $rail) > $settle_share * $vdd + 1e-12} {
+        error "char: $name ended at $value V, not within [expr {$settle_share * 100}] % of the supply from $rail V"
+    }
+}
+
+# LIBERTY TEXT
+proc char::format_index {values} {
+    return "\"[join [lmap v $values {format %.6g $v}] {, }]\""
+}
+
+proc char::format_table {indent group template index1 index2 rows} {
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$group ($template) \{" \
+        "$pad  index_1 ([char::format_index $index1]);" \
+        "$pad  index_2 ([char::format_index $index2]);" \
+        "$pad  values ( \\"]
+    set count [llength $rows]
+    set n 0
+    foreach row $rows {
+        incr n
+        set tail [expr {$n < $count ? ", \\" : " \\"}]
+        lappend lines "$pad    [char::format_index $row]$tail"
+    }
+    lappend lines "$pad  );" "$pad\}"
+    return [join $lines \n]
+}
+
+# Reads the values of one table back from Liberty text: cell, pin, related pin and group
+proc char::read_table {text cell pin related group} {
+    set cell_start [string first "cell ($cell)" $text]
+    if {$cell_start < 0} {
+        error "char: no cell $cell in the Liberty text"
+    }
+    set cell_text [string range $text $cell_start end]
+    set next [string first "\n  cell (" $cell_text 1]
+    if {$next > 0} {
+        set cell_text [string range $cell_text 0 $next]
+    }
+    set pin_start [string first "pin ($pin)" $cell_text]
+    if {$pin_start < 0} {
+        error "char: no pin $pin in cell $cell"
+    }
+    set pin_text [string range $cell_text $pin_start end]
+    set pattern "related_pin : \"$related\";"
+    set at [string first $pattern $pin_text]
+    if {$at < 0} {
+        error "char: no timing of $cell/$pin from $related"
+    }
+    set pin_text [string range $pin_text $at end]
+    set pattern [string map [list GROUP $group] {GROUP \([^)]*\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(([^;]*)\);}]
+    if {![regexp $pattern $pin_text -> index1 index2 body]} {
+        error "char: no $group table for $cell/$pin from $related"
+    }
+    set rows {}
+    foreach {-> row} [regexp -all -inline {"([^"]*)"} $body] {
+        lappend rows [lmap v [split $row ,] {string trim $v}]
+    }
+    return [list [lmap v [split $index1 ,] {string trim $v}] [lmap v [split $index2 ,] {string trim $v}] $rows]
+}

@@ -1,0 +1,126 @@
+Design review findings
+======================
+
+The plan of the library was reviewed before any cell was drawn, and a second reading of the plan and the specification added four cases. This table gives each finding with its fix and the test or run that covers it. Where the covering part is not built yet, the row names the step that brings it, and the part stands on the pending list (``signoff/pending``) until then.
+
+Steps are those of the plan. Step 1 is the row template with eg_inv_1, eg_nand2_1, eg_tiel_1, eg_tap and eg_fill_1, their timing models and a routed block. Step 2 brings eg_rhllat_1 with its transcription test, upset engine and layout QA. Step 3 brings eg_dlat_1 and the reference bench.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 33 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 1.12 um PMOS finger ends 0.18 um below the pSD edge, against the 0.40 um of pSD.i1.
+     - high
+     - The PMOS band is 2.30 to 3.20 um, so one finger is at most 0.90 um. Wider PMOS are folded into two fingers.
+     - The spec checks ``pmos_to_psd`` and ``finger`` in ``tests/spec.test`` (a band top of 3.21 um is refused), and signoff drc of every cell. Two-finger devices are first drawn in step 2.
+   * - 2
+     - Magic grows pSD 0.40 um around thick-oxide PMOS gates, so an early band reached over the ntap of the row above. eg_tap alone failed NW.e1.
+     - high
+     - The band top at 3.20 um keeps the grown pSD at 3.60 um, and the NWell reaches 0.77 um past the VDD edge.
+     - The spec checks ``ntap_to_psd``, ``ntap_to_flipped`` and ``well_over_vdd``, signoff drc of eg_tap alone, and signoff abutment of every cell pair in every flip.
+   * - 3
+     - A ptap centred on the VSS rail puts its pSD 0.12 um from the NMOS gates of the flipped row that shares the rail.
+     - high
+     - The ptap sits inside eg_tap and is strapped to VSS in Metal1. We moved it further than the plan (see the note below the table).
+     - The spec checks ``ptap_to_gates`` and ``ptap_to_flipped``, and signoff abutment. The routed block's DRC follows in step 1.
+   * - 4
+     - OpenROAD-flow-scripts always resizes, buffers ports and builds a clock tree, and stops on a library with no buffer cell.
+     - high
+     - The block flow drives OpenROAD directly, with no resizer or clock tree step.
+     - signoff routed, once the block of step 1 is built.
+   * - 5
+     - Staggered taps meet a double-height cell every 10 um, so the storage cells cannot be placed.
+     - high
+     - eg_tap columns are aligned in every row at 36 um, and storage cells carry their own ties.
+     - The spec check ``tap_pitch`` (half the pitch within LU.a and LU.b) now. Block placement in step 1 and the storage cells in step 2.
+   * - 6
+     - The PMOS writers of the RHL cannot pull S4 low against W/L = 2.5 holders on weak-zero gates, and no test wrote the latch.
+     - high
+     - The transcription test writes each value over the other at tt and ss, and the writers' connection is chosen by that test.
+     - Step 2.
+   * - 7
+     - A weak zero near 0.90 V turns on NMOS devices that the paper lists as off, so a device-by-device test can never pass.
+     - medium
+     - The transcription test judges branches and the leakage-only supply current in each stored state.
+     - Step 2.
+   * - 8
+     - A bench that holds only sg13g2_dlhq_1 is not measured by signoff.
+     - high
+     - One bench, upset_ref, holds eg_dlat_1 and runs the kit cell at its own supply.
+     - The upset_ref rows, pending until step 3.
+   * - 9
+     - S4 and F4 are the drain and source of one transistor, so no ptap can lie between them.
+     - high
+     - Drains are taken from the CDL's drain terminal, and one device's own channel is outside the rule. TN2 is a separate island.
+     - The pairs_qa rows and the s4_f4_close fault, pending until step 2.
+   * - 10
+     - upset_rhl needs at least 620 runs a corner against the first cap of 400.
+     - high
+     - The run count is computed from the spec lists before a bench starts, against locked caps of 800 and 500.
+     - The rhl_runs and ref_runs rows, pending until steps 2 and 3. The charge ladder and pair grid that the count uses are in ``spec/eghv.tcl`` now.
+   * - 11
+     - Timed runs of characterisation and upset benches exceed the 60 minute CI limit.
+     - high
+     - Runs start from the settled hold state at a 20 ps step, corners run side by side, and every stage prints its count and time.
+     - ``.ci/run`` prints the time of each stage. The benches of steps 2 and 3 add their run counts.
+   * - 12
+     - With TP6 open, S2 is never written, so the S2 bench catches the fault at zero charge whatever the injection does.
+     - medium
+     - Every case has a zero-charge control and counts as unwritten when it fails. upset_rhl_s2 starts from the intact cell's hold voltages.
+     - The unwritten rows, pending until step 2.
+   * - 13
+     - The locked counts sat below the lists they guard, so a bench that drops nodes still passed.
+     - medium
+     - cases >= 36, pairs >= 6 and missing = 0 are locked.
+     - The locked rows, pending until step 2.
+   * - 14
+     - Taps placed every 20 um put a row's taps 40 um apart.
+     - low
+     - Replaced by the aligned columns of item 5.
+     - As item 5.
+
+The ptap of item 3 sits at y = 0.19 to 0.53 um, not at 0.13 to 0.43 um as first planned. Two eg_tap cells in rows that share the VSS rail put their ptap implants 0.20 um apart at the planned height, against the 0.31 um of pSD.b, and the implant around a 0.30 um tall ptap was below the 0.25 um2 of pSD.k. At 0.19 um the implants of the two rows are 0.32 um apart, and the NMOS gates of the row below stay 0.46 um away (pSD.j1 asks 0.40 um). The tap contacts sit on the cell's centre line (x = 0.48 um), which is a site edge, instead of on the two site centres. Contacts at 0.24 and 0.72 um need the diffusion to reach within 0.09 um of the cell side, and two eg_tap cells side by side then failed Act.b. Every contact stays on the site grid, so the taps of two rows still land on each other or a whole site apart.
+
+Second review
+-------------
+
+The four cases of the second reading concern parts that are not built yet. Each held for the plan as written, by reasoning on the plan and the specification (no simulation was possible without the cells). Each stands on the pending list under the key given, and the rule below belongs to the part when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 20 16
+
+   * - #
+     - Case
+     - Rule for the part
+     - Pending key
+     - Status
+   * - 1
+     - The slave of eg_rhldff_1 needs a clock inverted inside the cell. A 1000 fC strike on that inverter's NMOS drain opens the slave's writers while D differs from the stored value, and no bench strikes clock nodes.
+     - The two modules of the slave are driven from separate clock inverters, and the upset bench runs on eg_rhldff_1 too, striking every internal clock node while D is opposite to the stored value.
+     - library:case:dff_clock_strike
+     - not built yet
+   * - 2
+     - While eg_rhllat_1 is transparent, Q follows D through TP20/TN20 before the weak writers have set the storage nodes, so a setup time judged on Q alone is too short.
+     - Setup, hold and least pulse width also require Q and every storage node to hold the new value at the end of the hold phase after the closing edge.
+     - library:case:setup_storage
+     - not built yet
+   * - 3
+     - The writers TP16 to TP19 conduct both ways, so whether their S4 or S8 diffusion counts as a drain in pairs_qa depends only on the CDL's terminal order.
+     - pairs_qa counts both ends of every writer and transmission-gate transistor as drains.
+     - library:case:writer_ends
+     - not built yet
+   * - 4
+     - After 230 single-node runs and 36 named-pair runs, the 800-run cap leaves room for about 29 close pairs, fewer than a compact double-height latch is likely to have within 2.0 um.
+     - The run count of upset_rhl is worked out from the floorplan of eg_rhllat_1 before the cell is drawn. Pair strikes that push either node towards the rail it already holds may be left out, because the single-node sweep covers them.
+     - library:case:pair_budget
+     - not built yet

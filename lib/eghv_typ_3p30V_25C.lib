@@ -1,0 +1,346 @@
+/* Written by char/merge.tcl from the fragments of char/characterise.tcl; do not edit. */
+library (eghv_typ_3p30V_25C) {
+  technology (cmos);
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.003;
+  default_input_pin_cap : 0.003;
+  default_output_pin_cap : 0;
+  default_max_transition : 2.5;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 3.3;
+  operating_conditions (eghv_typ_3p30V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 3.3;
+  }
+  default_operating_conditions : eghv_typ_3p30V_25C;
+  lu_table_template (delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+    index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+  }
+  power_lut_template (energy_5x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+    index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+  }
+  cell (eg_inv_1) {
+    area : 5.4432;
+    cell_leakage_power : 0.00026382;
+    leakage_power () {
+      value : 0.000152506;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 0.000375134;
+      when : "A";
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.00273343;
+      rise_capacitance : 0.00273342;
+      fall_capacitance : 0.00273345;
+      max_transition : 2.5;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!A";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.0420633, 0.0781743, 0.166777, 0.386233, 0.911805", \
+            "0.0615698, 0.110872, 0.199595, 0.418516, 0.943921", \
+            "0.0927706, 0.164489, 0.282764, 0.503057, 1.02625", \
+            "0.14114, 0.247291, 0.416446, 0.705201, 1.23131", \
+            "0.222723, 0.380745, 0.63178, 1.04581, 1.73658" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.0304725, 0.0760313, 0.200355, 0.511137, 1.25702", \
+            "0.0510144, 0.0914527, 0.201534, 0.511145, 1.25702", \
+            "0.0875181, 0.142116, 0.242724, 0.516399, 1.25702", \
+            "0.154823, 0.235034, 0.364858, 0.614936, 1.27184", \
+            "0.286517, 0.413392, 0.603367, 0.922137, 1.52104" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.0429916, 0.0837781, 0.183408, 0.429603, 1.01882", \
+            "0.0577527, 0.110036, 0.208707, 0.454045, 1.04297", \
+            "0.0750822, 0.149921, 0.276797, 0.52109, 1.10652", \
+            "0.0916461, 0.199434, 0.376725, 0.687704, 1.27082", \
+            "0.0948919, 0.252565, 0.508603, 0.943311, 1.68794" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.0286403, 0.0784607, 0.20985, 0.53835, 1.32677", \
+            "0.0497505, 0.092717, 0.210716, 0.538355, 1.32677", \
+            "0.0871981, 0.146362, 0.252536, 0.543355, 1.32678", \
+            "0.15633, 0.243111, 0.382475, 0.646007, 1.34196", \
+            "0.29286, 0.428561, 0.631883, 0.973146, 1.60396" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.0235204, 0.0242065, 0.0248658, 0.0252318, 0.0253935", \
+            "0.0271511, 0.0259545, 0.0254859, 0.0254298, 0.0254595", \
+            "0.0394693, 0.0355462, 0.031946, 0.0290512, 0.0272762", \
+            "0.0717863, 0.0647117, 0.055228, 0.0451932, 0.0368814", \
+            "0.155164, 0.144819, 0.127827, 0.104376, 0.0792967" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "-0.00780454, -0.00691707, -0.00608267, -0.0056106, -0.0053991", \
+            "-0.00418177, -0.00510507, -0.0054123, -0.00538099, -0.00531512", \
+            "0.00840015, 0.0050803, 0.00144931, -0.00147603, -0.0033211", \
+            "0.0410901, 0.0354032, 0.0269132, 0.0168691, 0.00804564", \
+            "0.124917, 0.116879, 0.102855, 0.0814141, 0.0560388" \
+          );
+        }
+      }
+    }
+  }
+  cell (eg_nand2_1) {
+    area : 9.0720;
+    cell_leakage_power : 0.000303955;
+    leakage_power () {
+      value : 4.29165e-05;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 0.000183056;
+      when : "!A&B";
+    }
+    leakage_power () {
+      value : 0.000240443;
+      when : "A&!B";
+    }
+    leakage_power () {
+      value : 0.000749407;
+      when : "A&B";
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.00307412;
+      rise_capacitance : 0.00307794;
+      fall_capacitance : 0.0030703;
+      max_transition : 2.5;
+    }
+    pin (B) {
+      direction : "input";
+      capacitance : 0.00344424;
+      rise_capacitance : 0.00344379;
+      fall_capacitance : 0.0034447;
+      max_transition : 2.5;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!(A&B)";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.0593491, 0.0957204, 0.184327, 0.403814, 0.929414", \
+            "0.0914256, 0.13093, 0.217887, 0.436459, 0.961655", \
+            "0.150117, 0.20431, 0.30838, 0.523703, 1.04543", \
+            "0.2614, 0.33789, 0.4779, 0.741625, 1.25767", \
+            "0.492611, 0.604475, 0.804611, 1.16083, 1.80085" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.0467132, 0.0961199, 0.220487, 0.531319, 1.27725", \
+            "0.0653512, 0.10539, 0.220771, 0.531328, 1.27726", \
+            "0.102985, 0.152169, 0.253444, 0.534752, 1.27726", \
+            "0.173088, 0.240327, 0.364315, 0.618761, 1.28888", \
+            "0.309352, 0.413502, 0.584336, 0.894591, 1.50654" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.0459537, 0.080812, 0.164686, 0.371721, 0.867171", \
+            "0.049789, 0.0920226, 0.177152, 0.383634, 0.878846", \
+            "0.0450379, 0.103187, 0.207567, 0.418585, 0.910779", \
+            "0.0103041, 0.093068, 0.236643, 0.494558, 0.998412", \
+            "-0.115115, 0.00474559, 0.212169, 0.570221, 1.18935" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.0326729, 0.0757003, 0.188736, 0.47154, 1.15025", \
+            "0.0521295, 0.0888269, 0.191459, 0.471546, 1.15025", \
+            "0.0946277, 0.135148, 0.228511, 0.481473, 1.15027", \
+            "0.17198, 0.229489, 0.336783, 0.571913, 1.17737", \
+            "0.321017, 0.411225, 0.566324, 0.840778, 1.40686" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.0391177, 0.0394907, 0.0398995, 0.0401604, 0.0402793", \
+            "0.0429381, 0.0418087, 0.0409932, 0.0405957, 0.0404275", \
+            "0.0577597, 0.0542727, 0.050021, 0.0459378, 0.0431783", \
+            "0.0976799, 0.0916922, 0.0816982, 0.0690355, 0.0573832", \
+            "0.20121, 0.192865, 0.17691, 0.15055, 0.118001" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "-0.00614389, -0.00510574, -0.00424203, -0.00376878, -0.00355821", \
+            "-0.00281708, -0.00335229, -0.00348122, -0.00344267, -0.00341525", \
+            "0.0119426, 0.00862663, 0.00493283, 0.00172285, -0.000574197", \
+            "0.0521482, 0.0459222, 0.0364477, 0.0251284, 0.0147344", \
+            "0.156061, 0.147088, 0.131002, 0.106186, 0.0766251" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.0492667, 0.0867305, 0.176835, 0.39728, 0.923321", \
+            "0.0748238, 0.120439, 0.208898, 0.428939, 0.955127", \
+            "0.119674, 0.183911, 0.295908, 0.514369, 1.03776", \
+            "0.201035, 0.295207, 0.451135, 0.726712, 1.24752", \
+            "0.363056, 0.503804, 0.733611, 1.11904, 1.77982" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.032908, 0.0810663, 0.205362, 0.516139, 1.26202", \
+            "0.0526322, 0.0925965, 0.205732, 0.516144, 1.26202", \
+            "0.0878992, 0.140108, 0.24149, 0.519914, 1.26204", \
+            "0.15298, 0.227595, 0.354791, 0.608256, 1.27426", \
+            "0.277974, 0.395205, 0.577821, 0.892349, 1.50006" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.0436296, 0.0781207, 0.162023, 0.369124, 0.864613", \
+            "0.0533256, 0.0993456, 0.184313, 0.390494, 0.885605", \
+            "0.059133, 0.124714, 0.238327, 0.449959, 0.941527", \
+            "0.0473913, 0.142098, 0.301786, 0.581751, 1.08754", \
+            "-0.0207381, 0.117461, 0.348978, 0.744284, 1.41594" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.0332654, 0.0755816, 0.188738, 0.471539, 1.15025", \
+            "0.0530827, 0.0926484, 0.191545, 0.47155, 1.15025", \
+            "0.0909838, 0.142207, 0.239886, 0.483139, 1.15027", \
+            "0.162118, 0.237362, 0.360678, 0.600743, 1.18312", \
+            "0.302799, 0.421908, 0.604332, 0.907531, 1.48078" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "0.0285041, 0.0300505, 0.0316998, 0.0327129, 0.0331782", \
+            "0.0323327, 0.0315982, 0.0317793, 0.0324852, 0.0330363", \
+            "0.0466221, 0.0430838, 0.0395045, 0.0366244, 0.0350268", \
+            "0.0844421, 0.0779694, 0.0684676, 0.0573776, 0.0476061", \
+            "0.181919, 0.172625, 0.156279, 0.131875, 0.103183" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.05, 0.15, 0.4, 1, 2.5");
+          index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
+          values ( \
+            "-0.00608356, -0.00514514, -0.00426342, -0.00374905, -0.00351458", \
+            "-0.00202998, -0.00292825, -0.00330153, -0.00335635, -0.00335084", \
+            "0.0124537, 0.00897409, 0.00499461, 0.00159155, -0.000716833", \
+            "0.0504374, 0.0443733, 0.0350419, 0.023733, 0.0134449", \
+            "0.148113, 0.139505, 0.124114, 0.100146, 0.0713178" \
+          );
+        }
+      }
+    }
+  }
+  cell (eg_tiel_1) {
+    area : 5.4432;
+    cell_leakage_power : -8.22908e-09;
+    pin (L_LO) {
+      direction : "output";
+      function : "0";
+    }
+  }
+  cell (eg_tap) {
+    area : 3.6288;
+  }
+  cell (eg_fill_1) {
+    area : 1.8144;
+  }
+}

@@ -1,0 +1,2 @@
+value site_width        0.48
+exec ls

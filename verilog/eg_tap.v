@@ -1,0 +1,6 @@
+// Written by verilog/gen.tcl; delays from eghv_typ_3p30V_25C.lib at the second slew and load index.
+`timescale 1ns/1ps
+`celldefine
+module eg_tap ();
+endmodule
+`endcelldefine

@@ -28,22 +28,25 @@ kit:
 cells: $(MAG)
 
 build/mag/%.mag: layout/%.tcl layout/template.tcl spec/eghv.tcl spec/load.tcl | kit
-	$(MAGIC) layout/build.tcl $* > build/log.$*.layout 2>&1 || { cat build/log.$*.layout >&2; exit 1; }
-	@grep '^layout:' build/log.$*.layout
+	@mkdir -p build/logs
+	$(MAGIC) layout/build.tcl $* > build/logs/$*.layout.log 2>&1 || { cat build/logs/$*.layout.log >&2; exit 1; }
+	@grep '^layout:' build/logs/$*.layout.log
 
 # LEF
 lef: $(LEF)
 
 build/lef/%.lef: build/mag/%.mag lef/write.tcl | kit
-	$(MAGIC) lef/write.tcl $* > build/log.$*.lef 2>&1 || { cat build/log.$*.lef >&2; exit 1; }
-	@grep '^lef:' build/log.$*.lef
+	@mkdir -p build/logs
+	$(MAGIC) lef/write.tcl $* > build/logs/$*.lef.log 2>&1 || { cat build/logs/$*.lef.log >&2; exit 1; }
+	@grep '^lef:' build/logs/$*.lef.log
 
 build/lef/eghv_sites.lef: lef/sites.tcl spec/eghv.tcl spec/load.tcl
 	$(TCLSH) lef/sites.tcl
 
 # EXTRACTION AND CHARACTERISATION
 build/extracted/%.spice: build/mag/%.mag cdl/%.cdl $(CONFIG)
-	$(SIGNOFF) extract $(CONFIG) $* > build/log.$*.extract 2>&1 || { cat build/log.$*.extract >&2; exit 1; }
+	@mkdir -p build/logs
+	$(SIGNOFF) extract $(CONFIG) $* > build/logs/$*.extract.log 2>&1 || { cat build/logs/$*.extract.log >&2; exit 1; }
 
 build/char/tt/%.lib: $(CHAR_SRC) build/lef/%.lef
 	$(TCLSH) char/characterise.tcl $* tt

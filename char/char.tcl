@@ -181,6 +181,22 @@ proc char::parse_points {text fields slews loads} {
     return $points
 }
 
+# Keeps the larger of each figure over the side vectors (the slowest side state)
+proc char::worst {a b} {
+    if {[dict size $a] == 0} {
+        return $b
+    }
+    set result $a
+    dict for {key values} $b {
+        dict for {name value} $values {
+            if {$value > [dict get $result $key $name]} {
+                dict set result $key $name $value
+            }
+        }
+    }
+    return $result
+}
+
 # A settled output must lie within settle_share of the supply from its rail
 proc char::check_settled {name value rail vdd} {
     variable settle_share

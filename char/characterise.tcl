@@ -178,22 +178,6 @@ proc char::run_arc {dir cell corner netlist ports arc side} {
     return $figures
 }
 
-# Keeps the larger of each figure over the side vectors (the slowest side state)
-proc char::worst {a b} {
-    if {[dict size $a] == 0} {
-        return $b
-    }
-    set result $a
-    dict for {key values} $b {
-        dict for {name value} $values {
-            if {$value > [dict get $result $key $name]} {
-                dict set result $key $name $value
-            }
-        }
-    }
-    return $result
-}
-
 # LEAKAGE
 proc char::run_leakage {dir cell corner netlist ports inputs} {
     variable analyses

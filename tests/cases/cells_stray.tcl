@@ -1,0 +1,2 @@
+function eg_inv_1 Y {!A}
+set stray 1

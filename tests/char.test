@@ -1,0 +1,138 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char char.tcl]
+spec::init [file join $root spec eghv.tcl]
+char::load_cells
+set cases [file join $root tests cases]
+
+proc read_text {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# FUNCTIONS AND ARCS
+test char-evaluate {Liberty operators evaluate as Boolean algebra} -body {
+    lmap vector [char::vectors {A B}] {char::evaluate {!(A&B)} $vector}
+} -result {1 1 1 0}
+
+test char-evaluate-forms {alternative operators and constants} -body {
+    list [char::evaluate {A*B+!A} {A 0 B 0}] [char::evaluate {A^B} {A 1 B 0}] [char::evaluate 0 {}]
+} -result {1 1 0}
+
+test char-evaluate-unknown {a function reading a pin that is no input fails} -body {
+    char::evaluate {!(A&C)} {A 1 B 1}
+} -returnCodes error -result {char: function '!(A&C)' reads 'C', which is no input}
+
+test char-evaluate-garbled {a function outside Liberty syntax fails} -body {
+    char::evaluate {A && [exec ls]} {A 1}
+} -returnCodes error -match glob -result {*outside Liberty syntax}
+
+test char-arcs-nand {each NAND input passes while the other is 1, inverting} -body {
+    char::arcs {A B} {!(A&B)} Y
+} -result {{A Y negative_unate {{B 1}}} {B Y negative_unate {{A 1}}}}
+
+test char-arcs-positive {an AND gate is positive unate} -body {
+    lindex [char::arcs {A B} {A&B} Y] 0 2
+} -result positive_unate
+
+test char-arcs-xor {an XOR input is non-unate with two side states} -body {
+    lindex [char::arcs {A B} {A^B} Y] 0
+} -result {A Y non_unate {{B 0} {B 1}}}
+
+test char-arcs-constant {a tie output has no arc} -body {
+    char::arcs {} 0 L_LO
+} -result {}
+
+# SCHEMATIC PORTS
+test char-ports {ports come in the schematic's order with their directions} -body {
+    char::schematic_ports [file join $root cdl eg_nand2_1.cdl]
+} -result {A input B input Y output VDD inout VSS inout}
+
+test char-ports-garbled {a garbled PININFO entry fails} -body {
+    char::schematic_ports [file join $cases pininfo_garbled.cdl]
+} -returnCodes error -match glob -result {*garbled *.PININFO entry 'Y:X'}
+
+test char-ports-missing {a port with no PININFO entry fails} -body {
+    char::schematic_ports [file join $cases pininfo_short.cdl]
+} -returnCodes error -match glob -result {*port B of * has no *.PININFO entry}
+
+test char-cells-stray {a line of char/cells.tcl other than function or physical fails} -body {
+    char::load_cells [file join $cases cells_stray.tcl]
+} -returnCodes error -match glob -result {*invalid command name "set"}
+char::load_cells
+
+# RESULT PARSING
+set fields {d1 s1}
+set two {0.05 0.15}
+set one {0.001}
+
+test char-parse-good {every point with every field is read} -body {
+    char::parse_points "noise\npoint 0 0 1e-10 2e-10\npoint 1 0 3e-10 4e-10\n" $fields $two $one
+} -result {0,0 {d1 1e-10 s1 2e-10} 1,0 {d1 3e-10 s1 4e-10}}
+
+test char-parse-missing-point {a missing point fails and is never skipped} -body {
+    char::parse_points "point 0 0 1e-10 2e-10\n" $fields $two $one
+} -returnCodes error -result {char: no result for slew index 1 and load index 0}
+
+test char-parse-failed-measure {a measurement ngspice could not make fails} -body {
+    char::parse_points "point 0 0 1e-10 \$&s1\npoint 1 0 3e-10 4e-10\n" $fields $two $one
+} -returnCodes error -match glob -result {char: measurement s1 is missing or garbled*}
+
+test char-parse-short-line {a line with a field missing fails} -body {
+    char::parse_points "point 0 0 1e-10\npoint 1 0 3e-10 4e-10\n" $fields $two $one
+} -returnCodes error -match glob -result {char: garbled result line*}
+
+test char-parse-bad-index {a garbled index fails} -body {
+    char::parse_points "point 0 x 1e-10 2e-10\npoint 1 0 3e-10 4e-10\n" $fields $two $one
+} -returnCodes error -match glob -result {char: garbled result line*}
+
+test char-parse-nan {a not-a-number value fails} -body {
+    char::parse_points "point 0 0 nan 2e-10\npoint 1 0 3e-10 4e-10\n" $fields $two $one
+} -returnCodes error -match glob -result {char: measurement d1 is missing or garbled*}
+
+test char-parse-real-output {the output of a real arc run parses} -body {
+    set points [char::parse_points [read_text [file join $cases ngspice_arc.out]] {d1 s1 d2 s2 q1 q2 i1 i2 qin1 qin2 v1 v2} \
+        [spec::get slew_index_ns] [spec::get load_index_pf]]
+    dict size $points
+} -result 25
+
+# SETTLING BOUND
+test char-settled-inside {an output 9.9 % of the supply from its rail is settled} -body {
+    char::check_settled Y 0.3267 0.0 3.3
+} -result {}
+
+test char-settled-past {an output 10.1 % of the supply from its rail is refused} -body {
+    char::check_settled Y 0.3333 0.0 3.3
+} -returnCodes error -match glob -result {char: Y ended at 0.3333 V, not within 10.0 % *}
+
+test char-settled-high {the bound holds for a rising output too} -body {
+    list [catch {char::check_settled Y 2.9733 3.3 3.3}] [catch {char::check_settled Y 2.9667 3.3 3.3}]
+} -result {0 1}
+
+# WORST SIDE STATE
+test char-worst-orders {the larger figure is kept whichever side state comes first} -body {
+    set low {0,0 {delay_rise 1.0 slew_rise 2.0}}
+    set high {0,0 {delay_rise 1.5 slew_rise 1.0}}
+    list [char::worst $low $high] [char::worst $high $low]
+} -result {{0,0 {delay_rise 1.5 slew_rise 2.0}} {0,0 {delay_rise 1.5 slew_rise 2.0}}}
+
+test char-worst-first {the first side state is taken as it is} -body {
+    char::worst {} {0,0 {delay_rise 1.0}}
+} -result {0,0 {delay_rise 1.0}}
+
+# LIBERTY TABLES
+test char-table-roundtrip {a written table reads back with the same numbers} -body {
+    set table [char::format_table 8 cell_rise delay_5x5 {0.05 0.15} {0.001 0.005} {{1 2} {3 4}}]
+    set text "  cell (x) \{\n    pin (Y) \{\n      timing () \{\n        related_pin : \"A\";\n$table\n      \}\n    \}\n  \}\n"
+    char::read_table $text x Y A cell_rise
+} -result {{0.05 0.15} {0.001 0.005} {{1 2} {3 4}}}
+
+test char-table-missing {a missing table fails} -body {
+    char::read_table [read_text [file join $root lib eghv_typ_3p30V_25C.lib]] eg_inv_1 Y A cell_nosuch
+} -returnCodes error -result {char: no cell_nosuch table for eg_inv_1/Y from A}
+
+cleanupTests

@@ -135,4 +135,83 @@ test char-table-missing {a missing table fails} -body {
     char::read_table [read_text [file join $root lib eghv_typ_3p30V_25C.lib]] eg_inv_1 Y A cell_nosuch
 } -returnCodes error -result {char: no cell_nosuch table for eg_inv_1/Y from A}
 
+# COMMAND LINES ON A SCRATCH COPY
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] eghv_char_test_[pid]]
+proc scratch_copy {} {
+    global root scratch
+    set dir [file join $scratch copy[incr ::copies]]
+    file mkdir $dir
+    foreach folder {spec char cdl} {
+        file copy [file join $root $folder] [file join $dir $folder]
+    }
+    return $dir
+}
+set copies 0
+
+proc run_script {dir args} {
+    set failed [catch {exec tclsh {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $failed $output]
+}
+
+test char-cli-unknown-cell {an unknown cell is refused} -body {
+    set dir [scratch_copy]
+    lassign [run_script $dir [file join $dir char characterise.tcl] eg_nosuch_1 tt] failed output
+    list $failed $output
+} -result {1 {char: unknown cell 'eg_nosuch_1' (no cdl/eg_nosuch_1.cdl)}}
+
+test char-cli-unknown-corner {an unknown corner is refused} -body {
+    set dir [scratch_copy]
+    lassign [run_script $dir [file join $dir char characterise.tcl] eg_inv_1 ff] failed output
+    list $failed $output
+} -result {1 {char: unknown corner 'ff' (known: tt ss)}}
+
+test char-cli-no-netlist {a logic cell with no extracted netlist is refused and leaves no fragment} -body {
+    set dir [scratch_copy]
+    file mkdir [file join $dir build lef]
+    file copy [file join $root lef eg_inv_1.lef] [file join $dir build lef]
+    lassign [run_script $dir [file join $dir char characterise.tcl] eg_inv_1 tt] failed output
+    list $failed $output [file exists [file join $dir build char tt eg_inv_1.lib]]
+} -result {1 {char: no extracted netlist build/extracted/eg_inv_1.spice (run signoff extract)} 0}
+
+test char-cli-physical {a tap cell carries its area only} -body {
+    set dir [scratch_copy]
+    file mkdir [file join $dir build lef]
+    file copy [file join $root lef eg_tap.lef] [file join $dir build lef]
+    lassign [run_script $dir [file join $dir char characterise.tcl] eg_tap ss] failed output
+    list $failed [read_text [file join $dir build char ss eg_tap.lib]]
+} -result {0 {  cell (eg_tap) {
+    area : 3.6288;
+  }
+}}
+
+test merge-no-fragment {merge refuses a cell with no fragment} -body {
+    set dir [scratch_copy]
+    lassign [run_script $dir [file join $dir char merge.tcl] tt eg_inv_1] failed output
+    list $failed $output [file exists [file join $dir build lib eghv_typ_3p30V_25C.lib]]
+} -result {1 {merge: no fragment build/char/tt/eg_inv_1.lib (characterise eg_inv_1 at tt first)} 0}
+
+test merge-cut-fragment {merge refuses a fragment that is cut off} -body {
+    set dir [scratch_copy]
+    file mkdir [file join $dir build char tt]
+    set channel [open [file join $dir build char tt eg_inv_1.lib] w]
+    puts $channel "  cell (eg_inv_1) \{\n    area : 5.4432;"
+    close $channel
+    lassign [run_script $dir [file join $dir char merge.tcl] tt eg_inv_1] failed output
+    list $failed $output [file exists [file join $dir build lib eghv_typ_3p30V_25C.lib]]
+} -result {1 {merge: fragment build/char/tt/eg_inv_1.lib is cut off or garbled} 0}
+
+test merge-header {a merged library carries the corner's conditions and thresholds} -body {
+    set dir [scratch_copy]
+    file mkdir [file join $dir build char ss]
+    set channel [open [file join $dir build char ss eg_fill_1.lib] w]
+    puts $channel "  cell (eg_fill_1) \{\n    area : 1.8144;\n  \}"
+    close $channel
+    lassign [run_script $dir [file join $dir char merge.tcl] ss eg_fill_1] failed output
+    set text [read_text [file join $dir build lib eghv_slow_3p00V_125C.lib]]
+    list $failed [regexp {nom_voltage : 3.0;} $text] [regexp {nom_temperature : 125;} $text] \
+        [regexp {slew_lower_threshold_pct_rise : 20;} $text] [regexp {input_threshold_pct_fall : 50;} $text]
+} -result {0 1 1 1 1}
+
+file delete -force $scratch
 cleanupTests

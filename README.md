@@ -9,8 +9,12 @@ Each cell has a CDL schematic in `cdl/` and a Magic Tcl script in `layout/` that
 | cell | sites | size (um) | area (um2) | function | devices (W/L in um) |
 |---|---|---|---|---|---|
 | eg_inv_1 | 3 | 1.44 x 3.78 | 5.4432 | Y = !A | NMOS 0.30/0.45, PMOS 0.90/0.45 |
+| eg_nand2_1 | 5 | 2.40 x 3.78 | 9.0720 | Y = !(A & B) | series NMOS 0.60/0.45 (B next to Y), parallel PMOS 0.90/0.45 |
+| eg_tiel_1 | 3 | 1.44 x 3.78 | 5.4432 | L_LO = 0 | NMOS 0.30/0.45 gated by HI, PMOS 0.30/0.45 gated by L_LO |
 | eg_tap | 2 | 0.96 x 3.78 | 3.6288 | NWell tie to VDD, substrate tie to VSS | none |
 | eg_fill_1 | 1 | 0.48 x 3.78 | 1.8144 | rails, wells and implants | none |
+
+eg_inv_1 fits the footprint of the kit's sg13g2_inv_1 (5.4432 um2). eg_nand2_1 needs five sites where sg13g2_nand2_1 takes four (7.2576 um2), because its NMOS stack alone is 2.04 um wide: two contacts and two 0.45 um gates with Cnt.c, Cnt.f and the 0.25 um of Gat.b1 between the gates, plus half of Act.b on each side. eg_tiel_1 holds L_LO low through an NMOS whose gate HI is pulled up by a PMOS gated from L_LO, so neither gate is tied to a rail, and it takes three sites where sg13g2_tielo takes four.
 
 The PMOS of eg_inv_1 fills the whole 0.90 um PMOS band, and the NMOS is the narrowest that still takes a contact (0.30 um), because the thick-oxide PMOS carries less than half the NMOS current per micron. The extracted cell is close to balanced:
 
@@ -22,6 +26,19 @@ The PMOS of eg_inv_1 fills the whole 0.90 um PMOS band, and the NMOS is the narr
 
 These were printed by the benches `inv_threshold` and `inv_fo4` in `signoff sim signoff/eghv.toml` (the FO4 input edge comes from two eg_inv_1 stages). `signoff run` records them as stretch rows, which gate nothing.
 
+## Timing models
+
+The Liberty files `lib/eghv_typ_3p30V_25C.lib` (tt, 3.3 V, 25 C) and `lib/eghv_slow_3p00V_125C.lib` (ss, 3.0 V, 125 C) are written by `char/characterise.tcl` and `char/merge.tcl` from ngspice runs on the netlist that `signoff extract` writes. Delays are taken at 50 % and slews from 20 % to 80 %, with a straight input ramp. The 5 x 5 tables span input slews of 0.05 to 2.5 ns and loads of 1 to 100 fF, and the reasoning for that range is given beside the indices in `spec/eghv.tcl`. Each table point takes one transient run that gives both output edges, the pin capacitance and the internal energy of both edges, and the leakage is given for every input state. The Verilog models in `verilog/` come from `verilog/gen.tcl`, and each specify delay is the typical table entry at the second slew index (0.15 ns) and the second load index (5 fF).
+
+FO4 delays below come from `tclsh char/fo4.tcl LIBERTY CELL A Y`, which loads the cell with four times its own input capacitance and drives it with the edge that its own transition tables give at that load. The kit's cells are read from the kit's typical 1.2 V Liberty in the same way.
+
+| cell | tt FO4 (ps) | ss FO4 (ps) | kit cell at 1.2 V, typical (ps) |
+|---|---|---|---|
+| eg_inv_1 | 169.1 | 252.8 | sg13g2_inv_1: 61.3 |
+| eg_nand2_1 (A to Y) | 181.2 | 278.4 | sg13g2_nand2_1: 86.3 |
+
+The tests simulate the typical FO4 of eg_inv_1 again in ngspice with four real eg_inv_1 loads, and the two agree within 10 % (ngspice gives 160 ps, the gates' Miller charge differing from a fixed capacitor).
+
 Port order in every view is inputs, outputs, VDD, VSS. eg_tap carries its ntap on the VDD edge and its ptap just inside the VSS edge. Single-height logic cells are tapless, so eg_tap columns must be placed in every row at a pitch of at most 36 um.
 
 ## Building and checking
@@ -29,11 +46,11 @@ Port order in every view is inputs, outputs, VDD, VSS. eg_tap carries its ntap o
 The two commands are:
 
 ```
-make          # every view into build/: Magic layouts and GDS, LEF
+make          # every view into build/: layouts, GDS, LEF, Liberty, Verilog
 make check    # the tcltest suite, then signoff run signoff/eghv.toml
 ```
 
-`make lef-commit` copies the rebuilt LEF abstracts over the committed ones in `lef/`. sign-off compares the two on every run, so a change to a layout must be followed by it.
+`make views-commit` copies the rebuilt LEF, Liberty and Verilog views over the committed ones in `lef/`, `lib/` and `verilog/`. sign-off compares each pair on every run, so a change to a layout, a schematic or the characteriser must be followed by it.
 
 The build needs the IHP SG13G2 kit under `PDK_ROOT`, Magic, ngspice and KLayout, and tclsh with tcllib. `.ci/run` installs the Debian packages among these and stops with a message when a tool of the machine image is missing.
 
@@ -49,6 +66,9 @@ The project's sign-off is the command `signoff`, a tool the project needs but do
 | cdl/ | schematics, written apart from the layout |
 | layout/ | template.tcl, one script for each cell, and build.tcl, the Magic driver |
 | lef/ | committed LEF abstracts, and the two scripts that write them |
+| char/ | characteriser, Liberty merge and the FO4 reader, with the cell functions in cells.tcl |
+| lib/ | committed Liberty at tt and ss |
+| verilog/ | committed Verilog models and their generator |
 | benches/ | ngspice decks that signoff runs on the extracted cells |
 | signoff/ | configuration, locked specification and the pending list |
 | tests/ | the tcltest suite (tests/all.tcl), with its inputs in tests/cases/ |

@@ -15,10 +15,14 @@ LEF      := $(CELLS:%=build/lef/%.lef) build/lef/eghv_sites.lef
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 CHAR_SRC := char/characterise.tcl char/char.tcl char/cells.tcl spec/eghv.tcl spec/load.tcl
 
-.PHONY: all cells lef lib verilog views-commit check test signoff kit clean
+BLOCK    := build/block/eghv_ctrl
+OPENROAD := openroad -no_init -no_splash -exit
+STA      := sta -no_init -no_splash -exit
+
+.PHONY: all cells lef lib verilog block timing views-commit check test signoff kit clean
 .DELETE_ON_ERROR:
 
-all: cells lef lib verilog
+all: cells lef lib verilog block timing
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
@@ -71,12 +75,37 @@ verilog: $(VERILOG)
 build/verilog/%.v: verilog/gen.tcl char/cells.tcl $(LIB_TT)
 	$(TCLSH) verilog/gen.tcl $(LIB_TT) $*
 
-# Copies the rebuilt LEF, Liberty and Verilog over the committed views
+# ROUTED BLOCK
+# The block is built from the committed LEF and Liberty, which signoff holds equal to the rebuilt ones.
+block: $(BLOCK).odb $(BLOCK).gds
+
+$(BLOCK).odb: flow/block.tcl flow/taps.tcl blocks/eghv_ctrl.v blocks/eghv_ctrl.sdc blocks/eghv_ctrl.tcl \
+		$(wildcard lef/*.lef) $(wildcard lib/*.lib) spec/eghv.tcl spec/load.tcl
+	@mkdir -p build/logs
+	@start=$$(date +%s); $(OPENROAD) flow/block.tcl > build/logs/block.log 2>&1 \
+		|| { tail -30 build/logs/block.log >&2; exit 1; }; \
+	grep '^block:' build/logs/block.log; echo "make: place and route took $$(( $$(date +%s) - start )) s"
+
+$(BLOCK).gds: $(BLOCK).odb flow/gds.tcl $(CELLS:%=build/mag/%.mag) | kit
+	$(MAGIC) flow/gds.tcl > build/logs/block_gds.log 2>&1 || { tail -30 build/logs/block_gds.log >&2; exit 1; }
+	@grep '^gds:' build/logs/block_gds.log
+
+timing: $(BLOCK)_timing.rpt
+
+$(BLOCK)_timing.rpt: $(BLOCK).odb flow/timing.tcl
+	@echo "# Written by make timing (sta -no_init -no_splash -exit flow/timing.tcl) on the routed block" > $@.tmp
+	@echo "# with the parasitics that OpenRCX extracted in flow/block.tcl." >> $@.tmp
+	$(STA) flow/timing.tcl >> $@.tmp 2>&1 || { cat $@.tmp >&2; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+	@grep '^timing:' $@
+
+# Copies the rebuilt LEF, Liberty, Verilog and block timing report over the committed ones
 views-commit: all
 	cp build/lef/*.lef lef/
-	mkdir -p lib verilog
+	mkdir -p lib verilog reports
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp $(BLOCK)_timing.rpt reports/eghv_ctrl_timing.rpt
 
 # CHECKS
 test:

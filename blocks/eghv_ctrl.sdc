@@ -1,0 +1,6 @@
+create_clock -name clk -period 20 [get_ports clk]
+set_clock_uncertainty 0.5 [get_clocks clk]
+set_input_delay 4 -clock clk [get_ports {en a[*] b[*]}]
+set_output_delay 4 -clock clk [all_outputs]
+set_driving_cell -lib_cell eg_inv_1 -pin Y [get_ports {en a[*] b[*]}]
+set_load 0.01 [all_outputs]

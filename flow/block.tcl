@@ -1,0 +1,186 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root spec load.tcl]
+source [file join $root flow taps.tcl]
+
+set design eghv_ctrl
+set out [file join $root build block]
+set cells {eg_inv_1 eg_nand2_1 eg_tiel_1 eg_tap eg_fill_1}
+
+proc fail {message} {
+    global out design
+    puts stderr "block: $message"
+    file delete -force [file join $out $design.odb] [file join $out $design.def]
+    exit 1
+}
+
+proc need {path} {
+    if {![file readable $path]} {
+        fail "missing input $path"
+    }
+    return $path
+}
+
+# INPUTS
+if {[catch {spec::init [file join $root spec eghv.tcl]} message]} {
+    fail $message
+}
+if {![info exists env(PDK_ROOT)]} {
+    fail "PDK_ROOT is not set"
+}
+set tech_lef [need [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]]
+set rcx_rules [need [file join $env(FLOW_HOME) platforms ihp-sg13g2 IHP_rcx_patterns.rules]]
+set liberty [need [file join $root [spec::corner tt lib]]]
+set netlist [need [file join $root blocks $design.v]]
+set constraints [need [file join $root blocks $design.sdc]]
+source [need [file join $root blocks $design.tcl]]
+set lefs [list [need [file join $root lef eghv_sites.lef]]]
+foreach cell $cells {
+    lappend lefs [need [file join $root lef $cell.lef]]
+}
+file mkdir $out
+set started [clock seconds]
+
+read_lef $tech_lef
+foreach lef $lefs {
+    read_lef $lef
+}
+read_liberty $liberty
+read_verilog $netlist
+if {[catch {link_design $design} message]} {
+    fail "the netlist cannot be linked to the library: $message"
+}
+foreach inst [[ord::get_db_block] getInsts] {
+    set master [[$inst getMaster] getName]
+    if {$master ni $cells} {
+        fail "instance [$inst getName] uses $master, which the library lacks"
+    }
+}
+read_sdc $constraints
+
+# FLOORPLAN
+set site [spec::get site_width]
+set row [spec::get row_height]
+set core_x [expr {$margin_sites * $site}]
+set core_y $row
+set core_w [expr {$core_sites * $site}]
+set core_h [expr {$core_rows * $row}]
+set die_w [expr {$core_w + 2 * $core_x}]
+set die_h [expr {$core_h + 2 * $core_y}]
+initialize_floorplan -site eghv_sc -additional_sites eghv_dbl \
+    -die_area [list 0 0 $die_w $die_h] \
+    -core_area [list $core_x $core_y [expr {$core_x + $core_w}] [expr {$core_y + $core_h}]]
+
+set cell_area 0.0
+foreach inst [[ord::get_db_block] getInsts] {
+    set master [$inst getMaster]
+    set cell_area [expr {$cell_area + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
+}
+if {$cell_area > 0.7 * $core_w * $core_h} {
+    fail [format "the core of %.1f um2 is too small for %.1f um2 of cells" [expr {$core_w * $core_h}] $cell_area]
+}
+
+# TRACKS
+set m1_offset [spec::get m1_offset]
+set m1_pitch [spec::get m1_pitch]
+set m2_offset [spec::get m2_offset]
+set m2_pitch [spec::get m2_pitch]
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+    make_tracks $layer -x_offset $m2_offset -x_pitch $m2_pitch -y_offset $m1_offset -y_pitch $m1_pitch
+}
+
+# TAP COLUMNS
+set block [ord::get_db_block]
+set db [ord::get_db]
+set tap_master [$db findMaster eg_tap]
+set tap_sites [expr {int(round([ord::dbu_to_microns [$tap_master getWidth]] / $site))}]
+set placed {}
+foreach inst [$block getInsts] {
+    if {[$inst isPlaced]} {
+        lappend placed [concat [$inst getName] [lmap v [[$inst getBBox] getBox] {ord::dbu_to_microns $v}]]
+    }
+}
+set taps 0
+set single_rows [lsearch -all -inline -exact -index 1 [lmap r [$block getRows] {list $r [[$r getSite] getName]}] eghv_sc]
+foreach entry $single_rows {
+    set db_row [lindex $entry 0]
+    lassign [$db_row getOrigin] x0 y0
+    set columns [taps::columns [$db_row getSiteCount] $site $tap_sites [spec::get tap_pitch]]
+    foreach column $columns {
+        set name tap_[incr taps]
+        set x [expr {[ord::dbu_to_microns $x0] + $column * $site}]
+        set y [ord::dbu_to_microns $y0]
+        set box [list $x $y [expr {$x + $tap_sites * $site}] [expr {$y + $row}]]
+        if {[catch {taps::check_free $name $box $placed} message]} {
+            fail $message
+        }
+        set inst [odb::dbInst_create $block $tap_master $name]
+        $inst setOrient [$db_row getOrient]
+        $inst setLocation [ord::microns_to_dbu $x] [ord::microns_to_dbu $y]
+        $inst setPlacementStatus FIRM
+        lappend placed [concat $name $box]
+    }
+}
+puts "block: placed $taps eg_tap cells in [llength $single_rows] rows"
+
+# POWER GRID
+# pdngen takes a flipped row's bottom rail for VDD, which is wrong for a double-height row
+# (VSS on both edges), so those rows are taken out while the grid is built.
+set double_rows {}
+foreach db_row [$block getRows] {
+    if {[[$db_row getSite] getName] eq "eghv_dbl"} {
+        lappend double_rows [list [$db_row getName] [$db_row getSite] {*}[$db_row getOrigin] \
+            [$db_row getOrient] [$db_row getDirection] [$db_row getSiteCount] [$db_row getSpacing]]
+        odb::dbRow_destroy $db_row
+    }
+}
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -power VDD -ground VSS
+define_pdn_grid -name grid -voltage_domains CORE -pins Metal4
+add_pdn_stripe -grid grid -layer Metal1 -width [spec::get rail_width] -followpins
+add_pdn_stripe -grid grid -layer Metal4 -width 1.2 -pitch 18.0 -offset 4.0 -extend_to_boundary
+add_pdn_connect -grid grid -layers {Metal1 Metal4}
+pdngen
+foreach entry $double_rows {
+    lassign $entry name site x y orient direction count spacing
+    odb::dbRow_create $block $name $site $x $y $orient $direction $count $spacing
+}
+
+# PLACEMENT
+place_pins -hor_layers Metal3 -ver_layers Metal2
+global_placement -density 0.5
+detailed_placement
+filler_placement eg_fill_1
+check_placement -verbose
+
+# ROUTING
+set_routing_layers -signal Metal2-Metal4
+global_route
+detailed_route -output_drc [file join $out route_drc.rpt] -verbose 0
+set violations [detailed_route_num_drvs]
+if {$violations != 0} {
+    fail "detailed routing left $violations violations"
+}
+
+# OUTPUTS
+write_db [file join $out $design.odb]
+write_def [file join $out $design.def]
+write_verilog [file join $out $design.routed.v]
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $rcx_rules
+write_spef [file join $out $design.spef]
+
+set used 0.0
+set fillers 0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {[$master getName] eq "eg_fill_1"} {
+        incr fillers
+        continue
+    }
+    set used [expr {$used + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
+}
+puts [format "block: %d instances (%d of them eg_fill_1), die %.2f x %.2f um, core utilisation %.1f %% with taps, %d s" \
+    [llength [$block getInsts]] $fillers $die_w $die_h [expr {100.0 * $used / ($core_w * $core_h)}] [expr {[clock seconds] - $started}]]
+exit 0

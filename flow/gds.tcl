@@ -1,0 +1,31 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set design eghv_ctrl
+set def [file join $root build block $design.def]
+set gds [file join $root build block $design.gds]
+
+if {[catch {
+    if {![file readable $def]} {
+        error "no routed block build/block/$design.def (run make block)"
+    }
+    # Cells come from their own GDS, kept as read, so that the block holds exactly
+    # the layouts that were signed off, thick-oxide and implant hints included.
+    gds readonly true
+    foreach cell {eg_inv_1 eg_nand2_1 eg_tiel_1 eg_tap eg_fill_1} {
+        set file [file join $root build gds $cell.gds]
+        if {![file readable $file]} {
+            error "no cell layout build/gds/$cell.gds (run make cells)"
+        }
+        gds read $file
+    }
+    lef read [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+    def read $def
+    load $design
+    select top cell
+    gds write $gds
+} message]} {
+    puts stderr "gds: $message"
+    file delete -force $gds
+    exit 1
+}
+puts "gds: wrote build/block/$design.gds"
+quit -noprompt

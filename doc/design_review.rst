@@ -31,17 +31,17 @@ First review
      - A ptap centred on the VSS rail puts its pSD 0.12 um from the NMOS gates of the flipped row that shares the rail.
      - high
      - The ptap sits inside eg_tap and is strapped to VSS in Metal1. We moved it further than the plan (see the note below the table).
-     - The spec checks ``ptap_to_gates`` and ``ptap_to_flipped``, and signoff abutment. The routed block's DRC follows in step 1.
+     - The spec checks ``ptap_to_gates`` and ``ptap_to_flipped``, signoff abutment, and the DRC of the routed block eghv_ctrl, whose rows share rails in both flips.
    * - 4
      - OpenROAD-flow-scripts always resizes, buffers ports and builds a clock tree, and stops on a library with no buffer cell.
      - high
      - The block flow drives OpenROAD directly, with no resizer or clock tree step.
-     - signoff routed, once the block of step 1 is built.
+     - signoff routed on eghv_ctrl (DRC and LVS of the block).
    * - 5
      - Staggered taps meet a double-height cell every 10 um, so the storage cells cannot be placed.
      - high
      - eg_tap columns are aligned in every row at 36 um, and storage cells carry their own ties.
-     - The spec check ``tap_pitch`` (half the pitch within LU.a and LU.b) now. Block placement in step 1 and the storage cells in step 2.
+     - The spec check ``tap_pitch`` (half the pitch within LU.a and LU.b), the column tests in ``tests/flow.test``, and the DRC of eghv_ctrl, whose deck runs LU.a and LU.b. The storage cells with their own ties come in step 2.
    * - 6
      - The PMOS writers of the RHL cannot pull S4 low against W/L = 2.5 holders on weak-zero gates, and no test wrote the latch.
      - high
@@ -87,6 +87,8 @@ First review
      - low
      - Replaced by the aligned columns of item 5.
      - As item 5.
+
+The routed block showed one more fault of this kind. ``initialize_floorplan -additional_sites eghv_dbl`` adds double-height rows in both orientations, and pdngen took the bottom edge of a flipped double-height row for a VDD rail, which shorted VDD to VSS (found by the LVS of signoff routed). The flow takes those rows out while the grid is built and puts them back before placement.
 
 The ptap of item 3 sits at y = 0.19 to 0.53 um, not at 0.13 to 0.43 um as first planned. Two eg_tap cells in rows that share the VSS rail put their ptap implants 0.20 um apart at the planned height, against the 0.31 um of pSD.b, and the implant around a 0.30 um tall ptap was below the 0.25 um2 of pSD.k. At 0.19 um the implants of the two rows are 0.32 um apart, and the NMOS gates of the row below stay 0.46 um away (pSD.j1 asks 0.40 um). The tap contacts sit on the cell's centre line (x = 0.48 um), which is a site edge, instead of on the two site centres. Contacts at 0.24 and 0.72 um need the diffusion to reach within 0.09 um of the cell side, and two eg_tap cells side by side then failed Act.b. Every contact stays on the site grid, so the taps of two rows still land on each other or a whole site apart.
 

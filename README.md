@@ -41,18 +41,24 @@ The tests simulate the typical FO4 of eg_inv_1 again in ngspice with four real e
 
 Port order in every view is inputs, outputs, VDD, VSS. eg_tap carries its ntap on the VDD edge and its ptap just inside the VSS edge. Single-height logic cells are tapless, so eg_tap columns must be placed in every row at a pitch of at most 36 um.
 
+## Routed block
+
+`blocks/eghv_ctrl.v` is a four-bit match detector with a gated clock output and a constant-low output, written as structural Verilog so that eg_inv_1, eg_nand2_1 and eg_tiel_1 all appear and every instance reaches an output port. `flow/block.tcl` drives OpenROAD directly (no resizer and no clock tree, so the clock is routed as an ordinary net). It reads the kit's technology LEF, our site and cell LEFs and the typical Liberty, makes the tracks of the spec file, places eg_tap columns aligned in every row (one at each row start, one every 36 um, and one at the row end where a device would otherwise be more than 18 um from a tie), builds the power grid on the Metal1 rails with Metal4 straps, places, fills with eg_fill_1 and routes on Metal2 to Metal4. `flow/gds.tcl` has Magic read the DEF over the cells' own GDS and write the block's GDS. `flow/timing.tcl` times the routed netlist at tt and ss in OpenSTA with the OpenRCX parasitics, and `make views-commit` copies that report to `reports/eghv_ctrl_timing.rpt`.
+
+The double-height rows that `initialize_floorplan -additional_sites eghv_dbl` adds are taken out while pdngen builds the rails and put back afterwards. pdngen gives a flipped row VDD on its bottom edge, which is wrong for a double-height row with VSS on both edges, and the first grid shorted VDD to VSS that way.
+
 ## Building and checking
 
 The two commands are:
 
 ```
-make          # every view into build/: layouts, GDS, LEF, Liberty, Verilog
+make          # every view into build/: layouts, GDS, LEF, Liberty, Verilog, the routed block
 make check    # the tcltest suite, then signoff run signoff/eghv.toml
 ```
 
-`make views-commit` copies the rebuilt LEF, Liberty and Verilog views over the committed ones in `lef/`, `lib/` and `verilog/`. sign-off compares each pair on every run, so a change to a layout, a schematic or the characteriser must be followed by it.
+`make views-commit` copies the rebuilt LEF, Liberty and Verilog views over the committed ones in `lef/`, `lib/` and `verilog/`, and the block's timing report into `reports/`. sign-off compares each pair on every run, so a change to a layout, a schematic or the characteriser must be followed by it.
 
-The build needs the IHP SG13G2 kit under `PDK_ROOT`, Magic, ngspice and KLayout, and tclsh with tcllib. `.ci/run` installs the Debian packages among these and stops with a message when a tool of the machine image is missing.
+The build needs the IHP SG13G2 kit under `PDK_ROOT`, Magic, ngspice, KLayout, OpenROAD with OpenSTA, Icarus Verilog for the tests, and tclsh with tcllib. The block flow also reads the kit's OpenRCX rules from the OpenROAD platform of ihp-sg13g2 under `FLOW_HOME`. `.ci/run` installs the Debian packages among these and stops with a message when a tool of the machine image is missing.
 
 ## Sign-off
 
@@ -70,6 +76,9 @@ The project's sign-off is the command `signoff`, a tool the project needs but do
 | lib/ | committed Liberty at tt and ss |
 | verilog/ | committed Verilog models and their generator |
 | benches/ | ngspice decks that signoff runs on the extracted cells |
+| blocks/ | the routed test block: netlist, constraints and floorplan |
+| flow/ | OpenROAD, OpenSTA and Magic scripts for the block |
+| reports/ | committed block timing report |
 | signoff/ | configuration, locked specification and the pending list |
 | tests/ | the tcltest suite (tests/all.tcl), with its inputs in tests/cases/ |
 | doc/ | design notes, among them the design review table |

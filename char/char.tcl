@@ -82,6 +82,17 @@ proc char::schematic_ports {file} {
     return $result
 }
 
+# Inputs and outputs of a port list from schematic_ports
+proc char::split_ports {ports} {
+    set inputs {}
+    set outputs {}
+    foreach {port direction} $ports {
+        if {$direction eq "input"} {lappend inputs $port}
+        if {$direction eq "output"} {lappend outputs $port}
+    }
+    return [list $inputs $outputs]
+}
+
 # BOOLEAN FUNCTIONS
 proc char::evaluate {expression values} {
     set text [string map {" " ""} $expression]

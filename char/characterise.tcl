@@ -276,12 +276,7 @@ proc char::characterise {cell corner} {
         error "char: no extracted netlist build/extracted/$cell.spice (run signoff extract)"
     }
     set ports [char::schematic_ports [file join $root cdl $cell.cdl]]
-    set inputs {}
-    set outputs {}
-    foreach {port direction} $ports {
-        if {$direction eq "input"} {lappend inputs $port}
-        if {$direction eq "output"} {lappend outputs $port}
-    }
+    lassign [char::split_ports $ports] inputs outputs
     set functions [char::outputs $cell]
     foreach output $outputs {
         if {![dict exists $functions $output]} {

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the library was reviewed before any cell was drawn, and a second reading of the plan and the specification added four cases. This table gives each finding with its fix and the test or run that covers it. Where the covering part is not built yet, the row names the step that brings it, and the part stands on the pending list (``signoff/pending``) until then.
+Before any cell was drawn, three readings of the plan each looked for one kind of failure (Design review of the architecture), and a later reading of the plan and the specification added four cases. This table gives each finding with its fix and the test or run that covers it. Where the covering part is not built yet, the row names the step that brings it, and the part stands on the pending list (``signoff/pending``) until then.
 
 Steps are those of the plan. Step 1 is the row template with eg_inv_1, eg_nand2_1, eg_tiel_1, eg_tap and eg_fill_1, their timing models and a routed block. Step 2 brings eg_rhllat_1 with its transcription test, upset engine and layout QA. Step 3 brings eg_dlat_1 and the reference bench.
 

@@ -32,12 +32,7 @@ proc vgen::module {cell liberty_file liberty} {
         return [join $lines \n]
     }
     set ports [char::schematic_ports [file join $::root cdl $cell.cdl]]
-    set inputs {}
-    set outputs {}
-    foreach {port direction} $ports {
-        if {$direction eq "input"} {lappend inputs $port}
-        if {$direction eq "output"} {lappend outputs $port}
-    }
+    lassign [char::split_ports $ports] inputs outputs
     set functions [char::outputs $cell]
     lappend lines "module $cell ([join [concat $inputs $outputs] {, }]);"
     foreach port $inputs {

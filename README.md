@@ -8,7 +8,7 @@ Each cell has a CDL schematic in `cdl/` and a Magic Tcl script in `layout/` that
 
 | cell | sites | size (um) | area (um2) | function | devices (W/L in um) |
 |---|---|---|---|---|---|
-| eg_inv_1 | 3 | 1.44 x 3.78 | 5.4432 | Y = !A | NMOS 0.30/0.45, PMOS 0.90/0.45 |
+| eg_inv_1 | 3 | 1.44 x 3.78 | 5.4432 | Y = !A | NMOS 0.30/0.45, PMOS 0.90/0.45; switching threshold 1.601 V at tt, 1.485 V at ss |
 | eg_nand2_1 | 5 | 2.40 x 3.78 | 9.0720 | Y = !(A & B) | series NMOS 0.60/0.45 (B next to Y), parallel PMOS 0.90/0.45 |
 | eg_tiel_1 | 3 | 1.44 x 3.78 | 5.4432 | L_LO = 0 | NMOS 0.30/0.45 gated by HI, PMOS 0.30/0.45 gated by L_LO |
 | eg_tap | 2 | 0.96 x 3.78 | 3.6288 | NWell tie to VDD, substrate tie to VSS | none |
@@ -44,6 +44,8 @@ Port order in every view is inputs, outputs, VDD, VSS. eg_tap carries its ntap o
 ## Routed block
 
 `blocks/eghv_ctrl.v` is a four-bit match detector with a gated clock output and a constant-low output, written as structural Verilog so that eg_inv_1, eg_nand2_1 and eg_tiel_1 all appear and every instance reaches an output port. `flow/block.tcl` drives OpenROAD directly (no resizer and no clock tree, so the clock is routed as an ordinary net). It reads the kit's technology LEF, our site and cell LEFs and the typical Liberty, makes the tracks of the spec file, places eg_tap columns aligned in every row (one at each row start, one every 36 um, and one at the row end where a device would otherwise be more than 18 um from a tie), builds the power grid on the Metal1 rails with Metal4 straps, places, fills with eg_fill_1 and routes on Metal2 to Metal4. `flow/gds.tcl` has Magic read the DEF over the cells' own GDS and write the block's GDS. `flow/timing.tcl` times the routed netlist at tt and ss in OpenSTA with the OpenRCX parasitics, and `make views-commit` copies that report to `reports/eghv_ctrl_timing.rpt`.
+
+The block has 29 logic instances (20 eg_nand2_1, 8 eg_inv_1, 1 eg_tiel_1), 12 eg_tap in two columns of six rows and 209 eg_fill_1, in a die of 34.56 x 30.24 um. The taps and logic cover 273.98 um2 of the 28.80 x 22.68 um core (653.18 um2), a utilisation of 41.9 % that the flow prints and the cell count gives by hand as well. These figures and the slacks in the report come from `make block` and `make timing`.
 
 The double-height rows that `initialize_floorplan -additional_sites eghv_dbl` adds are taken out while pdngen builds the rails and put back afterwards. pdngen gives a flipped row VDD on its bottom edge, which is wrong for a double-height row with VSS on both edges, and the first grid shorted VDD to VSS that way.
 

@@ -34,13 +34,25 @@ proc spec::is_number {text} {
 }
 
 # READING
+# A file that fails leaves no values behind, so that no reader goes on with half a spec
 proc spec::load {file} {
+    variable values
+    variable corners
+    set values [dict create]
+    set corners [dict create]
+    if {[catch {spec::_read $file} message]} {
+        set values [dict create]
+        set corners [dict create]
+        error $message
+    }
+    return $values
+}
+
+proc spec::_read {file} {
     variable values
     variable corners
     variable forms
     variable corner_keys
-    set values [dict create]
-    set corners [dict create]
     if {![file readable $file]} {
         error "spec: cannot read $file"
     }
@@ -52,8 +64,6 @@ proc spec::load {file} {
     set failed [catch {$reader eval $text} message]
     interp delete $reader
     if {$failed} {
-        set values [dict create]
-        set corners [dict create]
         error "spec: $file: $message"
     }
 

@@ -242,5 +242,13 @@ foreach {name setting message} $roots {
     } -returnCodes error -match glob -result $message
 }
 
+# STATE AFTER A FAILED LOAD
+test spec-load-failed-clears {a spec that fails after reading leaves no values behind} -body {
+    spec::load $real_file
+    set file [makeFile [edited {^value gate_length.*$} ""] missing_gate.tcl]
+    catch {spec::load $file}
+    list [catch {spec::get site_width} message] $message
+} -result {1 {spec: no value site_width (was spec::load called?)}}
+
 cleanupTests
 file delete -force $scratch

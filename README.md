@@ -37,6 +37,15 @@ FO4 delays below come from `tclsh char/fo4.tcl LIBERTY CELL A Y`, which loads th
 | eg_inv_1 | 169.1 | 252.8 | sg13g2_inv_1: 61.3 |
 | eg_nand2_1 (A to Y) | 181.2 | 278.4 | sg13g2_nand2_1: 86.3 |
 
+Power is compared in the same way, from the typical Liberty files. Leakage is the cell's mean over its input states, and the internal energy is rise_power plus fall_power at the first slew index and a 1 fF load (0.05 ns here, 0.0186 ns in the kit).
+
+| cell | leakage (pW) | internal energy (fJ) | kit cell at 1.2 V | kit leakage (pW) | kit internal energy (fJ) |
+|---|---|---|---|---|---|
+| eg_inv_1 | 0.264 | 15.7 | sg13g2_inv_1 | 63.0 | 3.07 |
+| eg_nand2_1 | 0.304 | 33.0 | sg13g2_nand2_1 | 81.2 | 4.02 |
+
+The thick-oxide cells leak two orders of magnitude less at tt and spend about five to eight times the energy, roughly the square of the supply ratio (7.6).
+
 The tests simulate the typical FO4 of eg_inv_1 again in ngspice with four real eg_inv_1 loads, and the two agree within 10 % (ngspice gives 160 ps, the gates' Miller charge differing from a fixed capacitor).
 
 Port order in every view is inputs, outputs, VDD, VSS. eg_tap carries its ntap on the VDD edge and its ptap just inside the VSS edge. Single-height logic cells are tapless, so eg_tap columns must be placed in every row at a pitch of at most 36 um.

@@ -7,8 +7,9 @@ if {[catch {
     if {![file readable $def]} {
         error "no routed block build/block/$design.def (run make block)"
     }
-    # Cells come from their own GDS, kept as read, so that the block holds exactly
-    # the layouts that were signed off, thick-oxide and implant hints included.
+    # Cells come from their own GDS, kept as read. This Magic saves mask hints into a .mag
+    # by name only, without their rectangles, so a block built from build/mag would lose
+    # the NWell, pSD and ThickGateOx bands.
     gds readonly true
     foreach cell {eg_inv_1 eg_nand2_1 eg_tiel_1 eg_tap eg_fill_1} {
         set file [file join $root build gds $cell.gds]

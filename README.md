@@ -21,10 +21,10 @@ The PMOS of eg_inv_1 fills the whole 0.90 um PMOS band, and the NMOS is the narr
 | figure (extracted eg_inv_1) | tt, 3.3 V, 25 C | ss, 3.0 V, 125 C |
 |---|---|---|
 | switching threshold | 1.601 V | 1.485 V |
-| FO4 fall delay | 130.2 ps | 190.9 ps |
-| FO4 rise delay | 132.0 ps | 199.6 ps |
+| fall delay into four eg_inv_1 | 130.2 ps | 190.9 ps |
+| rise delay into four eg_inv_1 | 132.0 ps | 199.6 ps |
 
-These were printed by the benches `inv_threshold` and `inv_fo4` in `signoff sim signoff/eghv.toml` (the FO4 input edge comes from two eg_inv_1 stages). `signoff run` records them as stretch rows, which gate nothing.
+These were printed by the benches `inv_threshold` and `inv_fo4` in `signoff sim signoff/eghv.toml`. The input edge of `inv_fo4` comes from a chain of two eg_inv_1 with fanout one, which is sharper than the FO4 edge used in the next section, so these delays are lower. `signoff run` records them as stretch rows, which gate nothing.
 
 ## Timing models
 
@@ -46,7 +46,7 @@ Power is compared in the same way, from the typical Liberty files. Leakage is th
 
 The thick-oxide cells leak two orders of magnitude less at tt and spend about five to eight times the energy, roughly the square of the supply ratio (7.6).
 
-The tests simulate the typical FO4 of eg_inv_1 again in ngspice with four real eg_inv_1 loads, and the two agree within 10 % (ngspice gives 160 ps, the gates' Miller charge differing from a fixed capacitor).
+The test `fo4-second-simulation` simulates the typical FO4 of eg_inv_1 again in ngspice, with four real eg_inv_1 loads and a straight ramp at the edge that the tables give, and requires the two to agree within 10 %.
 
 Port order in every view is inputs, outputs, VDD, VSS. eg_tap carries its ntap on the VDD edge and its ptap just inside the VSS edge. Single-height logic cells are tapless, so eg_tap columns must be placed in every row at a pitch of at most 36 um.
 
@@ -67,7 +67,7 @@ make          # every view into build/: layouts, GDS, LEF, Liberty, Verilog, the
 make check    # the tcltest suite, then signoff run signoff/eghv.toml
 ```
 
-`make views-commit` copies the rebuilt LEF, Liberty and Verilog views over the committed ones in `lef/`, `lib/` and `verilog/`, and the block's timing report into `reports/`. sign-off compares each pair on every run, so a change to a layout, a schematic or the characteriser must be followed by it.
+`make views-commit` copies the rebuilt LEF, Liberty and Verilog views over the committed ones in `lef/`, `lib/` and `verilog/`, and the block's timing report into `reports/`. signoff compares each pair on every run, so a change to a layout, a schematic or the characteriser must be followed by it.
 
 The build needs the IHP SG13G2 kit under `PDK_ROOT`, Magic, ngspice, KLayout, OpenROAD with OpenSTA, Icarus Verilog for the tests, and tclsh with tcllib. The block flow also reads the kit's OpenRCX rules from the OpenROAD platform of ihp-sg13g2 under `FLOW_HOME`. `.ci/run` installs the Debian packages among these and stops with a message when a tool of the machine image is missing.
 

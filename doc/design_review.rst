@@ -88,9 +88,9 @@ First review
      - Replaced by the aligned columns of item 5.
      - As item 5.
 
-The routed block showed one more fault of this kind. ``initialize_floorplan -additional_sites eghv_dbl`` adds double-height rows in both orientations, and pdngen took the bottom edge of a flipped double-height row for a VDD rail, which shorted VDD to VSS (found by the LVS of signoff routed). The flow takes those rows out while the grid is built and puts them back before placement.
-
 The ptap of item 3 sits at y = 0.19 to 0.53 um, not at 0.13 to 0.43 um as first planned. Two eg_tap cells in rows that share the VSS rail put their ptap implants 0.20 um apart at the planned height, against the 0.31 um of pSD.b, and the implant around a 0.30 um tall ptap was below the 0.25 um2 of pSD.k. At 0.19 um the implants of the two rows are 0.32 um apart, and the NMOS gates of the row below stay 0.46 um away (pSD.j1 asks 0.40 um). The tap contacts sit on the cell's centre line (x = 0.48 um), which is a site edge, instead of on the two site centres. Contacts at 0.24 and 0.72 um need the diffusion to reach within 0.09 um of the cell side, and two eg_tap cells side by side then failed Act.b. Every contact stays on the site grid, so the taps of two rows still land on each other or a whole site apart.
+
+The routed block showed one more fault, which the first review did not list. ``initialize_floorplan -additional_sites eghv_dbl`` adds double-height rows in both orientations, and pdngen took the bottom edge of a flipped double-height row for a VDD rail, which shorted VDD to VSS (found by the LVS of signoff routed). The flow takes those rows out while the grid is built and puts them back before placement.
 
 Second review
 -------------

@@ -1,12 +1,13 @@
 # eghv-hardcells build
-CELLS    := eg_inv_1 eg_nand2_1 eg_tiel_1 eg_tap eg_fill_1
+CELLS    := $(shell awk '$$1 == "function" || $$1 == "physical" {print $$2}' char/cells.tcl | awk '!seen[$$0]++')
 KIT_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(KIT_RC)
 TCLSH    := tclsh
 SIGNOFF  := signoff
 CONFIG   := signoff/eghv.toml
 
-LOGIC    := eg_inv_1 eg_nand2_1 eg_tiel_1
+$(if $(CELLS),,$(error make: char/cells.tcl lists no cells, or cannot be read))
+LOGIC    := $(shell awk '$$1 == "function" {print $$2}' char/cells.tcl | awk '!seen[$$0]++')
 LIB_TT   := build/lib/eghv_typ_3p30V_25C.lib
 LIB_SS   := build/lib/eghv_slow_3p00V_125C.lib
 
@@ -79,7 +80,7 @@ build/verilog/%.v: verilog/gen.tcl char/cells.tcl $(LIB_TT)
 # The block is built from the committed LEF and Liberty, which signoff holds equal to the rebuilt ones.
 block: $(BLOCK).odb $(BLOCK).gds
 
-$(BLOCK).odb: flow/block.tcl flow/taps.tcl blocks/eghv_ctrl.v blocks/eghv_ctrl.sdc blocks/eghv_ctrl.tcl \
+$(BLOCK).odb: flow/block.tcl flow/taps.tcl char/cells.tcl blocks/eghv_ctrl.v blocks/eghv_ctrl.sdc blocks/eghv_ctrl.tcl \
 		$(wildcard lef/*.lef) $(wildcard lib/*.lib) spec/eghv.tcl spec/load.tcl
 	@mkdir -p build/logs
 	@start=$$(date +%s); $(OPENROAD) flow/block.tcl > build/logs/block.log 2>&1 \

@@ -2,6 +2,7 @@ namespace eval char {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable functions [dict create]
     variable physical {}
+    variable names {}   ;# every cell of char/cells.tcl, in its order
     variable settle_share 0.10   ;# an output must end within this share of the supply from its rail
 }
 
@@ -17,6 +18,7 @@ proc char::load_cells {{file ""}} {
     }
     set functions [dict create]
     set physical {}
+    set char::names {}
     set reader [spec::reader {function char::_function physical char::_physical}]
     set channel [open $file r]
     set text [read $channel]
@@ -30,12 +32,27 @@ proc char::load_cells {{file ""}} {
 
 proc char::_function {cell pin expression} {
     variable functions
+    char::_name $cell
     dict set functions $cell $pin $expression
 }
 
 proc char::_physical {cell} {
     variable physical
+    char::_name $cell
     lappend physical $cell
+}
+
+proc char::_name {cell} {
+    variable names
+    if {$cell ni $names} {
+        lappend names $cell
+    }
+}
+
+# Every cell of the library, as char/cells.tcl lists them
+proc char::cells {} {
+    variable names
+    return $names
 }
 
 proc char::is_physical {cell} {

@@ -1,10 +1,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root spec load.tcl]
 source [file join $root flow taps.tcl]
+source [file join $root char char.tcl]
 
 set design eghv_ctrl
 set out [file join $root build block]
-set cells {eg_inv_1 eg_nand2_1 eg_tiel_1 eg_tap eg_fill_1}
 
 proc fail {message} {
     global out design
@@ -21,9 +21,13 @@ proc need {path} {
 }
 
 # INPUTS
-if {[catch {spec::init [file join $root spec eghv.tcl]} message]} {
+if {[catch {
+    spec::init [file join $root spec eghv.tcl]
+    char::load_cells
+} message]} {
     fail $message
 }
+set cells [char::cells]
 if {![info exists env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
 }

@@ -1,4 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char char.tcl]
 set design eghv_ctrl
 set def [file join $root build block $design.def]
 set gds [file join $root build block $design.gds]
@@ -11,7 +12,8 @@ if {[catch {
     # by name only, without their rectangles, so a block built from build/mag would lose
     # the NWell, pSD and ThickGateOx bands.
     gds readonly true
-    foreach cell {eg_inv_1 eg_nand2_1 eg_tiel_1 eg_tap eg_fill_1} {
+    char::load_cells
+    foreach cell [char::cells] {
         set file [file join $root build gds $cell.gds]
         if {![file readable $file]} {
             error "no cell layout build/gds/$cell.gds (run make cells)"

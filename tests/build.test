@@ -1,26 +1,14 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set kit_rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
-# A copy of the sources, so that a bad spec never touches the work tree
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] eghv_build_test_[pid]]
-proc scratch_copy {} {
-    global root scratch
-    set dir [file join $scratch copy[incr ::copies]]
-    file delete -force $dir
-    file mkdir $dir
-    foreach folder {spec layout lef} {
-        file copy [file join $root $folder] [file join $dir $folder]
-    }
-    return $dir
-}
-set copies 0
+set scratch [scratch_dir build]
+set folders {spec layout lef char}
 
 proc run_tool {dir args} {
-    set failed [catch {exec {*}$args 2>@1} output]
-    return [list $failed $output]
+    run_command {*}$args
 }
 
 proc magic_run {dir script cell} {
@@ -41,13 +29,13 @@ proc garble {dir key value} {
 
 # LAYOUT DRIVER
 test build-unknown-cell {an unknown cell name is refused and writes nothing} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     lassign [magic_run $dir layout/build.tcl eg_nosuch_1] failed output
     list $failed [regexp {unknown cell 'eg_nosuch_1'} $output] [file exists [file join $dir build mag eg_nosuch_1.mag]]
 } -result {1 1 0}
 
 test build-garbled-spec {a garbled spec value stops the layout and leaves no cell} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     garble $dir pmos_top 3.2x
     lassign [magic_run $dir layout/build.tcl eg_inv_1] failed output
     list $failed [regexp {pmos_top is garbled} $output] \
@@ -55,31 +43,29 @@ test build-garbled-spec {a garbled spec value stops the layout and leaves no cel
 } -result {1 1 0 0}
 
 test build-rule-break {a spec value past a kit rule stops the layout} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     garble $dir pmos_top 3.21
     lassign [magic_run $dir layout/build.tcl eg_inv_1] failed output
     list $failed [regexp {pmos_to_psd breaks pSD.i1} $output] [file exists [file join $dir build mag eg_inv_1.mag]]
 } -result {1 1 0}
 
 test build-good-cell {the copy builds eg_fill_1 with the real spec} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     lassign [magic_run $dir layout/build.tcl eg_fill_1] failed output
     list $failed [file exists [file join $dir build mag eg_fill_1.mag]] [file exists [file join $dir build gds eg_fill_1.gds]]
 } -result {0 1 1}
 
 # LEF DRIVERS
 test lef-no-layout {lef/write.tcl refuses a cell with no built layout} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     lassign [magic_run $dir lef/write.tcl eg_inv_1] failed output
     list $failed [regexp {no layout build/mag/eg_inv_1.mag} $output] [file exists [file join $dir build lef eg_inv_1.lef]]
 } -result {1 1 0}
 
 test sites-garbled-spec {lef/sites.tcl refuses a missing spec value and writes no LEF} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     set file [file join $dir spec eghv.tcl]
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $file]
     regsub -line {^value site_width .*$} $text "" text
     set channel [open $file w]
     puts -nonewline $channel $text
@@ -89,7 +75,7 @@ test sites-garbled-spec {lef/sites.tcl refuses a missing spec value and writes n
 } -result {1 1 0}
 
 test sites-no-kit {lef/sites.tcl stops when PDK_ROOT is unset} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     set saved $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)
     lassign [run_tool $dir tclsh [file join $dir lef sites.tcl]] failed output
@@ -98,19 +84,25 @@ test sites-no-kit {lef/sites.tcl stops when PDK_ROOT is unset} -body {
 } -result {1 1 0}
 
 test make-no-kit {make cells stops with a message when PDK_ROOT is unset} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     file copy [file join $root Makefile] $dir
     lassign [run_tool $dir env -u PDK_ROOT make -C $dir cells] failed output
     list $failed [regexp {PDK_ROOT is not set} $output] [llength [glob -nocomplain [file join $dir build mag *.mag]]]
 } -result {1 1 0}
 
+test make-no-cell-list {make stops with a message when char/cells.tcl is missing} -body {
+    set dir [scratch_copy $scratch $folders]
+    file copy [file join $root Makefile] $dir
+    file delete [file join $dir char cells.tcl]
+    lassign [run_tool $dir make -C $dir cells] failed output
+    list $failed [regexp {char/cells.tcl lists no cells} $output] [llength [glob -nocomplain [file join $dir build mag *.mag]]]
+} -result {1 1 0}
+
 # SITES LEF CONTENT
 test sites-content {the site LEF carries both sites at the spec's sizes} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     lassign [run_tool $dir tclsh [file join $dir lef sites.tcl]] failed output
-    set channel [open [file join $dir build lef eghv_sites.lef] r]
-    set text [read $channel]
-    close $channel
+    set text [read_text [file join $dir build lef eghv_sites.lef]]
     list $failed [regexp {SITE eghv_sc\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE 0.480 BY 3.780 ;} $text] \
         [regexp {SITE eghv_dbl\s+CLASS CORE ;\s+SYMMETRY X Y ;\s+SIZE 0.480 BY 7.560 ;} $text]
 } -result {0 1 1}

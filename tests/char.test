@@ -1,18 +1,12 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root char char.tcl]
 spec::init [file join $root spec eghv.tcl]
 char::load_cells
 set cases [file join $root tests cases]
 
-proc read_text {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # FUNCTIONS AND ARCS
 test char-evaluate {Liberty operators evaluate as Boolean algebra} -body {
@@ -46,6 +40,12 @@ test char-arcs-xor {an XOR input is non-unate with two side states} -body {
 test char-arcs-constant {a tie output has no arc} -body {
     char::arcs {} 0 L_LO
 } -result {}
+
+test char-cells-config {the sign-off configuration lists exactly the cells of char/cells.tcl, in order} -body {
+    regexp -line {^cells = \[(.*)\]$} [read_text [file join $root signoff eghv.toml]] -> listed
+    set listed [string map {\" "" , ""} $listed]
+    expr {$listed eq [char::cells] ? "same" : "signoff lists {$listed}, char/cells.tcl {[char::cells]}"}
+} -result same
 
 # SCHEMATIC PORTS
 test char-ports {ports come in the schematic's order with their directions} -body {
@@ -136,38 +136,27 @@ test char-table-missing {a missing table fails} -body {
 } -returnCodes error -result {char: no cell_nosuch table for eg_inv_1/Y from A}
 
 # COMMAND LINES ON A SCRATCH COPY
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] eghv_char_test_[pid]]
-proc scratch_copy {} {
-    global root scratch
-    set dir [file join $scratch copy[incr ::copies]]
-    file mkdir $dir
-    foreach folder {spec char cdl} {
-        file copy [file join $root $folder] [file join $dir $folder]
-    }
-    return $dir
-}
-set copies 0
+set scratch [scratch_dir char]
+set folders {spec char cdl}
 
 proc run_script {dir args} {
-    set failed [catch {exec tclsh {*}$args 2>@1} output]
-    regsub {\nchild process exited abnormally$} $output {} output
-    return [list $failed $output]
+    run_command tclsh {*}$args
 }
 
 test char-cli-unknown-cell {an unknown cell is refused} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     lassign [run_script $dir [file join $dir char characterise.tcl] eg_nosuch_1 tt] failed output
     list $failed $output
 } -result {1 {char: unknown cell 'eg_nosuch_1' (no cdl/eg_nosuch_1.cdl)}}
 
 test char-cli-unknown-corner {an unknown corner is refused} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     lassign [run_script $dir [file join $dir char characterise.tcl] eg_inv_1 ff] failed output
     list $failed $output
 } -result {1 {char: unknown corner 'ff' (known: tt ss)}}
 
 test char-cli-no-netlist {a logic cell with no extracted netlist is refused and leaves no fragment} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     file mkdir [file join $dir build lef]
     file copy [file join $root lef eg_inv_1.lef] [file join $dir build lef]
     lassign [run_script $dir [file join $dir char characterise.tcl] eg_inv_1 tt] failed output
@@ -175,7 +164,7 @@ test char-cli-no-netlist {a logic cell with no extracted netlist is refused and 
 } -result {1 {char: no extracted netlist build/extracted/eg_inv_1.spice (run signoff extract)} 0}
 
 test char-cli-physical {a tap cell carries its area only} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     file mkdir [file join $dir build lef]
     file copy [file join $root lef eg_tap.lef] [file join $dir build lef]
     lassign [run_script $dir [file join $dir char characterise.tcl] eg_tap ss] failed output
@@ -186,13 +175,13 @@ test char-cli-physical {a tap cell carries its area only} -body {
 }}
 
 test merge-no-fragment {merge refuses a cell with no fragment} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     lassign [run_script $dir [file join $dir char merge.tcl] tt eg_inv_1] failed output
     list $failed $output [file exists [file join $dir build lib eghv_typ_3p30V_25C.lib]]
 } -result {1 {merge: no fragment build/char/tt/eg_inv_1.lib (characterise eg_inv_1 at tt first)} 0}
 
 test merge-cut-fragment {merge refuses a fragment that is cut off} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     file mkdir [file join $dir build char tt]
     set channel [open [file join $dir build char tt eg_inv_1.lib] w]
     puts $channel "  cell (eg_inv_1) \{\n    area : 5.4432;"
@@ -202,7 +191,7 @@ test merge-cut-fragment {merge refuses a fragment that is cut off} -body {
 } -result {1 {merge: fragment build/char/tt/eg_inv_1.lib is cut off or garbled} 0}
 
 test merge-header {a merged library carries the corner's conditions and thresholds} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     file mkdir [file join $dir build char ss]
     set channel [open [file join $dir build char ss eg_fill_1.lib] w]
     puts $channel "  cell (eg_fill_1) \{\n    area : 1.8144;\n  \}"

@@ -1,7 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root flow taps.tcl]
 
 # TAP COLUMNS
@@ -52,53 +52,42 @@ test taps-touching {a tap that only abuts a placed instance is accepted} -body {
 } -result {}
 
 # FLOW ON A SCRATCH COPY
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] eghv_flow_test_[pid]]
-proc scratch_copy {} {
-    global root scratch
-    set dir [file join $scratch copy[incr ::copies]]
-    file mkdir $dir
-    foreach folder {spec flow blocks lef lib} {
-        file copy [file join $root $folder] [file join $dir $folder]
-    }
-    return $dir
-}
-set copies 0
+set scratch [scratch_dir flow]
+set folders {spec char flow blocks lef lib}
 
 proc run_flow {dir} {
-    set failed [catch {exec openroad -no_init -no_splash -exit [file join $dir flow block.tcl] 2>@1} output]
+    lassign [run_command openroad -no_init -no_splash -exit [file join $dir flow block.tcl]] failed output
     set lines [lsearch -all -inline [split $output \n] {block: *}]
     return [list $failed [join $lines \n] [file exists [file join $dir build block eghv_ctrl.odb]]]
 }
 
 proc edit_file {file from to} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $file]
     set channel [open $file w]
     puts -nonewline $channel [string map [list $from $to] $text]
     close $channel
 }
 
 test flow-unknown-cell {a netlist naming a cell the library lacks is refused} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     edit_file [file join $dir blocks eghv_ctrl.v] {eg_inv_1 u_m } {eg_nor2_1 u_m }
     run_flow $dir
 } -match glob -result {1 {block: the netlist cannot be linked to the library:*} 0}
 
 test flow-missing-lef {a missing cell LEF is refused} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     file delete [file join $dir lef eg_tap.lef]
     run_flow $dir
 } -match glob -result {1 {block: missing input */lef/eg_tap.lef} 0}
 
 test flow-missing-liberty {a missing Liberty file is refused} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     file delete [file join $dir lib eghv_typ_3p30V_25C.lib]
     run_flow $dir
 } -match glob -result {1 {block: missing input */lib/eghv_typ_3p30V_25C.lib} 0}
 
 test flow-small-die {a core too small for the netlist is refused} -body {
-    set dir [scratch_copy]
+    set dir [scratch_copy $scratch $folders]
     edit_file [file join $dir blocks eghv_ctrl.tcl] {set core_sites 60} {set core_sites 24}
     edit_file [file join $dir blocks eghv_ctrl.tcl] {set core_rows 6} {set core_rows 2}
     run_flow $dir

@@ -1,17 +1,11 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root char characterise.tcl]
 source [file join $root char fo4.tcl]
 spec::init [file join $root spec eghv.tcl]
 
-proc read_text {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 set index1 {0.1 0.3}
 set index2 {0.01 0.03}
@@ -55,7 +49,7 @@ test fo4-no-cell {a missing cell is refused} -body {
 # driven by a straight ramp at the fixed-point edge.
 test fo4-second-simulation {the typical FO4 of eg_inv_1 agrees with ngspice on four real loads within 10 %} -body {
     lassign [fo4::delay [read_text [file join $root lib eghv_typ_3p30V_25C.lib]] eg_inv_1 A Y] load slew rise fall mean
-    set dir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] eghv_fo4_test_[pid]]
+    set dir [scratch_dir fo4]
     file mkdir $dir
     char::spiceinit $dir
     set netlist [file join $root build extracted eg_inv_1.spice]

@@ -2,22 +2,16 @@ package require tcltest
 namespace import ::tcltest::*
 tcltest::configure {*}$argv
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set cases [file join $root tests cases]
 set real_file [file join $root spec eghv.tcl]
 source [file join $root spec load.tcl]
 
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] eghv_spec_test_[pid]]
+set scratch [scratch_dir spec]
 file mkdir $scratch
 tcltest::configure -tmpdir $scratch
 
-proc read_file {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-set real_text [read_file $real_file]
+set real_text [read_text $real_file]
 
 # SPEC VARIANTS
 proc edited {pattern replacement} {
@@ -36,7 +30,7 @@ proc appended {line} {
 }
 
 proc case_text {name} {
-    read_file [file join $::cases $name]
+    read_text [file join $::cases $name]
 }
 
 # The checks that refuse a spec text, sorted, or the message of any other failure
@@ -196,7 +190,7 @@ test spec-load-no-file {a spec file that does not exist is refused} -body {
 
 # KIT RULE TABLE
 proc kit_table {} {
-    read_file [spec::rule_file]
+    read_text [spec::rule_file]
 }
 
 #   name             table                                              message

@@ -1,14 +1,8 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-proc read_text {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # SECOND READING OF LIBERTY
 # A small group parser, apart from the generator's own reader: it turns the text into

@@ -1,20 +1,20 @@
 # eghv-hardcells build
-CELLS    := $(shell awk '$$1 == "function" || $$1 == "physical" {print $$2}' char/cells.tcl | awk '!seen[$$0]++')
+CELLS    := $(shell awk '$$1 == "function" || $$1 == "physical" {print $$2}' spec/cells.tcl | awk '!seen[$$0]++')
 KIT_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(KIT_RC)
 TCLSH    := tclsh
 SIGNOFF  := signoff
 CONFIG   := signoff/eghv.toml
 
-$(if $(CELLS),,$(error make: char/cells.tcl lists no cells, or cannot be read))
-LOGIC    := $(shell awk '$$1 == "function" {print $$2}' char/cells.tcl | awk '!seen[$$0]++')
+$(if $(CELLS),,$(error make: spec/cells.tcl lists no cells, or cannot be read))
+LOGIC    := $(shell awk '$$1 == "function" {print $$2}' spec/cells.tcl | awk '!seen[$$0]++')
 LIB_TT   := build/lib/eghv_typ_3p30V_25C.lib
 LIB_SS   := build/lib/eghv_slow_3p00V_125C.lib
 
 MAG      := $(CELLS:%=build/mag/%.mag)
 LEF      := $(CELLS:%=build/lef/%.lef) build/lef/eghv_sites.lef
 VERILOG  := $(CELLS:%=build/verilog/%.v)
-CHAR_SRC := char/characterise.tcl char/char.tcl char/cells.tcl spec/eghv.tcl spec/load.tcl
+CHAR_SRC := char/characterise.tcl char/char.tcl char/ngspice.tcl spec/cells.tcl spec/eghv.tcl spec/load.tcl
 
 BLOCK    := build/block/eghv_ctrl
 OPENROAD := openroad -no_init -no_splash -exit
@@ -73,14 +73,14 @@ $(LIB_SS): char/merge.tcl $(CELLS:%=build/char/ss/%.lib)
 # VERILOG
 verilog: $(VERILOG)
 
-build/verilog/%.v: verilog/gen.tcl char/cells.tcl $(LIB_TT)
+build/verilog/%.v: verilog/gen.tcl spec/cells.tcl $(LIB_TT)
 	$(TCLSH) verilog/gen.tcl $(LIB_TT) $*
 
 # ROUTED BLOCK
 # The block is built from the committed LEF and Liberty, which signoff holds equal to the rebuilt ones.
 block: $(BLOCK).odb $(BLOCK).gds
 
-$(BLOCK).odb: flow/block.tcl flow/taps.tcl char/cells.tcl blocks/eghv_ctrl.v blocks/eghv_ctrl.sdc blocks/eghv_ctrl.tcl \
+$(BLOCK).odb: flow/block.tcl flow/taps.tcl spec/cells.tcl blocks/eghv_ctrl.v blocks/eghv_ctrl.sdc blocks/eghv_ctrl.tcl \
 		$(wildcard lef/*.lef) $(wildcard lib/*.lib) spec/eghv.tcl spec/load.tcl
 	@mkdir -p build/logs
 	@start=$$(date +%s); $(OPENROAD) flow/block.tcl > build/logs/block.log 2>&1 \

@@ -2,23 +2,29 @@ namespace eval char {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable functions [dict create]
     variable physical {}
-    variable names {}   ;# every cell of char/cells.tcl, in its order
+    variable roles [dict create]   ;# role of each physical cell: tap or fill
+    variable names {}   ;# every cell of spec/cells.tcl, in its order
     variable settle_share 0.10   ;# an output must end within this share of the supply from its rail
 }
 
-source [file join $char::root spec load.tcl]
+source [file join $char::root char ngspice.tcl]
 
 # CELL DESCRIPTIONS
 proc char::load_cells {{file ""}} {
     variable root
     variable functions
     variable physical
+    variable roles
     if {$file eq ""} {
-        set file [file join $root char cells.tcl]
+        set file [file join $root spec cells.tcl]
     }
     set functions [dict create]
     set physical {}
+    set roles [dict create]
     set char::names {}
+    if {![file readable $file]} {
+        error "char: cannot read the cell list $file"
+    }
     set reader [spec::reader {function char::_function physical char::_physical}]
     set channel [open $file r]
     set text [read $channel]
@@ -28,18 +34,33 @@ proc char::load_cells {{file ""}} {
     if {$failed} {
         error "char: $file: $message"
     }
+    foreach role {tap fill} {
+        if {[llength [dict keys [dict filter $roles value $role]]] != 1} {
+            error "char: $file must name exactly one physical cell with the role $role"
+        }
+    }
 }
 
-proc char::_function {cell pin expression} {
+proc char::_function {args} {
+    if {[llength $args] != 3} {
+        error "function takes a cell, an output pin and an expression, not '$args'"
+    }
+    lassign $args cell pin expression
     variable functions
     char::_name $cell
     dict set functions $cell $pin $expression
 }
 
-proc char::_physical {cell} {
+proc char::_physical {args} {
     variable physical
+    variable roles
+    if {[llength $args] != 2 || [lindex $args 1] ni {tap fill}} {
+        error "physical takes a cell and its role, tap or fill, not '$args'"
+    }
+    lassign $args cell role
     char::_name $cell
     lappend physical $cell
+    dict set roles $cell $role
 }
 
 proc char::_name {cell} {
@@ -49,10 +70,20 @@ proc char::_name {cell} {
     }
 }
 
-# Every cell of the library, as char/cells.tcl lists them
+# Every cell of the library, as spec/cells.tcl lists them
 proc char::cells {} {
     variable names
     return $names
+}
+
+# The physical cell that plays ROLE (tap or fill) in a placed block
+proc char::role_cell {role} {
+    variable roles
+    set found [dict keys [dict filter $roles value $role]]
+    if {[llength $found] != 1} {
+        error "char: no single cell has the role $role in spec/cells.tcl"
+    }
+    return [lindex $found 0]
 }
 
 proc char::is_physical {cell} {
@@ -63,7 +94,7 @@ proc char::is_physical {cell} {
 proc char::outputs {cell} {
     variable functions
     if {![dict exists $functions $cell]} {
-        error "char: no function is given for cell '$cell' in char/cells.tcl"
+        error "char: no function is given for cell '$cell' in spec/cells.tcl"
     }
     return [dict get $functions $cell]
 }
@@ -171,42 +202,6 @@ proc char::arcs {inputs expression output} {
         lappend result [list $input $output $sense $sides]
     }
     return $result
-}
-
-# RESULT PARSING
-# Reads the 'point' lines of one ngspice run into a dict keyed by slew and load index.
-# Every expected point must be there, each with every field a number.
-proc char::parse_points {text fields slews loads} {
-    set points [dict create]
-    foreach line [split $text \n] {
-        if {![string match "point *" $line]} {
-            continue
-        }
-        set words [lrange $line 1 end]
-        if {[llength $words] != [llength $fields] + 2} {
-            error "char: garbled result line '$line'"
-        }
-        lassign $words i j
-        if {![string is integer -strict $i] || ![string is integer -strict $j]} {
-            error "char: garbled result line '$line'"
-        }
-        set values [dict create]
-        foreach field $fields value [lrange $words 2 end] {
-            if {![spec::is_number $value]} {
-                error "char: measurement $field is missing or garbled in '$line'"
-            }
-            dict set values $field $value
-        }
-        dict set points $i,$j $values
-    }
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        for {set j 0} {$j < [llength $loads]} {incr j} {
-            if {![dict exists $points $i,$j]} {
-                error "char: no result for slew index $i and load index $j"
-            }
-        }
-    }
-    return $points
 }
 
 # Keeps the larger of each figure over the side vectors (the slowest side state)

@@ -2,71 +2,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char char.tcl]
 
 namespace eval char {
-    variable runs 0       ;# ngspice processes
     variable analyses 0   ;# transient and operating-point analyses
     variable half_period 20e-9
     variable start 1e-9
-}
-
-# KIT SET-UP
-proc char::kit_paths {} {
-    global env
-    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "char: PDK_ROOT is not set"
-    }
-    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    set models [file join $kit models cornerMOShv.lib]
-    if {![file readable $models]} {
-        error "char: no thick-oxide models at $models"
-    }
-    return [list $kit $models]
-}
-
-proc char::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc char::spiceinit {dir} {
-    lassign [char::kit_paths] kit
-    set lines {}
-    foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
-        lappend lines "osdi '[file join $kit osdi $model]'"
-    }
-    char::write_file [file join $dir .spiceinit] "[join $lines \n]\n"
-}
-
-proc char::run_ngspice {dir deck} {
-    variable runs
-    incr runs
-    set path [file join $dir $deck]
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b $deck 2>@1} output]
-    cd $here
-    char::write_file $path.out $output
-    if {$failed && ![regexp {point|leak} $output]} {
-        error "char: ngspice failed on $path: [string range $output end-600 end]"
-    }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-            error "char: ngspice reported '$line' on $path"
-        }
-    }
-    return $output
-}
-
-proc char::header {cell corner netlist} {
-    lassign [char::kit_paths] kit models
-    set settings [spec::corner $corner]
-    return [join [list \
-        "* eghv characterisation of $cell at $corner" \
-        ".lib \"$models\" [dict get $settings models]" \
-        ".include \"$netlist\"" \
-        ".temp [dict get $settings temp]" \
-        ".options reltol=1e-4" \
-        ".param vdd=[dict get $settings vdd]"] \n]
+    variable arc_fields {d1 s1 d2 s2 q1 q2 i1 i2 qin1 qin2 v1 v2}
 }
 
 # Instance line with the schematic's port order
@@ -78,21 +17,22 @@ proc char::instance {cell ports names} {
     return "xdut [join $nodes { }] $cell"
 }
 
-# ARC RUN
+# ARC DECK
 # One ngspice process sweeps the whole slew and load grid for one arc and one side vector.
-proc char::run_arc {dir cell corner netlist ports arc side} {
+# The input rises at start and falls half a period later; FIRST is the output edge that
+# follows the rising input.
+proc char::arc_deck {cell corner netlist ports arc side slews loads} {
     variable analyses
     variable half_period
     variable start
+    variable arc_fields
     lassign $arc input output sense
     set vdd [spec::corner $corner vdd]
-    set slews [spec::get slew_index_ns]
-    set loads [spec::get load_index_pf]
     set t2 [expr {$start + $half_period}]
     set stop [expr {$start + 2 * $half_period}]
 
     set names [dict create VDD vdd VSS 0]
-    set lines [list [char::header $cell $corner $netlist] \
+    set lines [list [ngspice::header "eghv characterisation of $cell at $corner" $corner [list $netlist]] \
         ".param slew=1n load=1f ramp={slew/0.6}" \
         "vvdd vdd 0 {vdd}" \
         "vin in 0 pwl(0 0 $start 0 {$start+ramp} {vdd} $t2 {vdd} {$t2+ramp} 0)"]
@@ -116,9 +56,7 @@ proc char::run_arc {dir cell corner netlist ports arc side} {
     set mid [expr {$vdd * 0.5}]
     set low [expr {$vdd * 0.2}]
     set high [expr {$vdd * 0.8}]
-    set first [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
-    set second [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
-    set fields {d1 s1 d2 s2 q1 q2 i1 i2 qin1 qin2 v1 v2}
+    lassign [char::edges $sense] first second
     set before_t2 [expr {$t2 - 0.1e-9}]
     set before_stop [expr {$stop - 0.1e-9}]
     for {set i 0} {$i < [llength $slews]} {incr i} {
@@ -143,17 +81,32 @@ proc char::run_arc {dir cell corner netlist ports arc side} {
                 "meas tran qin2 integ i(vin) from=$t2 to=$stop" \
                 "meas tran v1 find v(out) at=$before_t2" \
                 "meas tran v2 find v(out) at=$before_stop" \
-                "echo \"point $i $j [join [lmap f $fields {string cat {$&} $f}] { }]\"" \
+                "echo \"point $i $j [join [lmap f $arc_fields {string cat {$&} $f}] { }]\"" \
                 "destroy all"
         }
     }
     lappend lines ".endc" ".end"
-    set deck arc_${input}_[join [lmap {k v} $side {string cat $k $v}] _].sp
-    char::write_file [file join $dir $deck] "[join $lines \n]\n"
-    set output [char::run_ngspice $dir $deck]
-    set points [char::parse_points $output $fields $slews $loads]
+    return "[join $lines \n]\n"
+}
 
-    # SETTLING AND FIGURES
+# Output edges after the input rises and after it falls
+proc char::edges {sense} {
+    if {$sense eq "positive_unate"} {
+        return {rise fall}
+    }
+    return {fall rise}
+}
+
+# ARC FIGURES
+# Delays, slews and energies of both output edges and the input capacitance, per grid point
+proc char::arc_figures {points cell corner arc slews loads} {
+    variable half_period
+    variable start
+    lassign $arc input output sense
+    set vdd [spec::corner $corner vdd]
+    set t2 [expr {$start + $half_period}]
+    set stop [expr {$start + 2 * $half_period}]
+    lassign [char::edges $sense] first second
     set rail1 [expr {$first eq "rise" ? $vdd : 0.0}]
     set rail2 [expr {$second eq "rise" ? $vdd : 0.0}]
     set figures [dict create]
@@ -178,12 +131,30 @@ proc char::run_arc {dir cell corner netlist ports arc side} {
     return $figures
 }
 
+# ARC RUN
+proc char::run_arc {dir cell corner netlist ports arc side {slews ""} {loads ""}} {
+    variable arc_fields
+    if {$slews eq ""} {
+        set slews [spec::get slew_index_ns]
+    }
+    if {$loads eq ""} {
+        set loads [spec::get load_index_pf]
+    }
+    lassign $arc input
+    set deck arc_${input}_[join [lmap {k v} $side {string cat $k $v}] _].sp
+    ngspice::write_file [file join $dir $deck] [char::arc_deck $cell $corner $netlist $ports $arc $side $slews $loads]
+    set text [ngspice::run $dir $deck]
+    set points [ngspice::parse_points $text $arc_fields $slews $loads]
+    return [char::arc_figures $points $cell $corner $arc $slews $loads]
+}
+
 # LEAKAGE
+# Leakage power in nW for every input vector, as a list of vector and power
 proc char::run_leakage {dir cell corner netlist ports inputs} {
     variable analyses
     set vdd [spec::corner $corner vdd]
     set names [dict create VDD vdd VSS 0]
-    set lines [list [char::header $cell $corner $netlist] "vvdd vdd 0 {vdd}"]
+    set lines [list [ngspice::header "eghv leakage of $cell at $corner" $corner [list $netlist]] "vvdd vdd 0 {vdd}"]
     foreach {port direction} $ports {
         if {$port in {VDD VSS}} {
             continue
@@ -205,9 +176,9 @@ proc char::run_leakage {dir cell corner netlist ports inputs} {
         incr k
     }
     lappend lines ".endc" ".end"
-    char::write_file [file join $dir leakage.sp] "[join $lines \n]\n"
-    set output [char::run_ngspice $dir leakage.sp]
-    set points [char::parse_points $output {ileak} [lrepeat [llength $vectors] x] {x}]
+    ngspice::write_file [file join $dir leakage.sp] "[join $lines \n]\n"
+    set text [ngspice::run $dir leakage.sp]
+    set points [ngspice::parse_points $text {ileak} [lrepeat [llength $vectors] x] {x}]
     set result {}
     set k 0
     foreach vector $vectors {
@@ -254,9 +225,67 @@ proc char::area {cell} {
     return [format %.4f [expr {$width * $height}]]
 }
 
+# Mean and per-vector leakage lines
+proc char::leakage_lines {leakage} {
+    set total 0.0
+    foreach {vector power} $leakage {
+        set total [expr {$total + $power}]
+    }
+    set lines [list "    cell_leakage_power : [format %.6g [expr {$total / ([llength $leakage] / 2)}]];"]
+    foreach {vector power} $leakage {
+        if {[dict size $vector]} {
+            lappend lines "    leakage_power () \{" "      value : [format %.6g $power];" "      when : \"[char::when $vector]\";" "    \}"
+        }
+    }
+    return $lines
+}
+
+# Timing and internal power groups of one arc, from the worst side vector
+proc char::arc_lines {arc figures slews loads} {
+    lassign $arc input - sense
+    set lines [list "      timing () \{" "        related_pin : \"$input\";" "        timing_sense : $sense;" "        timing_type : combinational;"]
+    foreach {table name} {cell_rise delay_rise rise_transition slew_rise cell_fall delay_fall fall_transition slew_fall} {
+        lappend lines [char::format_table 8 $table delay_5x5 $slews $loads [char::table_rows $figures $name $slews $loads]]
+    }
+    lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$input\";"
+    foreach {table name} {rise_power energy_rise fall_power energy_fall} {
+        lappend lines [char::format_table 8 $table energy_5x5 $slews $loads [char::table_rows $figures $name $slews $loads]]
+    }
+    lappend lines "      \}"
+    return $lines
+}
+
+# Input capacitance per edge at the middle slew and the least load, the larger over every arc
+proc char::keep_caps {caps input figures slews} {
+    set middle [expr {[llength $slews] / 2}]
+    foreach edge {rise fall} {
+        set value [dict get $figures $middle,0 cap_$edge]
+        if {![dict exists $caps $input $edge] || $value > [dict get $caps $input $edge]} {
+            dict set caps $input $edge $value
+        }
+    }
+    return $caps
+}
+
+proc char::input_lines {cell inputs caps slews} {
+    set lines {}
+    foreach input $inputs {
+        if {![dict exists $caps $input]} {
+            error "char: input $input of $cell reaches no output, so its capacitance was not measured"
+        }
+        set rise [dict get $caps $input rise]
+        set fall [dict get $caps $input fall]
+        lappend lines "    pin ($input) \{" "      direction : \"input\";" \
+            "      capacitance : [format %.6g [expr {($rise + $fall) / 2.0}]];" \
+            "      rise_capacitance : [format %.6g $rise];" "      fall_capacitance : [format %.6g $fall];" \
+            "      max_transition : [lindex $slews end];" "    \}"
+    }
+    return $lines
+}
+
+# CELL
 proc char::characterise {cell corner} {
     variable root
-    variable runs
     variable analyses
     set started [clock milliseconds]
     set dir [file join $root build char $corner $cell]
@@ -264,10 +293,10 @@ proc char::characterise {cell corner} {
     file delete -force $dir $fragment
     file mkdir $dir
 
-    set lines [list "  cell ($cell) \{" "    area : [char::area $cell];"]
+    set lines [list "/* corner $corner */" "  cell ($cell) \{" "    area : [char::area $cell];"]
     if {[char::is_physical $cell]} {
         lappend lines "  \}"
-        char::write_file $fragment "[join $lines \n]\n"
+        ngspice::write_file $fragment "[join $lines \n]\n"
         return [list 0 0 [expr {[clock milliseconds] - $started}]]
     }
 
@@ -280,35 +309,24 @@ proc char::characterise {cell corner} {
     set functions [char::outputs $cell]
     foreach output $outputs {
         if {![dict exists $functions $output]} {
-            error "char: output $output of $cell has no function in char/cells.tcl"
+            error "char: output $output of $cell has no function in spec/cells.tcl"
         }
     }
-    char::spiceinit $dir
+    ngspice::spiceinit $dir
     set slews [spec::get slew_index_ns]
     set loads [spec::get load_index_pf]
 
-    # LEAKAGE
     set leakage [char::run_leakage $dir $cell $corner $netlist $ports $inputs]
-    set total 0.0
-    foreach {vector power} $leakage {
-        set total [expr {$total + $power}]
-    }
-    lappend lines "    cell_leakage_power : [format %.6g [expr {$total / ([llength $leakage] / 2)}]];"
-    foreach {vector power} $leakage {
-        if {[dict size $vector]} {
-            lappend lines "    leakage_power () \{" "      value : [format %.6g $power];" "      when : \"[char::when $vector]\";" "    \}"
-        }
-    }
+    lappend lines {*}[char::leakage_lines $leakage]
 
-    # ARCS
     set caps [dict create]
     set pin_lines {}
     foreach output $outputs {
         set expression [dict get $functions $output]
-        set group [list "    pin ($output) \{" "      direction : \"output\";" "      function : \"$expression\";"]
+        lappend pin_lines "    pin ($output) \{" "      direction : \"output\";" "      function : \"$expression\";"
         set arcs [char::arcs $inputs $expression $output]
         if {[llength $arcs]} {
-            lappend group "      max_capacitance : [lindex $loads end];"
+            lappend pin_lines "      max_capacitance : [lindex $loads end];"
         }
         foreach arc $arcs {
             lassign $arc input - sense sides
@@ -319,40 +337,14 @@ proc char::characterise {cell corner} {
             foreach side $sides {
                 set figures [char::worst $figures [char::run_arc $dir $cell $corner $netlist $ports $arc $side]]
             }
-            lappend group "      timing () \{" "        related_pin : \"$input\";" "        timing_sense : $sense;" "        timing_type : combinational;"
-            foreach {table name} {cell_rise delay_rise rise_transition slew_rise cell_fall delay_fall fall_transition slew_fall} {
-                lappend group [char::format_table 8 $table delay_5x5 $slews $loads [char::table_rows $figures $name $slews $loads]]
-            }
-            lappend group "      \}" "      internal_power () \{" "        related_pin : \"$input\";"
-            foreach {table name} {rise_power energy_rise fall_power energy_fall} {
-                lappend group [char::format_table 8 $table energy_5x5 $slews $loads [char::table_rows $figures $name $slews $loads]]
-            }
-            lappend group "      \}"
-            set middle [expr {[llength $slews] / 2}]
-            foreach edge {rise fall} {
-                set value [dict get $figures $middle,0 cap_$edge]
-                if {![dict exists $caps $input $edge] || $value > [dict get $caps $input $edge]} {
-                    dict set caps $input $edge $value
-                }
-            }
+            lappend pin_lines {*}[char::arc_lines $arc $figures $slews $loads]
+            set caps [char::keep_caps $caps $input $figures $slews]
         }
-        lappend group "    \}"
-        lappend pin_lines {*}$group
+        lappend pin_lines "    \}"
     }
-    foreach input $inputs {
-        if {![dict exists $caps $input]} {
-            error "char: input $input of $cell reaches no output, so its capacitance was not measured"
-        }
-        set rise [dict get $caps $input rise]
-        set fall [dict get $caps $input fall]
-        lappend lines "    pin ($input) \{" "      direction : \"input\";" \
-            "      capacitance : [format %.6g [expr {($rise + $fall) / 2.0}]];" \
-            "      rise_capacitance : [format %.6g $rise];" "      fall_capacitance : [format %.6g $fall];" \
-            "      max_transition : [lindex $slews end];" "    \}"
-    }
-    lappend lines {*}$pin_lines "  \}"
-    char::write_file $fragment "[join $lines \n]\n"
-    return [list $runs $analyses [expr {[clock milliseconds] - $started}]]
+    lappend lines {*}[char::input_lines $cell $inputs $caps $slews] {*}$pin_lines "  \}"
+    ngspice::write_file $fragment "[join $lines \n]\n"
+    return [list $ngspice::runs $analyses [expr {[clock milliseconds] - $started}]]
 }
 
 # COMMAND LINE

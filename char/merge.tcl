@@ -64,6 +64,11 @@ proc merge::library {corner cells} {
         set channel [open $fragment r]
         set text [string trimright [read $channel]]
         close $channel
+        set tag "/* corner $corner */\n"
+        if {![string match "$tag*" $text]} {
+            error "merge: fragment build/char/$corner/$cell.lib does not say that it is of corner $corner"
+        }
+        set text [string range $text [string length $tag] end]
         if {![string match "  cell ($cell) \{*" $text] || ![string match "*\n  \}" $text]} {
             error "merge: fragment build/char/$corner/$cell.lib is cut off or garbled"
         }

@@ -90,12 +90,12 @@ test make-no-kit {make cells stops with a message when PDK_ROOT is unset} -body 
     list $failed [regexp {PDK_ROOT is not set} $output] [llength [glob -nocomplain [file join $dir build mag *.mag]]]
 } -result {1 1 0}
 
-test make-no-cell-list {make stops with a message when char/cells.tcl is missing} -body {
+test make-no-cell-list {make stops with a message when spec/cells.tcl is missing} -body {
     set dir [scratch_copy $scratch $folders]
     file copy [file join $root Makefile] $dir
-    file delete [file join $dir char cells.tcl]
+    file delete [file join $dir spec cells.tcl]
     lassign [run_tool $dir make -C $dir cells] failed output
-    list $failed [regexp {char/cells.tcl lists no cells} $output] [llength [glob -nocomplain [file join $dir build mag *.mag]]]
+    list $failed [regexp {spec/cells.tcl lists no cells} $output] [llength [glob -nocomplain [file join $dir build mag *.mag]]]
 } -result {1 1 0}
 
 # SITES LEF CONTENT

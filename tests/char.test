@@ -41,10 +41,10 @@ test char-arcs-constant {a tie output has no arc} -body {
     char::arcs {} 0 L_LO
 } -result {}
 
-test char-cells-config {the sign-off configuration lists exactly the cells of char/cells.tcl, in order} -body {
+test char-cells-config {the sign-off configuration lists exactly the cells of spec/cells.tcl, in order} -body {
     regexp -line {^cells = \[(.*)\]$} [read_text [file join $root signoff eghv.toml]] -> listed
     set listed [string map {\" "" , ""} $listed]
-    expr {$listed eq [char::cells] ? "same" : "signoff lists {$listed}, char/cells.tcl {[char::cells]}"}
+    expr {$listed eq [char::cells] ? "same" : "signoff lists {$listed}, spec/cells.tcl {[char::cells]}"}
 } -result same
 
 # SCHEMATIC PORTS
@@ -60,7 +60,7 @@ test char-ports-missing {a port with no PININFO entry fails} -body {
     char::schematic_ports [file join $cases pininfo_short.cdl]
 } -returnCodes error -match glob -result {*port B of * has no *.PININFO entry}
 
-test char-cells-stray {a line of char/cells.tcl other than function or physical fails} -body {
+test char-cells-stray {a line of spec/cells.tcl other than function or physical fails} -body {
     char::load_cells [file join $cases cells_stray.tcl]
 } -returnCodes error -match glob -result {*invalid command name "set"}
 char::load_cells
@@ -71,31 +71,31 @@ set two {0.05 0.15}
 set one {0.001}
 
 test char-parse-good {every point with every field is read} -body {
-    char::parse_points "noise\npoint 0 0 1e-10 2e-10\npoint 1 0 3e-10 4e-10\n" $fields $two $one
+    ngspice::parse_points "noise\npoint 0 0 1e-10 2e-10\npoint 1 0 3e-10 4e-10\n" $fields $two $one
 } -result {0,0 {d1 1e-10 s1 2e-10} 1,0 {d1 3e-10 s1 4e-10}}
 
 test char-parse-missing-point {a missing point fails and is never skipped} -body {
-    char::parse_points "point 0 0 1e-10 2e-10\n" $fields $two $one
-} -returnCodes error -result {char: no result for slew index 1 and load index 0}
+    ngspice::parse_points "point 0 0 1e-10 2e-10\n" $fields $two $one
+} -returnCodes error -result {ngspice: no result for index 1 and 0}
 
 test char-parse-failed-measure {a measurement ngspice could not make fails} -body {
-    char::parse_points "point 0 0 1e-10 \$&s1\npoint 1 0 3e-10 4e-10\n" $fields $two $one
-} -returnCodes error -match glob -result {char: measurement s1 is missing or garbled*}
+    ngspice::parse_points "point 0 0 1e-10 \$&s1\npoint 1 0 3e-10 4e-10\n" $fields $two $one
+} -returnCodes error -match glob -result {ngspice: measurement s1 is missing or garbled*}
 
 test char-parse-short-line {a line with a field missing fails} -body {
-    char::parse_points "point 0 0 1e-10\npoint 1 0 3e-10 4e-10\n" $fields $two $one
-} -returnCodes error -match glob -result {char: garbled result line*}
+    ngspice::parse_points "point 0 0 1e-10\npoint 1 0 3e-10 4e-10\n" $fields $two $one
+} -returnCodes error -match glob -result {ngspice: garbled result line*}
 
 test char-parse-bad-index {a garbled index fails} -body {
-    char::parse_points "point 0 x 1e-10 2e-10\npoint 1 0 3e-10 4e-10\n" $fields $two $one
-} -returnCodes error -match glob -result {char: garbled result line*}
+    ngspice::parse_points "point 0 x 1e-10 2e-10\npoint 1 0 3e-10 4e-10\n" $fields $two $one
+} -returnCodes error -match glob -result {ngspice: garbled result line*}
 
 test char-parse-nan {a not-a-number value fails} -body {
-    char::parse_points "point 0 0 nan 2e-10\npoint 1 0 3e-10 4e-10\n" $fields $two $one
-} -returnCodes error -match glob -result {char: measurement d1 is missing or garbled*}
+    ngspice::parse_points "point 0 0 nan 2e-10\npoint 1 0 3e-10 4e-10\n" $fields $two $one
+} -returnCodes error -match glob -result {ngspice: measurement d1 is missing or garbled*}
 
 test char-parse-real-output {the output of a real arc run parses} -body {
-    set points [char::parse_points [read_text [file join $cases ngspice_arc.out]] {d1 s1 d2 s2 q1 q2 i1 i2 qin1 qin2 v1 v2} \
+    set points [ngspice::parse_points [read_text [file join $cases ngspice_arc.out]] {d1 s1 d2 s2 q1 q2 i1 i2 qin1 qin2 v1 v2} \
         [spec::get slew_index_ns] [spec::get load_index_pf]]
     dict size $points
 } -result 25
@@ -169,7 +169,8 @@ test char-cli-physical {a tap cell carries its area only} -body {
     file copy [file join $root lef eg_tap.lef] [file join $dir build lef]
     lassign [run_script $dir [file join $dir char characterise.tcl] eg_tap ss] failed output
     list $failed [read_text [file join $dir build char ss eg_tap.lib]]
-} -result {0 {  cell (eg_tap) {
+} -result {0 {/* corner ss */
+  cell (eg_tap) {
     area : 3.6288;
   }
 }}
@@ -184,7 +185,7 @@ test merge-cut-fragment {merge refuses a fragment that is cut off} -body {
     set dir [scratch_copy $scratch $folders]
     file mkdir [file join $dir build char tt]
     set channel [open [file join $dir build char tt eg_inv_1.lib] w]
-    puts $channel "  cell (eg_inv_1) \{\n    area : 5.4432;"
+    puts $channel "/* corner tt */\n  cell (eg_inv_1) \{\n    area : 5.4432;"
     close $channel
     lassign [run_script $dir [file join $dir char merge.tcl] tt eg_inv_1] failed output
     list $failed $output [file exists [file join $dir build lib eghv_typ_3p30V_25C.lib]]
@@ -194,7 +195,7 @@ test merge-header {a merged library carries the corner's conditions and threshol
     set dir [scratch_copy $scratch $folders]
     file mkdir [file join $dir build char ss]
     set channel [open [file join $dir build char ss eg_fill_1.lib] w]
-    puts $channel "  cell (eg_fill_1) \{\n    area : 1.8144;\n  \}"
+    puts $channel "/* corner ss */\n  cell (eg_fill_1) \{\n    area : 1.8144;\n  \}"
     close $channel
     lassign [run_script $dir [file join $dir char merge.tcl] ss eg_fill_1] failed output
     set text [read_text [file join $dir build lib eghv_slow_3p00V_125C.lib]]

@@ -51,13 +51,13 @@ test fo4-second-simulation {the typical FO4 of eg_inv_1 agrees with ngspice on f
     lassign [fo4::delay [read_text [file join $root lib eghv_typ_3p30V_25C.lib]] eg_inv_1 A Y] load slew rise fall mean
     set dir [scratch_dir fo4]
     file mkdir $dir
-    char::spiceinit $dir
+    ngspice::spiceinit $dir
     set netlist [file join $root build extracted eg_inv_1.spice]
     if {![file readable $netlist]} {
         error "no extracted netlist build/extracted/eg_inv_1.spice (run make first)"
     }
     set ramp [expr {$slew / 0.6}]
-    set lines [list [char::header eg_inv_1 tt $netlist] \
+    set lines [list [ngspice::header "eg_inv_1 fanout of four" tt [list $netlist]] \
         "vvdd vdd 0 {vdd}" \
         "vin a 0 pwl(0 0 1n 0 [expr {1 + $ramp}]n {vdd} 6n {vdd} [expr {6 + $ramp}]n 0)" \
         "xdut a y vdd 0 eg_inv_1"]
@@ -68,10 +68,10 @@ test fo4-second-simulation {the typical FO4 of eg_inv_1 agrees with ngspice on f
         "meas tran fall trig v(a) val=1.65 rise=1 targ v(y) val=1.65 fall=1" \
         "meas tran rise trig v(a) val=1.65 fall=1 targ v(y) val=1.65 rise=1" \
         "echo \"point 0 0 \$&rise \$&fall\"" ".endc" ".end"
-    char::write_file [file join $dir fo4.sp] "[join $lines \n]\n"
-    set output [char::run_ngspice $dir fo4.sp]
+    ngspice::write_file [file join $dir fo4.sp] "[join $lines \n]\n"
+    set output [ngspice::run $dir fo4.sp]
     file delete -force $dir
-    set point [dict get [char::parse_points $output {rise fall} x x] 0,0]
+    set point [dict get [ngspice::parse_points $output {rise fall} x x] 0,0]
     set simulated [expr {([dict get $point rise] + [dict get $point fall]) / 2.0 * 1e9}]
     set ratio [expr {$mean / $simulated}]
     expr {$ratio > 0.9 && $ratio < 1.1 ? "agree" : "table $mean ns, ngspice $simulated ns"}

@@ -1,2 +1,4 @@
 function eg_inv_1 Y {!A}
+physical eg_tap tap
+physical eg_fill_1 fill
 set stray 1

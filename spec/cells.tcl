@@ -2,5 +2,7 @@
 function eg_inv_1   Y    {!A}
 function eg_nand2_1 Y    {!(A&B)}
 function eg_tiel_1  L_LO {0}
-physical eg_tap
-physical eg_fill_1
+
+# Cells without logic, each with its role in a placed block
+physical eg_tap     tap
+physical eg_fill_1  fill

@@ -1,0 +1,105 @@
+namespace eval ngspice {
+    variable runs 0   ;# ngspice processes started
+}
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] spec load.tcl]
+
+# KIT SET-UP
+proc ngspice::kit_paths {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "ngspice: PDK_ROOT is not set"
+    }
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set models [file join $kit models cornerMOShv.lib]
+    if {![file readable $models]} {
+        error "ngspice: no thick-oxide models at $models"
+    }
+    return [list $kit $models]
+}
+
+proc ngspice::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The kit's compiled device models, loaded by every run started in DIR
+proc ngspice::spiceinit {dir} {
+    lassign [ngspice::kit_paths] kit
+    set lines {}
+    foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
+        lappend lines "osdi '[file join $kit osdi $model]'"
+    }
+    ngspice::write_file [file join $dir .spiceinit] "[join $lines \n]\n"
+}
+
+# Models, netlists, temperature and supply of one corner
+proc ngspice::header {title corner netlists} {
+    lassign [ngspice::kit_paths] kit models
+    set settings [spec::corner $corner]
+    set lines [list "* $title" ".lib \"$models\" [dict get $settings models]"]
+    foreach netlist $netlists {
+        lappend lines ".include \"$netlist\""
+    }
+    lappend lines ".temp [dict get $settings temp]" ".options reltol=1e-4" ".param vdd=[dict get $settings vdd]"
+    return [join $lines \n]
+}
+
+# RUN
+# Runs DECK in DIR in batch mode and keeps its output beside it as DECK.out
+proc ngspice::run {dir deck} {
+    variable runs
+    incr runs
+    set path [file join $dir $deck]
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $deck 2>@1} output]
+    cd $here
+    ngspice::write_file $path.out $output
+    if {$failed && ![regexp {point|leak} $output]} {
+        error "ngspice: the run failed on $path: [string range $output end-600 end]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+            error "ngspice: the run reported '$line' on $path"
+        }
+    }
+    return $output
+}
+
+# RESULT PARSING
+# Reads the 'point' lines of one run into a dict keyed by first and second index.
+# Every expected point must be there, each with every field a number.
+proc ngspice::parse_points {text fields firsts seconds} {
+    set points [dict create]
+    foreach line [split $text \n] {
+        if {![string match "point *" $line]} {
+            continue
+        }
+        set words [lrange $line 1 end]
+        if {[llength $words] != [llength $fields] + 2} {
+            error "ngspice: garbled result line '$line'"
+        }
+        lassign $words i j
+        if {![string is integer -strict $i] || ![string is integer -strict $j]} {
+            error "ngspice: garbled result line '$line'"
+        }
+        set values [dict create]
+        foreach field $fields value [lrange $words 2 end] {
+            if {![spec::is_number $value]} {
+                error "ngspice: measurement $field is missing or garbled in '$line'"
+            }
+            dict set values $field $value
+        }
+        dict set points $i,$j $values
+    }
+    for {set i 0} {$i < [llength $firsts]} {incr i} {
+        for {set j 0} {$j < [llength $seconds]} {incr j} {
+            if {![dict exists $points $i,$j]} {
+                error "ngspice: no result for index $i and $j"
+            }
+        }
+    }
+    return $points
+}

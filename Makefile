@@ -1,20 +1,30 @@
 # eghv-hardcells build
-CELLS    := $(shell awk '$$1 == "function" || $$1 == "physical" {print $$2}' spec/cells.tcl | awk '!seen[$$0]++')
+TCLSH    := tclsh
 KIT_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(KIT_RC)
-TCLSH    := tclsh
 SIGNOFF  := signoff
 CONFIG   := signoff/eghv.toml
 
-$(if $(CELLS),,$(error make: spec/cells.tcl lists no cells, or cannot be read))
-LOGIC    := $(shell awk '$$1 == "function" {print $$2}' spec/cells.tcl | awk '!seen[$$0]++')
-LIB_TT   := build/lib/eghv_typ_3p30V_25C.lib
-LIB_SS   := build/lib/eghv_slow_3p00V_125C.lib
+# SPEC
+# Lists come from spec/query.tcl, and its message stops make when it fails or gives no answer.
+# .SHELLSTATUS is read after the shell call because make expands the arguments in order.
+query = $(call query_answer,$(1),$(shell $(TCLSH) spec/query.tcl $(1) 2>&1),$(.SHELLSTATUS))
+query_answer = $(if $(filter 0,$(3)),$(if $(strip $(2)),$(strip $(2)),$(error make: spec/query.tcl $(1) gave no answer; check spec/eghv.tcl and spec/cells.tcl)),$(error $(2)))
+
+ifneq ($(MAKECMDGOALS),clean)
+CELLS    := $(call query,cells)
+LOGIC    := $(call query,logic)
+CORNERS  := $(call query,corners)
+TYPICAL  := $(call query,typical)
+$(foreach cell,$(CELLS),$(if $(wildcard layout/$(cell).tcl),,\
+    $(error make: cell $(cell) of spec/cells.tcl has no layout script layout/$(cell).tcl; write it or take the cell out of spec/cells.tcl)))
+endif
 
 MAG      := $(CELLS:%=build/mag/%.mag)
 LEF      := $(CELLS:%=build/lef/%.lef) build/lef/eghv_sites.lef
 VERILOG  := $(CELLS:%=build/verilog/%.v)
-CHAR_SRC := char/characterise.tcl char/char.tcl char/ngspice.tcl spec/cells.tcl spec/eghv.tcl spec/load.tcl
+SPEC_SRC := spec/eghv.tcl spec/load.tcl signoff/eghv.limits.toml
+CHAR_SRC := char/characterise.tcl char/char.tcl char/ngspice.tcl char/liberty.tcl spec/cells.tcl $(SPEC_SRC)
 
 BLOCK    := build/block/eghv_ctrl
 OPENROAD := openroad -no_init -no_splash -exit
@@ -32,7 +42,7 @@ kit:
 # LAYOUT
 cells: $(MAG)
 
-build/mag/%.mag: layout/%.tcl layout/template.tcl spec/eghv.tcl spec/load.tcl | kit
+build/mag/%.mag: layout/%.tcl layout/template.tcl $(SPEC_SRC) | kit
 	@mkdir -p build/logs
 	$(MAGIC) layout/build.tcl $* > build/logs/$*.layout.log 2>&1 || { cat build/logs/$*.layout.log >&2; exit 1; }
 	@grep '^layout:' build/logs/$*.layout.log
@@ -40,12 +50,12 @@ build/mag/%.mag: layout/%.tcl layout/template.tcl spec/eghv.tcl spec/load.tcl | 
 # LEF
 lef: $(LEF)
 
-build/lef/%.lef: build/mag/%.mag lef/write.tcl | kit
+build/lef/%.lef: build/mag/%.mag cdl/%.cdl lef/write.tcl | kit
 	@mkdir -p build/logs
 	$(MAGIC) lef/write.tcl $* > build/logs/$*.lef.log 2>&1 || { cat build/logs/$*.lef.log >&2; exit 1; }
 	@grep '^lef:' build/logs/$*.lef.log
 
-build/lef/eghv_sites.lef: lef/sites.tcl spec/eghv.tcl spec/load.tcl
+build/lef/eghv_sites.lef: lef/sites.tcl $(SPEC_SRC)
 	$(TCLSH) lef/sites.tcl
 
 # EXTRACTION AND CHARACTERISATION
@@ -53,35 +63,35 @@ build/extracted/%.spice: build/mag/%.mag cdl/%.cdl $(CONFIG)
 	@mkdir -p build/logs
 	$(SIGNOFF) extract $(CONFIG) $* > build/logs/$*.extract.log 2>&1 || { cat build/logs/$*.extract.log >&2; exit 1; }
 
-build/char/tt/%.lib: $(CHAR_SRC) build/lef/%.lef
-	$(TCLSH) char/characterise.tcl $* tt
-build/char/ss/%.lib: $(CHAR_SRC) build/lef/%.lef
-	$(TCLSH) char/characterise.tcl $* ss
-# logic cells are characterised on their extracted netlist
-define NETLIST_RULE
-build/char/$(1)/$(2).lib: build/extracted/$(2).spice
+# One set of rules for each corner of the spec; logic cells are characterised on their extracted netlist
+define CORNER_RULES
+LIB_$(1) := build/lib/$(notdir $(call query,lib $(1)))
+
+build/char/$(1)/%.lib: $$(CHAR_SRC) build/lef/%.lef
+	$$(TCLSH) char/characterise.tcl $$* $(1)
+
+$$(LOGIC:%=build/char/$(1)/%.lib): build/char/$(1)/%.lib: build/extracted/%.spice
+
+$$(LIB_$(1)): char/merge.tcl char/liberty.tcl $$(CELLS:%=build/char/$(1)/%.lib)
+	$$(TCLSH) char/merge.tcl $(1) $$(CELLS)
 endef
-$(foreach c,$(LOGIC),$(foreach k,tt ss,$(eval $(call NETLIST_RULE,$(k),$(c)))))
+$(foreach corner,$(CORNERS),$(eval $(call CORNER_RULES,$(corner))))
 
-lib: $(LIB_TT) $(LIB_SS)
-
-$(LIB_TT): char/merge.tcl $(CELLS:%=build/char/tt/%.lib)
-	$(TCLSH) char/merge.tcl tt $(CELLS)
-$(LIB_SS): char/merge.tcl $(CELLS:%=build/char/ss/%.lib)
-	$(TCLSH) char/merge.tcl ss $(CELLS)
+LIBS     := $(foreach corner,$(CORNERS),$(LIB_$(corner)))
+lib: $(LIBS)
 
 # VERILOG
 verilog: $(VERILOG)
 
-build/verilog/%.v: verilog/gen.tcl spec/cells.tcl $(LIB_TT)
-	$(TCLSH) verilog/gen.tcl $(LIB_TT) $*
+build/verilog/%.v: verilog/gen.tcl char/liberty.tcl spec/cells.tcl $(LIB_$(TYPICAL))
+	$(TCLSH) verilog/gen.tcl $(LIB_$(TYPICAL)) $*
 
 # ROUTED BLOCK
 # The block is built from the committed LEF and Liberty, which signoff holds equal to the rebuilt ones.
 block: $(BLOCK).odb $(BLOCK).gds
 
 $(BLOCK).odb: flow/block.tcl flow/taps.tcl spec/cells.tcl blocks/eghv_ctrl.v blocks/eghv_ctrl.sdc blocks/eghv_ctrl.tcl \
-		$(wildcard lef/*.lef) $(wildcard lib/*.lib) spec/eghv.tcl spec/load.tcl
+		$(wildcard lef/*.lef) $(wildcard lib/*.lib) $(SPEC_SRC)
 	@mkdir -p build/logs
 	@start=$$(date +%s); $(OPENROAD) flow/block.tcl > build/logs/block.log 2>&1 \
 		|| { tail -30 build/logs/block.log >&2; exit 1; }; \
@@ -109,7 +119,8 @@ views-commit: all
 	cp $(BLOCK)_timing.rpt reports/eghv_ctrl_timing.rpt
 
 # CHECKS
-test:
+# The suite reads the built views, so a fresh clone is built first
+test: all
 	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
 	echo "make: tests took $$(( $$(date +%s) - start )) s"; exit $$status
 

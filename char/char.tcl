@@ -47,6 +47,9 @@ proc char::_function {args} {
     }
     lassign $args cell pin expression
     variable functions
+    if {[catch {char::parse_function $expression} message]} {
+        error "cell $cell, output $pin: $message"
+    }
     char::_name $cell
     dict set functions $cell $pin $expression
 }
@@ -142,27 +145,157 @@ proc char::split_ports {ports} {
 }
 
 # BOOLEAN FUNCTIONS
-proc char::evaluate {expression values} {
-    set text [string map {" " ""} $expression]
-    if {![regexp {^[A-Za-z0-9_!&|^*+()']*$} $text]} {
-        error "char: function '$expression' has characters outside Liberty syntax"
+# A function in Liberty syntax becomes a tree of {name A}, {constant 1}, {not X} and
+# {and|xor|or X Y}. Inversion binds first, then XOR, then AND, then OR, and a space
+# between two operands is an AND.
+proc char::parse_function {expression} {
+    variable parse_tokens
+    variable parse_at
+    variable parse_text
+    if {![regexp {^[A-Za-z0-9_!&|^*+()'\s]*$} $expression]} {
+        error "function '$expression' has characters outside Liberty syntax"
     }
-    set tcl ""
-    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^*+()]} $text] {
-        switch -- $token {
-            & - * {append tcl " && "}
-            | - + {append tcl " || "}
-            ^ {append tcl " ^ "}
-            ! - ( - ) - 0 - 1 {append tcl $token}
-            default {
-                if {![dict exists $values $token]} {
-                    error "char: function '$expression' reads '$token', which is no input"
-                }
-                append tcl [dict get $values $token]
+    set parse_text $expression
+    set parse_tokens {}
+    foreach range [regexp -all -indices -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|[!&|^*+()']} $expression] {
+        lassign $range first last
+        lappend parse_tokens [list [string range $expression $first $last] [expr {$first + 1}]]
+    }
+    if {![llength $parse_tokens]} {
+        error "function '$expression' is empty"
+    }
+    set parse_at 0
+    set tree [char::_or]
+
+    # Only a closing parenthesis can stop the parse before the end
+    if {$parse_at < [llength $parse_tokens]} {
+        lassign [lindex $parse_tokens $parse_at] token position
+        error "function '$expression' has '$token' with no '(' before it (character $position)"
+    }
+    return $tree
+}
+
+proc char::_peek {} {
+    variable parse_tokens
+    variable parse_at
+    return [lindex $parse_tokens $parse_at 0]
+}
+
+proc char::_or {} {
+    variable parse_at
+    set tree [char::_and]
+    while {[char::_peek] in {| +}} {
+        incr parse_at
+        set tree [list or $tree [char::_and]]
+    }
+    return $tree
+}
+
+proc char::_and {} {
+    variable parse_at
+    set tree [char::_xor]
+    while 1 {
+        set token [char::_peek]
+        if {$token in {& *}} {
+            incr parse_at
+        } elseif {$token ni {( !} && ![regexp {^[A-Za-z0-9_]} $token]} {
+            break
+        }
+        set tree [list and $tree [char::_xor]]
+    }
+    return $tree
+}
+
+proc char::_xor {} {
+    variable parse_at
+    set tree [char::_unary]
+    while {[char::_peek] eq "^"} {
+        incr parse_at
+        set tree [list xor $tree [char::_unary]]
+    }
+    return $tree
+}
+
+proc char::_unary {} {
+    variable parse_at
+    if {[char::_peek] eq "!"} {
+        incr parse_at
+        return [list not [char::_unary]]
+    }
+    set tree [char::_operand]
+    while {[char::_peek] eq "'"} {
+        incr parse_at
+        set tree [list not $tree]
+    }
+    return $tree
+}
+
+proc char::_operand {} {
+    variable parse_tokens
+    variable parse_at
+    variable parse_text
+    if {$parse_at >= [llength $parse_tokens]} {
+        error "function '$parse_text' ends after '[lindex $parse_tokens end 0]' with no operand"
+    }
+    lassign [lindex $parse_tokens $parse_at] token position
+    incr parse_at
+    if {$token eq "("} {
+        set tree [char::_or]
+        if {$parse_at >= [llength $parse_tokens]} {
+            error "function '$parse_text' ends with a parenthesis open"
+        }
+        incr parse_at
+        return $tree
+    }
+    if {[regexp {^[A-Za-z_]} $token]} {
+        return [list name $token]
+    }
+    if {$token in {0 1}} {
+        return [list constant $token]
+    }
+    if {[string is digit $token]} {
+        error "function '$parse_text' reads '$token', which is neither a name nor 0 or 1"
+    }
+    error "function '$parse_text' has '$token' where an operand belongs (character $position)"
+}
+
+proc char::evaluate {expression values} {
+    if {[catch {char::parse_function $expression} tree]} {
+        error "char: $tree"
+    }
+    return [char::_value $tree $expression $values]
+}
+
+# Both sides of every operator are read, so that a name that is no input always fails
+proc char::_value {tree expression values} {
+    lassign $tree kind first second
+    switch -- $kind {
+        name {
+            if {![dict exists $values $first]} {
+                error "char: function '$expression' reads '$first', which is no input"
             }
+            set value [dict get $values $first]
+            if {$value ni {0 1}} {
+                error "char: function '$expression' is given '$value' for $first, not 0 or 1"
+            }
+            return $value
+        }
+        constant {
+            return $first
+        }
+        not {
+            return [expr {![char::_value $first $expression $values]}]
+        }
+        and {
+            return [expr {[char::_value $first $expression $values] & [char::_value $second $expression $values]}]
+        }
+        xor {
+            return [expr {[char::_value $first $expression $values] ^ [char::_value $second $expression $values]}]
+        }
+        or {
+            return [expr {[char::_value $first $expression $values] | [char::_value $second $expression $values]}]
         }
     }
-    return [expr "($tcl) ? 1 : 0"]
 }
 
 # Every input vector of INPUTS, as dicts
@@ -250,35 +383,18 @@ proc char::format_table {indent group template index1 index2 rows} {
     return [join $lines \n]
 }
 
-# Reads the values of one table back from Liberty text: cell, pin, related pin and group
+source [file join $char::root char liberty.tcl]
+
+# Reads the values of one table back from Liberty text: cell, pin, related pin and group.
+# A fragment of the characteriser carries no templates, so its tables are read in the order
+# that char::format_table writes, slew first.
 proc char::read_table {text cell pin related group} {
-    set cell_start [string first "cell ($cell)" $text]
-    if {$cell_start < 0} {
-        error "char: no cell $cell in the Liberty text"
+    set doc [liberty::parse $text "" char]
+    set templates ""
+    if {![liberty::has_library $doc]} {
+        set templates [dict create \
+            delay_5x5 {variable_1 input_net_transition variable_2 total_output_net_capacitance line ""} \
+            energy_5x5 {variable_1 input_transition_time variable_2 total_output_net_capacitance line ""}]
     }
-    set cell_text [string range $text $cell_start end]
-    set next [string first "\n  cell (" $cell_text 1]
-    if {$next > 0} {
-        set cell_text [string range $cell_text 0 $next]
-    }
-    set pin_start [string first "pin ($pin)" $cell_text]
-    if {$pin_start < 0} {
-        error "char: no pin $pin in cell $cell"
-    }
-    set pin_text [string range $cell_text $pin_start end]
-    set pattern "related_pin : \"$related\";"
-    set at [string first $pattern $pin_text]
-    if {$at < 0} {
-        error "char: no timing of $cell/$pin from $related"
-    }
-    set pin_text [string range $pin_text $at end]
-    set pattern [string map [list GROUP $group] {GROUP \([^)]*\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(([^;]*)\);}]
-    if {![regexp $pattern $pin_text -> index1 index2 body]} {
-        error "char: no $group table for $cell/$pin from $related"
-    }
-    set rows {}
-    foreach {-> row} [regexp -all -inline {"([^"]*)"} $body] {
-        lappend rows [lmap v [split $row ,] {string trim $v}]
-    }
-    return [list [lmap v [split $index1 ,] {string trim $v}] [lmap v [split $index2 ,] {string trim $v}] $rows]
+    return [liberty::table $doc $cell $pin $related $group $templates]
 }

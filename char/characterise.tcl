@@ -6,6 +6,7 @@ namespace eval char {
     variable half_period 20e-9
     variable start 1e-9
     variable arc_fields {d1 s1 d2 s2 q1 q2 i1 i2 qin1 qin2 v1 v2}
+    variable leakage_floor 1e-16   ;# A, the operating point's resolution of a supply current
 }
 
 # Instance line with the schematic's port order
@@ -182,11 +183,32 @@ proc char::run_leakage {dir cell corner netlist ports inputs} {
     set result {}
     set k 0
     foreach vector $vectors {
-        set current [dict get $points $k,0 ileak]
-        lappend result $vector [expr {-$current * $vdd * 1e9}]
+        lappend result $vector [char::leakage_power $cell $corner $vector [dict get $points $k,0 ileak] $vdd]
         incr k
     }
     return $result
+}
+
+# Leakage power in nW from the current that ngspice gives for the supply source (negative
+# while the cell draws). A cell with no biased junction, such as eg_tiel_1, leaves about
+# 1e-18 A of noise of either sign there, so a current within leakage_floor of zero is written
+# as zero leakage. The least real leakage of the library is about 1e-14 A (eg_nand2_1 with
+# both inputs low at tt).
+proc char::leakage_power {cell corner vector current vdd} {
+    variable leakage_floor
+    set state [expr {[dict size $vector] ? [char::when $vector] : "no inputs"}]
+    set where "(read the supply current in build/char/$corner/$cell/leakage.sp.out)"
+    if {![spec::is_number $current] || ![spec::is_number $vdd] || $vdd <= 0} {
+        error "char: leakage of $cell at $corner with $state has a garbled supply current '$current' $where"
+    }
+    set drawn [expr {-$current}]
+    if {$drawn < -$leakage_floor} {
+        error "char: leakage of $cell at $corner with $state is negative ($drawn A into the supply) $where"
+    }
+    if {$drawn <= $leakage_floor} {
+        return 0.0
+    }
+    return [expr {$drawn * $vdd * 1e9}]
 }
 
 # LIBERTY FRAGMENT
@@ -219,10 +241,27 @@ proc char::area {cell} {
     set channel [open $lef r]
     set text [read $channel]
     close $channel
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
-        error "char: build/lef/$cell.lef has no SIZE"
+    return [char::lef_area $text build/lef/$cell.lef $cell]
+}
+
+# Area in um2 from the one SIZE of a LEF macro, as Liberty prints it
+proc char::lef_area {text file cell} {
+    set sizes [regexp -all -inline -line {^\s*SIZE\s+([^;]*);} $text]
+    if {[llength $sizes] == 0} {
+        error "char: $file has no SIZE (write its LEF again)"
     }
-    return [format %.4f [expr {$width * $height}]]
+    if {[llength $sizes] > 2} {
+        error "char: $file has more than one SIZE (write its LEF again)"
+    }
+    set size [string trim [lindex $sizes 1]]
+    if {![regexp {^(\S+)\s+BY\s+(\S+)$} $size -> width height] || ![spec::is_number $width] || ![spec::is_number $height]} {
+        error "char: $file has a garbled SIZE '$size' (write its LEF again)"
+    }
+    set area [format %.4f [expr {$width * $height}]]
+    if {$width <= 0 || $height <= 0 || $area <= 0} {
+        error "char: $file gives $cell a size of $width by $height um, which has no area (draw the layout and write its LEF again)"
+    }
+    return $area
 }
 
 # Mean and per-vector leakage lines
@@ -283,6 +322,20 @@ proc char::input_lines {cell inputs caps slews} {
     return $lines
 }
 
+# PROGRESS
+proc char::side_label {side} {
+    if {![dict size $side]} {
+        return "no side inputs"
+    }
+    return "side [join [lmap {port value} $side {string cat $port = $value}] { }]"
+}
+
+# One line for each ngspice run, so that a build shows where the time goes
+proc char::report {cell corner step started} {
+    puts [format "char: %s at %s, %s, %.1f s" $cell $corner $step [expr {([clock milliseconds] - $started) / 1000.0}]]
+    flush stdout
+}
+
 # CELL
 proc char::characterise {cell corner} {
     variable root
@@ -316,7 +369,10 @@ proc char::characterise {cell corner} {
     set slews [spec::get slew_index_ns]
     set loads [spec::get load_index_pf]
 
+    set step_started [clock milliseconds]
     set leakage [char::run_leakage $dir $cell $corner $netlist $ports $inputs]
+    set states [expr {[llength $leakage] / 2}]
+    char::report $cell $corner "leakage, $states input [expr {$states == 1 ? "state" : "states"}]" $step_started
     lappend lines {*}[char::leakage_lines $leakage]
 
     set caps [dict create]
@@ -335,7 +391,10 @@ proc char::characterise {cell corner} {
             }
             set figures {}
             foreach side $sides {
+                set step_started [clock milliseconds]
                 set figures [char::worst $figures [char::run_arc $dir $cell $corner $netlist $ports $arc $side]]
+                char::report $cell $corner "arc $input to $output, [char::side_label $side],\
+                    [expr {[llength $slews] * [llength $loads]}] points" $step_started
             }
             lappend pin_lines {*}[char::arc_lines $arc $figures $slews $loads]
             set caps [char::keep_caps $caps $input $figures $slews]

@@ -38,32 +38,97 @@ proc fo4::segment {index value} {
     return $last
 }
 
-proc fo4::capacitance {liberty cell pin} {
-    set start [string first "cell ($cell)" $liberty]
-    if {$start < 0} {
-        error "fo4: no cell $cell"
+# INPUT CAPACITANCE
+# The load is four times the capacitance attribute of the input pin, and OpenSTA reads the
+# same pin as a check. OpenSTA's capacitance property is the rise capacitance (the upper end
+# of rise_capacitance_range where one is given), and that figure is compared. The attribute
+# itself must lie between the rise and fall capacitance, because it is their mean in this
+# library and in the kit's.
+proc fo4::capacitance {doc cell pin} {
+    set pin_node [liberty::pin $doc [liberty::cell $doc $cell] $pin]
+    set what "pin $pin of $cell"
+    set direction [liberty::optional $doc $pin_node direction $what]
+    if {$direction ne "input"} {
+        liberty::fail $doc "$what is [expr {$direction eq "" ? "of no direction" : "an $direction"}], not an input (name an input pin of $cell)"
     }
-    set text [string range $liberty $start end]
-    set at [string first "pin ($pin)" $text]
-    if {$at < 0} {
-        error "fo4: no pin $pin in $cell"
+    if {![llength [liberty::attributes $pin_node simple capacitance]]} {
+        liberty::fail $doc "$what has no capacitance (fo4 loads the cell with four times that attribute)"
     }
-    if {![regexp {capacitance : ([-0-9.eE+]+);} [string range $text $at end] -> value] || ![spec::is_number $value]} {
-        error "fo4: pin $pin of $cell has no capacitance"
+    set parsed [dict create capacitance [liberty::number $doc $pin_node capacitance $what]]
+    foreach edge {rise fall} {
+        set value [dict get $parsed capacitance]
+        if {[llength [liberty::attributes $pin_node simple ${edge}_capacitance]]} {
+            set value [liberty::number $doc $pin_node ${edge}_capacitance $what]
+        }
+        dict set parsed $edge $value
     }
-    return $value
+    dict set parsed sta [dict get $parsed rise]
+    set ranges [liberty::attributes $pin_node complex rise_capacitance_range]
+    if {[llength $ranges] > 1} {
+        liberty::fail_line $doc [liberty::line [lindex $ranges 1]] "rise_capacitance_range of $what is given twice"
+    }
+    if {[llength $ranges]} {
+        set range [liberty::numbers $doc [lindex $ranges 0] $what]
+        if {[llength $range] != 2} {
+            liberty::fail_line $doc [liberty::line [lindex $ranges 0]] "rise_capacitance_range of $what has [llength $range] numbers, not two"
+        }
+        dict set parsed sta [lindex $range 1]
+    }
+    return $parsed
+}
+
+# OpenSTA's capacitance of a pin in pF
+proc fo4::sta_capacitance {text source library cell pin} {
+    set channel [file tempfile liberty fo4.lib]
+    puts -nonewline $channel $text
+    close $channel
+    set failed [catch {liberty::sta fo4 [list [list read_liberty $liberty] "set_cmd_units -capacitance fF" \
+        "puts \"capacitance \[get_property \[get_lib_pins [list $library/$cell/$pin]\] capacitance\]\""]} output]
+    file delete $liberty
+    set output [string map [list $liberty $source] $output]
+    if {$failed} {
+        error $output
+    }
+    if {![regexp {^capacitance (\S+)$} $output -> value] || ![liberty::is_number $value]} {
+        error "fo4: OpenSTA gives no capacitance for $library/$cell/$pin: [lindex [split $output \n] 0]"
+    }
+    return [expr {$value * 1e-3}]
+}
+
+# OpenSTA against the file
+proc fo4::agree {doc what sta parsed} {
+    set expected [dict get $parsed sta]
+    if {abs($sta - $expected) > 1e-9 + 1e-6 * abs($expected)} {
+        liberty::fail $doc [format "OpenSTA reads a rise capacitance of %.6g fF for %s, the file %.6g pF (fo4 reads pF; check capacitive_load_unit)" \
+            [expr {$sta * 1e3}] $what $expected]
+    }
+    set rise [dict get $parsed rise]
+    set fall [dict get $parsed fall]
+    set capacitance [dict get $parsed capacitance]
+    if {$capacitance < min($rise, $fall) - 1e-12 || $capacitance > max($rise, $fall) + 1e-12} {
+        liberty::fail $doc "capacitance $capacitance of $what lies outside its rise and fall capacitance ($rise and $fall)"
+    }
 }
 
 # Delay of CELL driving four copies of its own input, with the input edge that the
 # cell itself gives at that load (a fixed point of its transition tables)
-proc fo4::delay {liberty cell input output} {
+proc fo4::delay {liberty cell input output {source ""}} {
     variable iterations
     variable tolerance
-    set load [expr {4.0 * [fo4::capacitance $liberty $cell $input]}]
+    set doc [liberty::parse $liberty $source fo4]
+    set unit [liberty::optional $doc [liberty::library $doc] time_unit library]
+    if {$unit ne "1ns"} {
+        liberty::fail $doc "time_unit is '$unit', but fo4 reads 1ns tables only"
+    }
+    set parsed [fo4::capacitance $doc $cell $input]
     set tables [dict create]
     foreach group {cell_rise cell_fall rise_transition fall_transition} {
-        dict set tables $group [char::read_table $liberty $cell $output $input $group]
+        dict set tables $group [liberty::table $doc $cell $output $input $group]
     }
+    set library [liberty::value [liberty::library $doc]]
+    set shown [expr {$source eq "" ? "the Liberty text" : $source}]
+    fo4::agree $doc "pin $input of $cell" [fo4::sta_capacitance $liberty $shown $library $cell $input] $parsed
+    set load [expr {4.0 * [dict get $parsed capacitance]}]
     set slew [lindex [dict get $tables rise_transition] 0 0]
     for {set n 0} {$n < $iterations} {incr n} {
         set rise [fo4::interpolate {*}[dict get $tables rise_transition] $slew $load]
@@ -86,10 +151,13 @@ if {[info script] eq $::argv0} {
             error "fo4: usage: tclsh char/fo4.tcl LIBERTY CELL INPUT OUTPUT"
         }
         spec::init [file join $root spec eghv.tcl]
+        if {![file isfile $file] || ![file readable $file]} {
+            error "fo4: cannot read the Liberty file $file (give the path of a readable Liberty file)"
+        }
         set channel [open $file r]
         set liberty [read $channel]
         close $channel
-        lassign [fo4::delay $liberty $cell $input $output] load slew rise fall mean
+        lassign [fo4::delay $liberty $cell $input $output $file] load slew rise fall mean
     } message]} {
         puts stderr $message
         exit 1

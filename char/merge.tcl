@@ -1,7 +1,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char char.tcl]
 
-namespace eval merge {}
+namespace eval merge {
+    variable numeric {area cell_leakage_power value capacitance rise_capacitance fall_capacitance
+        max_transition max_capacitance}   ;# simple attributes of a cell that must be numbers
+}
 
 proc merge::library {corner cells} {
     global root
@@ -56,32 +59,137 @@ proc merge::library {corner cells} {
         "    index_1 ($slews);" \
         "    index_2 ($loads);" \
         "  \}"]
+    set header [join $lines \n]
+    set templates [liberty::templates [liberty::parse "$header\n\}" "the library header" merge]]
+
+    set named {}
     foreach cell $cells {
-        set fragment [file join $root build char $corner $cell.lib]
-        if {![file readable $fragment]} {
-            error "merge: no fragment build/char/$corner/$cell.lib (characterise $cell at $corner first)"
+        if {$cell in $named} {
+            error "merge: cell $cell is named twice (name each cell once)"
         }
-        set channel [open $fragment r]
-        set text [string trimright [read $channel]]
-        close $channel
-        set tag "/* corner $corner */\n"
-        if {![string match "$tag*" $text]} {
-            error "merge: fragment build/char/$corner/$cell.lib does not say that it is of corner $corner"
-        }
-        set text [string range $text [string length $tag] end]
-        if {![string match "  cell ($cell) \{*" $text] || ![string match "*\n  \}" $text]} {
-            error "merge: fragment build/char/$corner/$cell.lib is cut off or garbled"
-        }
-        lappend lines $text
+        lappend named $cell
+        lappend lines [merge::fragment $corner $cell $templates]
     }
     lappend lines "\}"
+    set text "[join $lines \n]\n"
+
+    # WHOLE LIBRARY
     set out [file join $root build lib $name.lib]
+    set doc [liberty::parse $text [file join build lib $name.lib] merge]
+    set library [liberty::library $doc]
+    set found [lmap node [liberty::groups $library cell] {liberty::value $node}]
+    if {$found ne $cells} {
+        liberty::fail $doc "holds the cells {$found}, not {$cells}"
+    }
+    foreach cell $cells {
+        merge::check_cell $doc [liberty::cell $doc $cell] $cell [liberty::templates $doc]
+    }
     file mkdir [file dirname $out]
     set channel [open $out.tmp w]
-    puts $channel [join $lines \n]
+    puts -nonewline $channel $text
     close $channel
+    set failed [catch {liberty::sta merge [list [list read_liberty $out.tmp]]} report]
+    set report [string map [list $out.tmp [file join build lib $name.lib]] $report]
+    if {$failed} {
+        file delete $out.tmp
+        error $report
+    }
+    if {$report ne ""} {
+        file delete $out.tmp
+        error "merge: OpenSTA does not read build/lib/$name.lib cleanly: [lindex [split $report \n] 0]"
+    }
     file rename -force $out.tmp $out
     return $out
+}
+
+# Checked text of one fragment
+proc merge::fragment {corner cell templates} {
+    global root
+    set name [file join build char $corner $cell.lib]
+    set fragment [file join $root $name]
+    if {![file readable $fragment]} {
+        error "merge: no fragment $name (characterise $cell at $corner first)"
+    }
+    set channel [open $fragment r]
+    set text [string trimright [read $channel]]
+    close $channel
+    set first [lindex [split $text \n] 0]
+    if {![regexp {^/\* corner (\S+) \*/$} $first -> tag]} {
+        error "merge: fragment $name does not open with the line /* corner $corner */ (characterise $cell at $corner again)"
+    }
+    if {$tag ne $corner} {
+        error "merge: fragment $name is of corner $tag, not $corner (characterise $cell at $corner again)"
+    }
+    set body [string range $text [string length $first]+1 end]
+    if {![string match "  cell ($cell) \{*" $body] || ![string match "*\n  \}" $body]} {
+        error "merge: fragment $name is cut off or garbled"
+    }
+    set doc [liberty::parse $text $name merge]
+    set nodes [dict get $doc nodes]
+    if {[llength $nodes] != 1} {
+        liberty::fail_line $doc [liberty::line [lindex $nodes 1]] "holds [llength $nodes] groups, not the one cell ($cell) (characterise $cell at $corner again)"
+    }
+    merge::check_cell $doc [liberty::cell $doc $cell] $cell $templates
+    return $body
+}
+
+# Cell contents against the spec
+proc merge::check_cell {doc node cell templates} {
+    variable numeric
+    set area [liberty::number $doc $node area "cell $cell"]
+    if {$area <= 0} {
+        liberty::fail_line $doc [liberty::line $node] "area of cell $cell is $area, not a positive number"
+    }
+    set slews [spec::get slew_index_ns]
+    set loads [spec::get load_index_pf]
+    set pending [list [list $node "cell $cell"]]
+    while {[llength $pending]} {
+        set pending [lassign $pending item]
+        lassign $item group what
+        foreach name $numeric {
+            if {[llength [liberty::attributes $group simple $name]]} {
+                liberty::number $doc $group $name $what
+            }
+        }
+        if {[llength [concat [liberty::attributes $group complex values] [liberty::attributes $group complex index_1] \
+                [liberty::attributes $group complex index_2]]]} {
+            lassign [liberty::grid $doc $group $what $templates] index1 index2
+            foreach {key index wanted label} [list index_1 $index1 $slews slew_index_ns index_2 $index2 $loads load_index_pf] {
+                if {![merge::same $index $wanted]} {
+                    liberty::fail_line $doc [liberty::line $group] "$key of $what is {$index}, not the spec's $label {$wanted}\
+                        (characterise $cell again)"
+                }
+            }
+            continue
+        }
+        foreach child [liberty::children $group] {
+            if {[liberty::kind $child] ne "group"} {
+                continue
+            }
+            set label [liberty::name $child]
+            if {$label in {pin bus bundle}} {
+                append label " [join [liberty::value $child] {, }]"
+            }
+            set related [liberty::optional $doc $child related_pin "$label in $what"]
+            if {$related ne ""} {
+                append label " from $related"
+            }
+            lappend pending [list $child "$label in $what"]
+        }
+    }
+}
+
+# Two lists of numbers agree to the six digits that a fragment writes
+proc merge::same {values wanted} {
+    if {[llength $values] != [llength $wanted]} {
+        return 0
+    }
+    foreach value $values target $wanted {
+        if {abs($value - $target) > 1e-6 * abs($target)} {
+            return 0
+        }
+    }
+    return 1
 }
 
 if {[catch {

@@ -8,12 +8,12 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] s
 proc ngspice::kit_paths {} {
     global env
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "ngspice: PDK_ROOT is not set"
+        error "ngspice: PDK_ROOT is not set (set it to the folder that holds ihp-sg13g2)"
     }
     set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
     set models [file join $kit models cornerMOShv.lib]
     if {![file readable $models]} {
-        error "ngspice: no thick-oxide models at $models"
+        error "ngspice: no thick-oxide models at $models (set PDK_ROOT to the folder that holds ihp-sg13g2)"
     }
     return [list $kit $models]
 }
@@ -47,23 +47,34 @@ proc ngspice::header {title corner netlists} {
 }
 
 # RUN
-# Runs DECK in DIR in batch mode and keeps its output beside it as DECK.out
+# Runs DECK in DIR in batch mode and keeps its output beside it as DECK.out. The first error
+# line, or else a non-zero exit status, fails the run in one line. ngspice exits with 0 after
+# a failed measurement, so the error lines are read whatever the status.
 proc ngspice::run {dir deck} {
     variable runs
     incr runs
     set path [file join $dir $deck]
     set here [pwd]
     cd $dir
-    set failed [catch {exec ngspice -b $deck 2>@1} output]
+    set failed [catch {exec ngspice -b $deck 2>@1} output options]
     cd $here
     ngspice::write_file $path.out $output
-    if {$failed && ![regexp {point|leak} $output]} {
-        error "ngspice: the run failed on $path: [string range $output end-600 end]"
-    }
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-            error "ngspice: the run reported '$line' on $path"
+            error "ngspice: $path reported '[string trim $line]' (the whole log is in $path.out)"
         }
+    }
+    if {$failed} {
+        lassign [dict get $options -errorcode] kind - status
+        switch -- $kind {
+            CHILDSTATUS {
+                error "ngspice: $path ended with status $status (the whole log is in $path.out)"
+            }
+            CHILDKILLED {
+                error "ngspice: $path was stopped by $status (the whole log is in $path.out)"
+            }
+        }
+        error "ngspice: $path could not be run: [lindex [split [string trim $output] \n] end]"
     }
     return $output
 }

@@ -21,16 +21,23 @@ proc need {path} {
 }
 
 # INPUTS
+foreach {name holds} {
+    PDK_ROOT "the folder that holds the ihp-sg13g2 kit"
+    FLOW_HOME "the OpenROAD flow folder whose platforms/ihp-sg13g2 holds the OpenRCX rules"
+} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set; set it to $holds"
+    }
+}
 if {[catch {
     spec::init [file join $root spec eghv.tcl]
     char::load_cells
+    set tap_cell [char::role_cell tap]
+    set fill_cell [char::role_cell fill]
 } message]} {
     fail $message
 }
 set cells [char::cells]
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
-}
 set tech_lef [need [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]]
 set rcx_rules [need [file join $env(FLOW_HOME) platforms ihp-sg13g2 IHP_rcx_patterns.rules]]
 set liberty [need [file join $root [spec::corner tt lib]]]
@@ -95,7 +102,10 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 # TAP COLUMNS
 set block [ord::get_db_block]
 set db [ord::get_db]
-set tap_master [$db findMaster eg_tap]
+set tap_master [$db findMaster $tap_cell]
+if {$tap_master eq "NULL"} {
+    fail "no LEF macro for the tap cell $tap_cell of spec/cells.tcl; lef/$tap_cell.lef must define MACRO $tap_cell"
+}
 set tap_sites [expr {int(round([ord::dbu_to_microns [$tap_master getWidth]] / $site))}]
 set placed {}
 foreach inst [$block getInsts] {
@@ -124,7 +134,7 @@ foreach entry $single_rows {
         lappend placed [concat $name $box]
     }
 }
-puts "block: placed $taps eg_tap cells in [llength $single_rows] rows"
+puts "block: placed $taps $tap_cell cells in [llength $single_rows] rows"
 
 # POWER GRID
 # pdngen takes a flipped row's bottom rail for VDD, which is wrong for a double-height row
@@ -155,7 +165,7 @@ foreach entry $double_rows {
 place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density 0.5
 detailed_placement
-filler_placement eg_fill_1
+filler_placement $fill_cell
 check_placement -verbose
 
 # ROUTING
@@ -179,12 +189,12 @@ set used 0.0
 set fillers 0
 foreach inst [$block getInsts] {
     set master [$inst getMaster]
-    if {[$master getName] eq "eg_fill_1"} {
+    if {[$master getName] eq $fill_cell} {
         incr fillers
         continue
     }
     set used [expr {$used + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
 }
-puts [format "block: %d instances (%d of them eg_fill_1), die %.2f x %.2f um, core utilisation %.1f %% with taps, %d s" \
-    [llength [$block getInsts]] $fillers $die_w $die_h [expr {100.0 * $used / ($core_w * $core_h)}] [expr {[clock seconds] - $started}]]
+puts [format "block: %d instances (%d of them %s), die %.2f x %.2f um, core utilisation %.1f %% with taps, %d s" \
+    [llength [$block getInsts]] $fillers $fill_cell $die_w $die_h [expr {100.0 * $used / ($core_w * $core_h)}] [expr {[clock seconds] - $started}]]
 exit 0

@@ -5,6 +5,13 @@ set def [file join $root build block $design.def]
 set gds [file join $root build block $design.gds]
 
 if {[catch {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set; set it to the folder that holds the ihp-sg13g2 kit"
+    }
+    set tech_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+    if {![file readable $tech_lef]} {
+        error "no technology LEF $tech_lef; PDK_ROOT must hold the ihp-sg13g2 kit"
+    }
     if {![file readable $def]} {
         error "no routed block build/block/$design.def (run make block)"
     }
@@ -20,7 +27,7 @@ if {[catch {
         }
         gds read $file
     }
-    lef read [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+    lef read $tech_lef
     def read $def
     load $design
     select top cell

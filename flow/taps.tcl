@@ -3,11 +3,16 @@ namespace eval taps {}
 # Tap columns of one row, as site indices: one at the row start and then one each pitch,
 # and one more at the row end where the last would leave a device more than half a pitch away.
 proc taps::columns {sites site_width tap_sites pitch} {
+    foreach {name value} [list "site width" $site_width "tap pitch" $pitch] {
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "taps: the $name '$value' is not a number above zero, so no tap columns can be stepped; give a positive $name"
+        }
+    }
     if {$sites < $tap_sites} {
         error "taps: a row of $sites sites cannot hold a tap of $tap_sites sites"
     }
     set step [expr {int(round($pitch / $site_width))}]
-    if {abs($step * $site_width - $pitch) > 1e-6} {
+    if {$step < 1 || abs($step * $site_width - $pitch) > 1e-6} {
         error "taps: the pitch $pitch is no whole number of $site_width um sites"
     }
     set columns {}

@@ -8,7 +8,8 @@ namespace eval template {
     contact hvndc 1.16 0.55
 
     # PMOS
-    rect hvpdiff 0.13 2.30 1.31 3.20
+    lassign [pmos_band] pmos_bottom pmos_top
+    rect hvpdiff 0.13 $pmos_bottom 1.31 $pmos_top
     foreach y {2.48 3.02} {
         contact hvpdc 0.28 $y
         contact hvpdc 1.16 $y

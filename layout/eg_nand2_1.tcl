@@ -8,7 +8,8 @@ namespace eval template {
     contact hvndc 2.12 0.70
 
     # PMOS PAIR
-    rect hvpdiff 0.13 2.30 2.27 3.20
+    lassign [pmos_band] pmos_bottom pmos_top
+    rect hvpdiff 0.13 $pmos_bottom 2.27 $pmos_top
     foreach y {2.48 3.02} {
         foreach x {0.28 1.20 2.12} {
             contact hvpdc $x $y

@@ -8,9 +8,10 @@ namespace eval template {
     contact hvndc 1.16 0.55
 
     # PMOS PULL-UP OF HI
-    rect hvpdiff 0.13 2.30 1.31 2.60
-    contact hvpdc 0.28 2.45
-    contact hvpdc 1.16 2.45
+    set pmos_bottom [lindex [pmos_band] 0]
+    rect hvpdiff 0.13 $pmos_bottom 1.31 [expr {$pmos_bottom + 0.30}]
+    contact hvpdc 0.28 [expr {$pmos_bottom + 0.15}]
+    contact hvpdc 1.16 [expr {$pmos_bottom + 0.15}]
 
     # SPLIT GATE
     gate 0.72 0.22 1.47

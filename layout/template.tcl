@@ -58,6 +58,7 @@ proc template::rect {layer x1 y1 x2 y2} {
     if {$layer eq "metal1"} {
         lappend template::metal1 [list $x1 $y1 $x2 $y2]
     }
+    check_band $layer $x1 $y1 $x2 $y2
     box_um $x1 $y1 $x2 $y2
     paint $layer
 }
@@ -147,9 +148,40 @@ proc template::band {row y1 y2} {
     return [list [expr {$base + $y1}] [expr {$base + $y2}]]
 }
 
+# DEVICE BANDS
+# The device bands of an upright row, placed in row ROW of the cell like every other band
+proc template::nmos_band {{row 0}} {
+    return [band $row [spec::get nmos_bottom] [spec::get nmos_top]]
+}
+
+proc template::pmos_band {{row 0}} {
+    return [band $row [spec::get pmos_bottom] [spec::get pmos_top]]
+}
+
+# Diffusion must stay inside the band of its device type in the row it starts in
+proc template::check_band {layer x1 y1 x2 y2} {
+    variable cell
+    set bands {hvndiff {NMOS nmos_band} hvpdiff {PMOS pmos_band}}
+    if {![dict exists $bands $layer]} {
+        return ok
+    }
+    lassign [dict get $bands $layer] device proc
+    set row [expr {int(floor(($y1 + 1e-6) / [spec::get row_height]))}]
+    lassign [$proc $row] bottom top
+    if {$y1 < $bottom - 1e-6 || $y2 > $top + 1e-6} {
+        error [format "template: %s rectangle %s %s %s %s of %s leaves the %s band %.3f to %.3f of row %d; draw it inside the band" \
+            $layer $x1 $y1 $x2 $y2 $cell $device $bottom $top $row]
+    }
+    return ok
+}
+
 # DEVICES AND WIRES
+proc template::contact_size {} {
+    return [spec::rule Cnt_a]
+}
+
 proc template::contact {type xc yc} {
-    set half [expr {0.16 / 2.0}]
+    set half [expr {[contact_size] / 2.0}]
     rect $type [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
 }
 

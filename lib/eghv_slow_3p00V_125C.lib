@@ -331,7 +331,7 @@ library (eghv_slow_3p00V_125C) {
   }
   cell (eg_tiel_1) {
     area : 5.4432;
-    cell_leakage_power : -3.2526e-09;
+    cell_leakage_power : 0;
     pin (L_LO) {
       direction : "output";
       function : "0";

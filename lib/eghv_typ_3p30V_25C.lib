@@ -331,7 +331,7 @@ library (eghv_typ_3p30V_25C) {
   }
   cell (eg_tiel_1) {
     area : 5.4432;
-    cell_leakage_power : -8.22908e-09;
+    cell_leakage_power : 0;
     pin (L_LO) {
       direction : "output";
       function : "0";

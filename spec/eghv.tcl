@@ -1,4 +1,4 @@
-# Lengths in um unless the name gives the unit
+# Lengths in um on the kit's 5 nm grid unless the name gives the unit
 
 # SITES
 value site_width        0.48   ;# Metal2 pitch, one vertical pin track a site
@@ -38,6 +38,7 @@ value tgo_grow_x        0.27   ;# TGO.a past the outermost diffusion
 value tgo_grow_y        0.42   ;# TGO.a 0.27 past the ntap top
 
 # CORNERS
+# The corners of the locked specification, each with the kit's thick-oxide models of its process
 corner tt  {models mos_tt vdd 3.3 temp 25  lib lib/eghv_typ_3p30V_25C.lib}
 corner ss  {models mos_ss vdd 3.0 temp 125 lib lib/eghv_slow_3p00V_125C.lib}
 

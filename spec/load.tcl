@@ -21,13 +21,89 @@ namespace eval spec {
     }
     variable corner_keys {models vdd temp lib}
     variable free_tracks 7
+    variable grid 0.005   ;# um, the kit's manufacturing grid
+    variable bounds [dict create]
+
+    # The kit's overview, IHP Open Source PDK (section SG13G2 Process Node), gives the thick oxide
+    # a 3.3 V supply, and the kit's IO libraries sg13g2_io_slow_1p08V_3p0V_125C and
+    # sg13g2_io_fast_1p32V_3p6V_m40C take their thick-oxide supply from 3.0 V at 125 C to 3.6 V at -40 C.
+    variable corner_bounds {vdd {3.0 3.6 V} temp {-40 125 C}}
 
     # Kit rules read by the check, as named in the kit's DRC rule table
     variable rule_names {
         NW_c1 NW_d1 NW_e1 TGO_a pSD_b pSD_c1 pSD_d1 pSD_i1 pSD_j1 Gat_a3 Gat_a4
-        Act_a Cnt_a Cnt_c M1_a M1_b M1_e V1_a V1_c LU_a LU_b
+        Act_a Cnt_a Cnt_c M1_a M1_b M1_e V1_a V1_c LU_a LU_b grid
     }
 }
+
+# VALUE BOUNDS
+# Least and greatest value of each key, or of each entry of a list. They stop slips and values
+# that would hang a loop before any kit rule is read, and the kit-rule checks further down set
+# the real limits where a rule applies. Positions in a row are measured from its VSS edge and
+# lie within the tallest row allowed. Every value in um must also lie on the grid.
+proc spec::bound {key least greatest unit} {
+    variable bounds
+    dict set bounds $key [list $least $greatest $unit]
+}
+
+# SITES AND ROWS
+spec::bound site_width       0.41    0.80    um   ;# one Metal2 track a site (Mn.a 0.20, Mn.b 0.21), not two
+spec::bound row_height       1.54    7.56    um   ;# NW.d1 and NW.c1 between two Act.a bands, up to twice the kit's row
+spec::bound dbl_height       3.08    15.12   um   ;# twice the row height bounds
+spec::bound rail_width       0.005   1.54    um   ;# two half rails fill at most the lowest row
+
+# PIN TRACKS
+spec::bound m1_pitch         0.005   1.54    um   ;# one track at least in the lowest row
+spec::bound m1_offset        0       1.54    um
+spec::bound m2_pitch         0.41    0.80    um   ;# equal to the site width
+spec::bound m2_offset        0       0.80    um
+
+# DEVICE BANDS
+spec::bound nmos_bottom      0       7.56    um
+spec::bound nmos_top         0       7.56    um
+spec::bound well_bottom      0       7.56    um
+spec::bound pmos_bottom      0       7.56    um
+spec::bound pmos_top         0       7.56    um
+spec::bound finger_max       0.005   7.56    um
+spec::bound psd_top          0       7.56    um
+
+# The three sites of eg_inv_1 (1.44 um) hold two contacts with Cnt.c and Cnt.f, and half of
+# Act.b at each edge, which leaves at most 0.55 um for the gate.
+spec::bound gate_length      0.005   0.55    um
+
+# TAP CELL
+spec::bound ntap_bottom      0       7.56    um
+spec::bound ntap_top         0       11.34   um   ;# the ntap straddles the VDD rail, half a tallest row past it
+spec::bound ptap_bottom      0       7.56    um
+spec::bound ptap_top         0       7.56    um
+
+# LU.a and LU.b give the real upper limit in the rule check, and 100 um only stops a slip.
+spec::bound tap_pitch        0.82    100.0   um   ;# at least one tap of two of the narrowest sites
+
+# WELL, IMPLANT AND THICK OXIDE BANDS
+spec::bound nwell_side       0.005   3.78    um   ;# half the tallest row at most
+spec::bound nwell_over_vdd   0.005   3.78    um
+spec::bound tgo_grow_x       0.005   3.78    um
+spec::bound tgo_grow_y       0.005   3.78    um
+
+# TIMING TABLES
+spec::bound slew_index_ns    0.005   20      ns   ;# 5 ps up to the 20 ns clock period of the blocks
+spec::bound load_index_pf    0.0001  1       pF   ;# 0.1 fF up to ten times the largest load of the tables
+
+# CHARGE INJECTION
+# The least step and the longest observe time give at most 10^7 time points a run.
+spec::bound tau_rise_ps      1       1000    ps
+spec::bound tau_fall_ps      1       1000    ps
+spec::bound step_max_ps      0.1     100     ps   ;# a tenth of the longest time constant
+spec::bound observe_ns       1       1000    ns
+spec::bound strike_delay_ns  0.1     100     ns   ;# within five periods of the 20 ns clock
+spec::bound charge_ladder_fc 0.1     10000   fC   ;# up to ten times the 1000 fC of the locked specification
+spec::bound pair_grid_fc     0.1     10000   fC
+spec::bound bisect_fc        0.01    100     fC   ;# no coarser than the lowest charge of the pair grid
+
+# REDUNDANT NODE SEPARATION
+# guarded_pairs names nodes, so it has a form but no bounds.
+spec::bound pair_spacing     0.005   15.12   um   ;# two drains of one cell, within the tallest double row
 
 proc spec::is_number {text} {
     return [expr {[string is double -strict $text] && ![string match -nocase *n* $text]}]
@@ -52,7 +128,9 @@ proc spec::_read {file} {
     variable values
     variable corners
     variable forms
+    variable bounds
     variable corner_keys
+    variable corner_bounds
     if {![file readable $file]} {
         error "spec: cannot read $file"
     }
@@ -72,6 +150,9 @@ proc spec::_read {file} {
             error "spec: $file: value $key is missing"
         }
         spec::_check_form $file $key $form [dict get $values $key]
+        if {[dict exists $bounds $key]} {
+            spec::_check_bounds $file $key $form [dict get $values $key]
+        }
     }
     dict for {key -} $values {
         if {![dict exists $forms $key]} {
@@ -84,14 +165,28 @@ proc spec::_read {file} {
         }
     }
     dict for {name settings} $corners {
+        dict for {key -} $settings {
+            if {$key ni $corner_keys} {
+                error "spec: $file: corner $name has an unknown key $key; the keys are [join $corner_keys {, }]"
+            }
+        }
         foreach key $corner_keys {
             if {![dict exists $settings $key]} {
                 error "spec: $file: corner $name has no $key"
             }
         }
-        foreach key {vdd temp} {
-            if {![spec::is_number [dict get $settings $key]]} {
-                error "spec: $file: corner $name has a garbled $key '[dict get $settings $key]'"
+        dict for {key bound} $corner_bounds {
+            set value [dict get $settings $key]
+            if {![spec::is_number $value]} {
+                error "spec: $file: corner $name has a garbled $key '$value'"
+            }
+            lassign $bound least greatest unit
+            set range "give a value from $least to $greatest $unit"
+            if {$value < $least} {
+                error "spec: $file: corner $name $key $value is below its lower bound $least $unit; $range"
+            }
+            if {$value > $greatest} {
+                error "spec: $file: corner $name $key $value is above its upper bound $greatest $unit; $range"
             }
         }
     }
@@ -128,8 +223,11 @@ proc spec::_value {args} {
 
 proc spec::_corner {args} {
     variable corners
-    if {[llength $args] != 2 || [catch {dict size [lindex $args 1]}]} {
+    if {[llength $args] != 2 || [catch {dict size [lindex $args 1]} size]} {
         error "corner takes a name and a settings list, not '$args'"
+    }
+    if {2 * $size != [llength [lindex $args 1]]} {
+        error "corner [lindex $args 0] gives a setting twice in '[lindex $args 1]'"
     }
     if {[dict exists $corners [lindex $args 0]]} {
         error "corner [lindex $args 0] is given twice"
@@ -173,6 +271,26 @@ proc spec::_check_form {file key form value} {
     }
 }
 
+# Each number, or each entry of a list, lies within the bounds of KEY and lengths lie on the grid
+proc spec::_check_bounds {file key form value} {
+    variable bounds
+    variable grid
+    lassign [dict get $bounds $key] least greatest unit
+    set name [expr {$form eq "numbers" ? "value $key entry" : "value $key"}]
+    set range "give a value from $least to $greatest $unit"
+    foreach item $value {
+        if {$item < $least} {
+            error "spec: $file: $name $item is below its lower bound $least $unit; $range"
+        }
+        if {$item > $greatest} {
+            error "spec: $file: $name $item is above its upper bound $greatest $unit; $range"
+        }
+        if {$unit eq "um" && abs($item - round($item / $grid) * $grid) > 1e-9} {
+            error "spec: $file: $name $item is off the kit's $grid um grid; round it to a multiple of $grid um"
+        }
+    }
+}
+
 proc spec::get {key} {
     variable values
     if {![dict exists $values $key]} {
@@ -209,6 +327,7 @@ proc spec::rule_file {} {
 proc spec::load_rules {{file ""}} {
     variable rules
     variable rule_names
+    variable grid
     package require json
     if {$file eq ""} {
         set file [spec::rule_file]
@@ -236,6 +355,9 @@ proc spec::load_rules {{file ""}} {
         }
         dict set rules $name $limit
     }
+    if {abs([dict get $rules grid] - $grid) > 1e-9} {
+        error "spec: the kit's grid is [dict get $rules grid] um, but spec::load checks lengths on $grid um; set the grid in spec/load.tcl to the kit's"
+    }
     return $rules
 }
 
@@ -245,6 +367,169 @@ proc spec::rule {name} {
         error "spec: kit rule $name was not loaded"
     }
     return [dict get $rules $name]
+}
+
+# CORNERS
+proc spec::model_file {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "spec: PDK_ROOT is not set, so the kit's corner models cannot be read"
+    }
+    return [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib]
+}
+
+# Section names of the kit's thick-oxide corner library, from its .LIB lines of one word
+proc spec::model_sections {{file ""}} {
+    if {$file eq ""} {
+        set file [spec::model_file]
+    }
+    if {![file readable $file]} {
+        error "spec: cannot read the kit's corner models $file; check PDK_ROOT and the kit"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set sections [lmap {- name} [regexp -all -inline -line -nocase {^\s*\.lib\s+([^\s'"]+)\s*$} $text] {set name}]
+    if {![llength $sections]} {
+        error "spec: the kit's corner models $file have no .LIB section; check PDK_ROOT and the kit"
+    }
+    return $sections
+}
+
+# Corners of the [[corner]] tables of a signoff specification, as a dict by name. Other tables
+# are passed over, and a line inside a corner table that does not parse is an error.
+proc spec::load_locked {file} {
+    if {![file readable $file]} {
+        error "spec: cannot read the locked specification $file; restore it from the repository"
+    }
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set tables {}
+    set table ""
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        set where "the locked specification $file line $number"
+        if {[string index $text 0] eq "\["} {
+            if {$inside} {
+                lappend tables $table
+            }
+            set inside [regexp {^\[\[corner\]\]\s*(#.*)?$} $text]
+            if {!$inside && ![regexp {^(\[[A-Za-z0-9_.-]+\]|\[\[[A-Za-z0-9_.-]+\]\])\s*(#.*)?$} $text]} {
+                error "spec: $where is no table header: '$text'; restore the file"
+            }
+            set table [dict create line $number]
+            continue
+        }
+        if {!$inside || $text eq "" || [string index $text 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $text - key value]} {
+            error "spec: $where does not parse: '$text'; restore the file"
+        }
+        if {$key ni {name process vdd temp lib}} {
+            error "spec: $where has the unknown corner key $key; restore the file"
+        }
+        regsub {\s*#[^"]*$} $value {} value
+        set parsed [spec::_locked_value $key $value]
+        if {$parsed eq ""} {
+            error "spec: $where does not parse: '$text'; restore the file"
+        }
+        if {[dict exists $table $key]} {
+            error "spec: $where gives $key twice; restore the file"
+        }
+        dict set table $key [lindex $parsed 0]
+    }
+    if {$inside} {
+        lappend tables $table
+    }
+
+    set corners [dict create]
+    foreach table $tables {
+        foreach key {name process vdd temp lib} {
+            if {![dict exists $table $key]} {
+                error "spec: the locked specification $file has a \[\[corner\]\] table at line [dict get $table line] with no $key; restore the file"
+            }
+        }
+        set name [dict get $table name]
+        if {[dict exists $corners $name]} {
+            error "spec: the locked specification $file gives corner $name twice; restore the file"
+        }
+        dict set corners $name [dict remove $table line name]
+    }
+    if {![dict size $corners]} {
+        error "spec: the locked specification $file has no \[\[corner\]\] table; restore the file"
+    }
+    return $corners
+}
+
+# One value of a locked corner as a list of one element, or an empty list where it does not parse
+proc spec::_locked_value {key text} {
+    set string {"([^"\\]*)"}
+    switch -- $key {
+        name - process {
+            if {[regexp "^$string\$" $text - value] && $value ne ""} {
+                return [list $value]
+            }
+        }
+        vdd - temp {
+            if {[regexp {^[+-]?[0-9]+(\.[0-9]+)?([eE][+-]?[0-9]+)?$} $text]} {
+                return [list $text]
+            }
+        }
+        lib {
+            set array [string map [list STRING $string] {^\[\s*STRING(\s*,\s*STRING)*\s*,?\s*\]$}]
+            if {[regexp $array $text]} {
+                return [list [lmap {- value} [regexp -all -inline $string $text] {set value}]]
+            }
+        }
+    }
+    return {}
+}
+
+# Every corner of FILE names a section of the kit's corner models and equals the locked corner
+# of its name, whose models are mos_ and the process; both lists of corners are the same.
+proc spec::check_corners {file locked {model_file ""}} {
+    variable corners
+    if {$model_file eq ""} {
+        set model_file [spec::model_file]
+    }
+    set sections [spec::model_sections $model_file]
+    set limits [spec::load_locked $locked]
+    set against "the locked specification $locked"
+    dict for {name settings} $corners {
+        set models [dict get $settings models]
+        if {$models ni $sections} {
+            error "spec: $file: corner $name models $models is no .LIB section of the kit's corner models $model_file; use one of [join $sections {, }]"
+        }
+        if {![dict exists $limits $name]} {
+            error "spec: $file: corner $name is not in $against; take it out, or have it added there first"
+        }
+        set limit [dict get $limits $name]
+        set expected mos_[dict get $limit process]
+        if {$models ne $expected} {
+            error "spec: $file: corner $name models $models differs from $expected, the models of process [dict get $limit process] in $against; give $expected"
+        }
+        foreach key {vdd temp} {
+            set value [dict get $settings $key]
+            if {abs($value - [dict get $limit $key]) > 1e-9} {
+                error "spec: $file: corner $name $key $value differs from [dict get $limit $key] in $against; give [dict get $limit $key]"
+            }
+        }
+        if {[list [dict get $settings lib]] ne [dict get $limit lib]} {
+            error "spec: $file: corner $name lib [dict get $settings lib] differs from [dict get $limit lib] in $against; give the same path"
+        }
+    }
+    dict for {name -} $limits {
+        if {![dict exists $corners $name]} {
+            error "spec: $file: corner $name of $against is missing; add it"
+        }
+    }
+    return ok
 }
 
 # RULE CHECK
@@ -290,6 +575,9 @@ proc spec::checks {} {
 
 proc spec::free_tracks {} {
     set pitch [spec::get m1_pitch]
+    if {![spec::is_number $pitch] || $pitch <= 0} {
+        error "spec: m1_pitch '$pitch' is not above zero, so no Metal1 tracks can be stepped; give a positive pitch"
+    }
     set offset [spec::get m1_offset]
     set height [spec::get row_height]
     set rail [expr {[spec::get rail_width] / 2.0}]
@@ -338,10 +626,15 @@ proc spec::_show {condition scope} {
     return $shown
 }
 
-# Loads the file and the kit's rules, and checks one against the other.
-proc spec::init {file {rule_table ""}} {
+# Loads the file and the kit's rules, and checks one against the other and the corners
+# against the kit's models and the locked specification of the project that holds FILE.
+proc spec::init {file {rule_table ""} {locked ""} {model_file ""}} {
     spec::load $file
     spec::load_rules $rule_table
     spec::check
+    if {$locked eq ""} {
+        set locked [file join [file dirname [file dirname [file normalize $file]]] signoff eghv.limits.toml]
+    }
+    spec::check_corners $file $locked $model_file
     return ok
 }

@@ -25,6 +25,47 @@ test char-evaluate-garbled {a function outside Liberty syntax fails} -body {
     char::evaluate {A && [exec ls]} {A 1}
 } -returnCodes error -match glob -result {*outside Liberty syntax}
 
+test char-evaluate-postfix {a trailing quote inverts what it follows} -body {
+    list [char::evaluate {A'} {A 1}] [char::evaluate {(A&B)'} {A 1 B 1}] [char::evaluate {!A'} {A 1}]
+} -result {0 0 1}
+
+test char-evaluate-order {inversion binds first, then XOR, then AND, then OR} -body {
+    list [char::evaluate {A^B&C} {A 1 B 0 C 0}] [char::evaluate {A&B^C} {A 0 B 1 C 1}] \
+        [char::evaluate {A|B&C} {A 1 B 0 C 0}] [char::evaluate {A&B|C} {A 0 B 0 C 1}] [char::evaluate {!A&B} {A 0 B 1}]
+} -result {0 0 1 1 1}
+
+test char-evaluate-space {a space between two operands is an AND} -body {
+    list [char::evaluate {A B} {A 1 B 0}] [char::evaluate {A B} {A 1 B 1}] [char::evaluate {(A)(B)} {A 1 B 1}]
+} -result {0 1 1}
+
+test char-evaluate-dangling {an operator with no operand after it fails with its own message} -body {
+    char::evaluate {!A&} {A 1}
+} -returnCodes error -result {char: function '!A&' ends after '&' with no operand}
+
+test char-evaluate-leading {an operator with no operand before it fails} -body {
+    char::evaluate {&A} {A 1}
+} -returnCodes error -result {char: function '&A' has '&' where an operand belongs (character 1)}
+
+test char-evaluate-doubled {two operators in a row fail} -body {
+    char::evaluate {A&|B} {A 1 B 1}
+} -returnCodes error -result {char: function 'A&|B' has '|' where an operand belongs (character 3)}
+
+test char-evaluate-unclosed {a parenthesis that is never closed fails} -body {
+    char::evaluate {!(A&B} {A 1 B 1}
+} -returnCodes error -result {char: function '!(A&B' ends with a parenthesis open}
+
+test char-evaluate-unopened {a parenthesis closed without being opened fails} -body {
+    char::evaluate {A)} {A 1}
+} -returnCodes error -result {char: function 'A)' has ')' with no '(' before it (character 2)}
+
+test char-evaluate-empty {an empty function or empty parentheses fail} -body {
+    list [catch {char::evaluate {} {}} one] $one [catch {char::evaluate {A&()} {A 1}} two] $two
+} -result {1 {char: function '' is empty} 1 {char: function 'A&()' has ')' where an operand belongs (character 4)}}
+
+test char-evaluate-number {a number other than 0 or 1 fails} -body {
+    char::evaluate {A&2} {A 1}
+} -returnCodes error -result {char: function 'A&2' reads '2', which is neither a name nor 0 or 1}
+
 test char-arcs-nand {each NAND input passes while the other is 1, inverting} -body {
     char::arcs {A B} {!(A&B)} Y
 } -result {{A Y negative_unate {{B 1}}} {B Y negative_unate {{A 1}}}}
@@ -63,6 +104,18 @@ test char-ports-missing {a port with no PININFO entry fails} -body {
 test char-cells-stray {a line of spec/cells.tcl other than function or physical fails} -body {
     char::load_cells [file join $cases cells_stray.tcl]
 } -returnCodes error -match glob -result {*invalid command name "set"}
+
+test char-cells-bad-function {a function that does not parse is refused when the cell list is read} -body {
+    char::load_cells [file join $cases cells_bad_function.tcl]
+} -returnCodes error -result "char: [file join $cases cells_bad_function.tcl]: cell eg_bad_1, output Y: function '!A&' ends after '&' with no operand"
+
+test char-cells-two-taps {two cells with the role tap are refused} -body {
+    char::load_cells [file join $cases cells_two_taps.tcl]
+} -returnCodes error -match glob -result {char: *cells_two_taps.tcl must name exactly one physical cell with the role tap}
+
+test char-cells-role {a physical cell with a role other than tap or fill is refused} -body {
+    char::load_cells [file join $cases cells_bad_role.tcl]
+} -returnCodes error -match glob -result {char: *cells_bad_role.tcl: physical takes a cell and its role, tap or fill, not 'eg_fill_1 filler'}
 char::load_cells
 
 # RESULT PARSING
@@ -137,7 +190,7 @@ test char-table-missing {a missing table fails} -body {
 
 # COMMAND LINES ON A SCRATCH COPY
 set scratch [scratch_dir char]
-set folders {spec char cdl}
+set folders {spec char cdl signoff}
 
 proc run_script {dir args} {
     run_command tclsh {*}$args

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 tcltest::configure {*}$argv
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root layout template.tcl]
 spec::init [file join $root spec eghv.tcl]
 
@@ -80,6 +80,74 @@ foreach {name row y1 y2 result} $bands {
         rounded [template::band $row $y1 $y2]
     } -result $result
 }
+
+# DEVICE BANDS
+#   name             proc        row  result
+set device_bands {
+    nmos-upright     nmos_band   0    {0.300 1.060}
+    pmos-upright     pmos_band   0    {2.300 3.200}
+    nmos-flipped     nmos_band   1    {6.500 7.260}
+    pmos-flipped     pmos_band   1    {4.360 5.260}
+    pmos-third-row   pmos_band   2    {9.860 10.760}
+}
+
+foreach {name proc row result} $device_bands {
+    test template-$name "template::$proc places the spec's band in row $row" -body {
+        rounded [template::$proc $row]
+    } -result $result
+}
+
+test template-band-default-row {a device band with no row is the upright one} -body {
+    list [rounded [template::nmos_band]] [rounded [template::pmos_band]]
+} -result {{0.300 1.060} {2.300 3.200}}
+
+test template-contact-size {the contact is the kit's Cnt.a square} -body {
+    list [template::contact_size] [expr {[template::contact_size] == [spec::rule Cnt_a]}]
+} -result {0.16 1}
+
+# Diffusion against its band, on the limits and 0.005 um (one grid step) past them
+#   name                 layer    y1     y2     result
+set diffusions {
+    ndiff-inside         hvndiff  0.40   0.70   ok
+    ndiff-on-edges       hvndiff  0.30   1.06   ok
+    ndiff-below          hvndiff  0.295  0.70   {NMOS band 0.300 to 1.060 of row 0}
+    ndiff-above          hvndiff  0.40   1.065  {NMOS band 0.300 to 1.060 of row 0}
+    pdiff-on-edges       hvpdiff  2.30   3.20   ok
+    pdiff-below          hvpdiff  2.295  3.20   {PMOS band 2.300 to 3.200 of row 0}
+    pdiff-above          hvpdiff  2.30   3.205  {PMOS band 2.300 to 3.200 of row 0}
+    pdiff-in-nmos-band   hvpdiff  0.40   0.70   {PMOS band 2.300 to 3.200 of row 0}
+    ndiff-in-pmos-band   hvndiff  2.30   3.20   {NMOS band 0.300 to 1.060 of row 0}
+    pdiff-flipped        hvpdiff  4.36   5.26   ok
+    pdiff-flipped-below  hvpdiff  4.355  5.26   {PMOS band 4.360 to 5.260 of row 1}
+    ndiff-flipped-above  hvndiff  6.50   7.265  {NMOS band 6.500 to 7.260 of row 1}
+    metal1-anywhere      metal1   0.00   3.78   ok
+}
+
+foreach {name layer y1 y2 result} $diffusions {
+    test template-diffusion-$name "$layer from $y1 to $y2 against its device band" -body {
+        if {[catch {template::check_band $layer 0.13 $y1 1.31 $y2} message]} {
+            regexp {leaves the (.*); draw it inside the band$} $message -> message
+        }
+        set message
+    } -result $result
+}
+
+# The cell scripts take every band edge from the template and the contact size from the kit
+test template-no-literal-bands {no cell script writes a PMOS band edge, and the template no contact size} -body {
+    set found {}
+    foreach cell {eg_inv_1 eg_nand2_1 eg_tiel_1} {
+        set text [read_text [file join $root layout $cell.tcl]]
+        foreach edge [list [spec::get pmos_bottom] [spec::get pmos_top]] {
+            if {[regexp "(^|\\s)[string map {. \\.} $edge](\\s|\$)" $text]} {
+                lappend found "$cell $edge"
+            }
+        }
+    }
+    if {[regexp {0\.16\M} [read_text [file join $root layout template.tcl]]]} {
+        lappend found "template.tcl 0.16"
+    }
+    set found
+} -result {}
 
 # METAL1 HITS
 #   name             x      y      result

@@ -1,0 +1,3 @@
+function eg_inv_1 Y {!A}
+physical eg_tap tap
+physical eg_fill_1 filler

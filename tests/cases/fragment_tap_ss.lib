@@ -1,0 +1,4 @@
+/* corner ss */
+  cell (eg_tap) {
+    area : 3.6288;
+  }

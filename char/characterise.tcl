@@ -24,13 +24,10 @@ proc char::instance {cell ports names} {
 # follows the rising input.
 proc char::arc_deck {cell corner netlist ports arc side slews loads} {
     variable analyses
-    variable half_period
-    variable start
     variable arc_fields
     lassign $arc input output sense
     set vdd [spec::corner $corner vdd]
-    set t2 [expr {$start + $half_period}]
-    set stop [expr {$start + 2 * $half_period}]
+    lassign [char::times] start t2 stop
 
     set names [dict create VDD vdd VSS 0]
     set lines [list [ngspice::header "eghv characterisation of $cell at $corner" $corner [list $netlist]] \
@@ -90,6 +87,13 @@ proc char::arc_deck {cell corner netlist ports arc side slews loads} {
     return "[join $lines \n]\n"
 }
 
+# Input rise, input fall and end of an arc run, in s
+proc char::times {} {
+    variable half_period
+    variable start
+    return [list $start [expr {$start + $half_period}] [expr {$start + 2 * $half_period}]]
+}
+
 # Output edges after the input rises and after it falls
 proc char::edges {sense} {
     if {$sense eq "positive_unate"} {
@@ -101,12 +105,9 @@ proc char::edges {sense} {
 # ARC FIGURES
 # Delays, slews and energies of both output edges and the input capacitance, per grid point
 proc char::arc_figures {points cell corner arc slews loads} {
-    variable half_period
-    variable start
     lassign $arc input output sense
     set vdd [spec::corner $corner vdd]
-    set t2 [expr {$start + $half_period}]
-    set stop [expr {$start + 2 * $half_period}]
+    lassign [char::times] start t2 stop
     lassign [char::edges $sense] first second
     set rail1 [expr {$first eq "rise" ? $vdd : 0.0}]
     set rail2 [expr {$second eq "rise" ? $vdd : 0.0}]

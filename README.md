@@ -2,7 +2,7 @@
 
 eghv is a small standard cell library for slow, upset-tolerant control logic on IHP SG13G2. Every transistor is a thick-oxide sg13_hv_nmos or sg13_hv_pmos running from 3.3 V, on a row template of its own (3.78 um single-height rows, 7.56 um double-height storage cells). The library never abuts sg13g2_stdcell, whose rails carry 1.2 V.
 
-Each cell has a CDL schematic in `cdl/` and a Magic Tcl script in `layout/` that draws it with the kit's Magic technology. The template values (sites, rails, pin tracks, device bands, well, implant and thick-oxide bands, tap positions) live once in `spec/eghv.tcl`, and `spec/load.tcl` checks them against the kit's own DRC rule table before anything is drawn.
+Each cell has a CDL schematic in `cdl/` and a Magic Tcl script in `layout/` that draws it with the kit's Magic technology. The template values (sites, rails, pin tracks, device bands, well, implant and thick-oxide bands, tap positions) live once in `spec/eghv.tcl`, and the cell list with each cell's function or role lives in `spec/cells.tcl`. Before anything is drawn, `spec/load.tcl` holds every value between its bounds and every length on the kit's 5 nm grid, checks the template against the kit's own DRC rule table, and requires the corners to be exactly those of the locked specification, each on a section of the kit's cornerMOShv models.
 
 ## Cells
 
@@ -30,23 +30,23 @@ These were printed by the benches `inv_threshold` and `inv_fo4` in `signoff sim 
 
 The Liberty files `lib/eghv_typ_3p30V_25C.lib` (tt, 3.3 V, 25 C) and `lib/eghv_slow_3p00V_125C.lib` (ss, 3.0 V, 125 C) are written by `char/characterise.tcl` and `char/merge.tcl` from ngspice runs on the netlist that `signoff extract` writes. Delays are taken at 50 % and slews from 20 % to 80 %, with a straight input ramp. The 5 x 5 tables span input slews of 0.05 to 2.5 ns and loads of 1 to 100 fF, and the reasoning for that range is given beside the indices in `spec/eghv.tcl`. Each table point takes one transient run that gives both output edges, the pin capacitance and the internal energy of both edges, and the leakage is given for every input state. The Verilog models in `verilog/` come from `verilog/gen.tcl`, and each specify delay is the typical table entry at the second slew index (0.15 ns) and the second load index (5 fF).
 
-FO4 delays below come from `tclsh char/fo4.tcl LIBERTY CELL A Y`, which loads the cell with four times its own input capacitance and drives it with the edge that its own transition tables give at that load. The kit's cells are read from the kit's typical 1.2 V Liberty in the same way.
+FO4 delays below come from `tclsh char/fo4.tcl LIBERTY CELL A Y`, which loads the cell with four times its own input capacitance and drives it with the edge that its own transition tables give at that load. The tt column reads `lib/eghv_typ_3p30V_25C.lib`, the ss column `lib/eghv_slow_3p00V_125C.lib`, and the kit's cells are read in the same way from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. The reader follows each table's template, so a library that lists the load first is read correctly, and the input pin is read by OpenSTA as well and the two readings must agree.
 
 | cell | tt FO4 (ps) | ss FO4 (ps) | kit cell at 1.2 V, typical (ps) |
 |---|---|---|---|
 | eg_inv_1 | 169.1 | 252.8 | sg13g2_inv_1: 61.3 |
 | eg_nand2_1 (A to Y) | 181.2 | 278.4 | sg13g2_nand2_1: 86.3 |
 
-Power is compared in the same way, from the typical Liberty files. Leakage is the cell's mean over its input states, and the internal energy is rise_power plus fall_power at the first slew index and a 1 fF load (0.05 ns here, 0.0186 ns in the kit).
+Power is compared from the same typical Liberty files with `tclsh char/power.tcl LIBERTY CELL A Y`. Leakage is the cell's mean over its input states, and the internal energy is rise_power plus fall_power at the first slew index and a 1 fF load (0.05 ns here, 0.0186 ns in the kit).
 
 | cell | leakage (pW) | internal energy (fJ) | kit cell at 1.2 V | kit leakage (pW) | kit internal energy (fJ) |
 |---|---|---|---|---|---|
 | eg_inv_1 | 0.264 | 15.7 | sg13g2_inv_1 | 63.0 | 3.07 |
 | eg_nand2_1 | 0.304 | 33.0 | sg13g2_nand2_1 | 81.2 | 4.02 |
 
-The thick-oxide cells leak two orders of magnitude less at tt and spend about five to eight times the energy, roughly the square of the supply ratio (7.6).
+The thick-oxide cells leak two orders of magnitude less at tt and spend about five to eight times the energy, roughly the square of the supply ratio (7.6). eg_tiel_1 has no biased junction in its extracted netlist, so ngspice gives its supply current as noise of about 1e-18 A of either sign. The characteriser writes a current within 1e-16 A of zero as zero leakage and refuses a larger negative one, so eg_tiel_1 carries a leakage of 0 in both Liberty files.
 
-The test `fo4-second-simulation` simulates the typical FO4 of eg_inv_1 again in ngspice, with four real eg_inv_1 loads and a straight ramp at the edge that the tables give, and requires the two to agree within 10 %.
+The test `fo4-second-simulation` simulates the typical FO4 of eg_nand2_1 (A to Y) again in ngspice, with four real eg_nand2_1 loads and a straight ramp at the edge that the tables give, and requires the rise delay, the fall delay and their mean each to agree within 10 %. eg_nand2_1 is used because its two edges differ by about 30 %, so a swapped edge fails the test, whereas those of eg_inv_1 differ by 3 %.
 
 Port order in every view is inputs, outputs, VDD, VSS. eg_tap carries its ntap on the VDD edge and its ptap just inside the VSS edge. Single-height logic cells are tapless, so eg_tap columns must be placed in every row at a pitch of at most 36 um.
 
@@ -64,12 +64,22 @@ The two commands are:
 
 ```
 make          # every view into build/: layouts, GDS, LEF, Liberty, Verilog, the routed block
-make check    # the tcltest suite, then signoff run signoff/eghv.toml
+make check    # builds what is missing, then the tcltest suite, then signoff run signoff/eghv.toml
 ```
+
+The Makefile takes the cells, the corners and the Liberty file names from `spec/query.tcl`, which reads `spec/eghv.tcl` and `spec/cells.tcl` through the same checks as every other tool, so a corner or a cell is added in the spec alone. The characteriser prints a line for each arc and side state as it goes.
 
 `make views-commit` copies the rebuilt LEF, Liberty and Verilog views over the committed ones in `lef/`, `lib/` and `verilog/`, and the block's timing report into `reports/`. signoff compares each pair on every run, so a change to a layout, a schematic or the characteriser must be followed by it.
 
-The build needs the IHP SG13G2 kit under `PDK_ROOT`, Magic, ngspice, KLayout, OpenROAD with OpenSTA, Icarus Verilog for the tests, and tclsh with tcllib. The block flow also reads the kit's OpenRCX rules from the OpenROAD platform of ihp-sg13g2 under `FLOW_HOME`. `.ci/run` installs the Debian packages among these and stops with a message when a tool of the machine image is missing.
+The build needs the IHP SG13G2 kit, Magic, ngspice, KLayout, OpenROAD with OpenSTA, Icarus Verilog for the tests, and tclsh with tcllib. Three variables locate what the machine image provides, and `.ci/run` gives each a default:
+
+| variable | default in `.ci/run` | read for |
+|---|---|---|
+| PDK_ROOT | /opt/pdk | the ihp-sg13g2 kit (rule table, Magic technology, device models, technology LEF) |
+| FLOW_HOME | /opt/orfs/flow | the kit's OpenRCX rules in the OpenROAD platform of ihp-sg13g2 |
+| PYTHON_EXE | /opt/eda/bin/python3 | the Python that signoff is given, which must import the klayout module |
+
+`.ci/run` installs the Debian packages among the tools and stops with a message when a tool of the machine image is missing.
 
 ## Sign-off
 
@@ -79,11 +89,11 @@ The project's sign-off is the command `signoff`, a tool the project needs but do
 
 | folder | contents |
 |---|---|
-| spec/ | template and bench values, and their rule check |
+| spec/ | template and bench values, the cell list, their checks and the query the Makefile reads |
 | cdl/ | schematics, written apart from the layout |
 | layout/ | template.tcl, one script for each cell, and build.tcl, the Magic driver |
 | lef/ | committed LEF abstracts, and the two scripts that write them |
-| char/ | characteriser, Liberty merge and the FO4 reader, with the cell functions in cells.tcl |
+| char/ | ngspice driver, characteriser, Liberty parser and merge, and the FO4 and power readers |
 | lib/ | committed Liberty at tt and ss |
 | verilog/ | committed Verilog models and their generator |
 | benches/ | ngspice decks that signoff runs on the extracted cells |

@@ -59,24 +59,91 @@ proc ngspice::run {dir deck} {
     set failed [catch {exec ngspice -b $deck 2>@1} output options]
     cd $here
     ngspice::write_file $path.out $output
+    set status ""
+    if {$failed} {
+        set status [lrange [dict get $options -errorcode] 0 2]
+    }
+    ngspice::check $path $output $status
+    return $output
+}
+
+# Fails on the first error line of a run's OUTPUT, or else on its exit STATUS (a Tcl
+# errorcode such as {CHILDSTATUS pid 1}, empty for a clean exit)
+proc ngspice::check {path output status} {
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line]} {
             error "ngspice: $path reported '[string trim $line]' (the whole log is in $path.out)"
         }
     }
-    if {$failed} {
-        lassign [dict get $options -errorcode] kind - status
+    if {$status ne ""} {
+        lassign $status kind - code
         switch -- $kind {
             CHILDSTATUS {
-                error "ngspice: $path ended with status $status (the whole log is in $path.out)"
+                error "ngspice: $path ended with status $code (the whole log is in $path.out)"
             }
             CHILDKILLED {
-                error "ngspice: $path was stopped by $status (the whole log is in $path.out)"
+                error "ngspice: $path was stopped by $code (the whole log is in $path.out)"
             }
         }
         error "ngspice: $path could not be run: [lindex [split [string trim $output] \n] end]"
     }
-    return $output
+}
+
+# Runs every deck of DECKS in DIR, at most WORKERS at a time, one ngspice process each, and
+# returns their outputs in the order of DECKS. Every run is waited for before the first
+# failure, in the order of DECKS, is raised.
+proc ngspice::run_many {dir decks workers} {
+    variable runs
+    variable pending
+    variable finished
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "ngspice: workers '$workers' is not a whole number of one or more"
+    }
+    set pending $decks
+    set finished [dict create]
+    set active 0
+    while {[llength $pending] || $active} {
+        while {$active < $workers && [llength $pending]} {
+            set deck [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            incr runs
+            set channel [open |[list sh -c "cd \"\$1\" && exec ngspice -b \"\$2\" 2>&1" sh $dir $deck] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list ngspice::_collect $channel $deck ""]
+            incr active
+        }
+        vwait ngspice::finished
+        set active [expr {[llength $decks] - [llength $pending] - [dict size $finished]}]
+    }
+    set outputs {}
+    foreach deck $decks {
+        lassign [dict get $finished $deck] output status
+        ngspice::write_file [file join $dir $deck].out $output
+        lappend outputs $output
+    }
+    foreach deck $decks {
+        lassign [dict get $finished $deck] output status
+        ngspice::check [file join $dir $deck] $output $status
+    }
+    return $outputs
+}
+
+proc ngspice::_collect {channel deck text} {
+    variable finished
+    append text [read $channel]
+    if {![eof $channel]} {
+        fileevent $channel readable [list ngspice::_collect $channel $deck $text]
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status ""
+    if {[catch {close $channel} message options]} {
+        set status [lrange [dict get $options -errorcode] 0 2]
+        if {[lindex $status 0] ni {CHILDSTATUS CHILDKILLED}} {
+            set status {}
+        }
+    }
+    dict set finished $deck [list $text $status]
 }
 
 # RESULT PARSING

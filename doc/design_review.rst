@@ -46,12 +46,12 @@ First review
      - The PMOS writers of the RHL cannot pull S4 low against W/L = 2.5 holders on weak-zero gates, and no test wrote the latch.
      - high
      - The transcription test writes each value over the other at tt and ss, and the writers' connection is chosen by that test.
-     - Step 2.
+     - ``rhl-write-tt-from-q1``, ``-from-q0`` and their ss twins in ``tests/rhl.test`` write each value over the other within one 10 ns transparent phase and check every storage node and Q 10 ns after CLK rises. The paper's PMOS writers alone cannot write a 1 into S4 and S8, so the schematic gives those two writers an NMOS each (TW4 and TW8), as ``doc/rhl_transcription.rst`` records with the other candidates.
    * - 7
      - A weak zero near 0.90 V turns on NMOS devices that the paper lists as off, so a device-by-device test can never pass.
      - medium
      - The transcription test judges branches and the leakage-only supply current in each stored state.
-     - Step 2.
+     - ``rhl-hold-CORNER-qV-clkC-dD`` in ``tests/rhl.test``, twelve states at tt and ss. Every branch with a device the reading turns off holds a device below its threshold, every device on towards its own rail has the overdrive ``on_margin_v``, the weak zeros stay below ``weak_zero_max_v`` and the supply current below ``hold_supply_max_a``. The test prints the weak-zero levels.
    * - 8
      - A bench that holds only sg13g2_dlhq_1 is not measured by signoff.
      - high
@@ -126,3 +126,43 @@ The four cases of the second reading concern parts that are not built yet. Each 
      - The run count of upset_rhl is worked out from the floorplan of eg_rhllat_1 before the cell is drawn. Pair strikes that push either node towards the rail it already holds may be left out, because the single-node sweep covers them.
      - library:case:pair_budget
      - not built yet
+
+Review of the step 2 plan
+-------------------------
+
+A reading of the step 2 plan against its work items found five faults between the parts. The plan carries every fix. This table gives each with the test or run that covers it, or the part that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - S4 is also the drain of the holder TP4 in the PMOS band, 1.24 um from F4's drain (TN2) across the band gap, where no ptap can lie, so (S4,F4) and (S8,F10) fail the layout rule on the intact cell.
+     - high
+     - TN2 is drawn across the central ptap column from every S4 diffusion and joined in metal (TN14 likewise from S8), and the QA counts a node's drains in both bands.
+     - The layout of eg_rhllat_1 and the pairs_qa rows, pending (``eghv:spec:rhl_pairs_*``, ``library:eg_rhllat_1``). The schematic keeps F4 and F10 as nets of their own, so the layout can split them.
+   * - S2
+     - Single nodes alone fill most of the 800 runs of upset_rhl, and the close pairs that the band gaps create add hundreds more.
+     - high
+     - One zero-charge control per stored value and corner, single strikes towards a held rail run once, close pairs only where both nodes are pushed away, ladder and bisection in one session, and the count worked out from the floorplan.
+     - The upset engine and its run counter, pending (``library:case:pair_budget``, ``eghv:spec:rhl_runs``). ``tests/rhl.test`` already runs its strikes in one ngspice session for each corner and stored value.
+   * - S3
+     - Setup and hold searches of the latch at 3 s a run overrun the characterisation budget.
+     - medium
+     - A latch run is timed on the schematic before the timing models are planned, and every search runs in one session.
+     - ``tests/rhl.test`` prints the time of each write run and of the strike sessions, and the closing note of the transcription gives them. The timing models are not built yet.
+   * - S4
+     - signoff refuses a fault whose fails key is the whole row while only the schematic item of that row passes.
+     - medium
+     - tp6_open names ``spec:rhl_s2_flips/schematic`` until the layout exists.
+     - The fault enters with the upset engine, pending (``library:fault:tp6_open``).
+   * - S5
+     - Every way to make the latch write departs from the paper somewhere (diffusion types, node count or sizes), and the choice was not judged on that.
+     - high
+     - Candidates are judged on write margin and on what they change of the paper, and the smallest departure is chosen and recorded.
+     - The comparison table in ``doc/rhl_transcription.rst``. The chosen NMOS writers TW4 and TW8 touch only S4 and S8, which already carry NMOS diffusion, so no node changes its type. ``rhl-sensitive-undriven-q1`` and ``-q0`` check the paper's lists and counts on the chosen schematic, and ``rhl-write-*`` its write.

@@ -24,6 +24,11 @@ value finger_max        0.90   ;# pSD.i1 and NW.c1 leave this much PMOS band
 value psd_top           3.60   ;# Magic grows pSD 0.40 around hv PMOS gates (pSD.i1)
 value gate_length       0.45   ;# Gat.a3, applied to both device types
 
+# PLANNED DIFFUSION
+# Contacted diffusion reaches this far past the gate in eg_inv_1, whose extracted NMOS has
+# as = 0.1095p at w = 0.3u. Schematic simulations give every device the areas it implies.
+value diffusion_length  0.365
+
 # TAP CELL
 value ntap_bottom       3.63   ;# pSD.d1 0.03 clear of this row's pSD
 value ntap_top          3.93   ;# pSD.d1 0.03 clear of the flipped row's pSD
@@ -57,6 +62,12 @@ value strike_delay_ns   5      ;# after the closing clock edge
 value charge_ladder_fc  {10 30 100 300 1000}
 value pair_grid_fc      {100 300 1000}
 value bisect_fc         1
+
+# LATCH SCHEMATIC TESTS
+value write_phase_ns    10     ;# the transparent half of a 20 ns clock
+value on_margin_v       0.5    ;# overdrive of a device the paper lists on, towards its own rail
+value weak_zero_max_v   1.2    ;# a zero held through PMOS alone, 40 % of the ss supply
+value hold_supply_max_a 1e-9   ;# leakage only; a held path through two on devices draws microamperes
 
 # REDUNDANT NODE SEPARATION
 value pair_spacing      2.0

@@ -10,7 +10,8 @@ namespace eval spec {
         m1_pitch number  m1_offset number  m2_pitch number  m2_offset number
         nmos_bottom number  nmos_top number  well_bottom number
         pmos_bottom number  pmos_top number  finger_max number  psd_top number
-        gate_length number
+        gate_length number  diffusion_length number
+        write_phase_ns number  on_margin_v number  weak_zero_max_v number  hold_supply_max_a number
         ntap_bottom number  ntap_top number  ptap_bottom number  ptap_top number
         tap_pitch number
         nwell_side number  nwell_over_vdd number  tgo_grow_x number  tgo_grow_y number
@@ -71,6 +72,11 @@ spec::bound psd_top          0       7.56    um
 # Act.b at each edge, which leaves at most 0.55 um for the gate.
 spec::bound gate_length      0.005   0.55    um
 
+# PLANNED DIFFUSION
+# A contacted diffusion holds Cnt.c, Cnt.a and Cnt.f past the gate (0.34 um), and one that
+# reaches further than eg_inv_1 is wide is a slip.
+spec::bound diffusion_length 0.34    1.44    um
+
 # TAP CELL
 spec::bound ntap_bottom      0       7.56    um
 spec::bound ntap_top         0       11.34   um   ;# the ntap straddles the VDD rail, half a tallest row past it
@@ -100,6 +106,12 @@ spec::bound strike_delay_ns  0.1     100     ns   ;# within five periods of the 
 spec::bound charge_ladder_fc 0.1     10000   fC   ;# up to ten times the 1000 fC of the locked specification
 spec::bound pair_grid_fc     0.1     10000   fC
 spec::bound bisect_fc        0.01    100     fC   ;# no coarser than the lowest charge of the pair grid
+
+# LATCH SCHEMATIC TESTS
+spec::bound write_phase_ns   1       100     ns   ;# within five periods of the 20 ns clock
+spec::bound on_margin_v      0.05    1.5     V    ;# up to half the lowest supply
+spec::bound weak_zero_max_v  0.1     1.5     V    ;# below half the lowest supply
+spec::bound hold_supply_max_a 1e-15  1e-6    A
 
 # REDUNDANT NODE SEPARATION
 # guarded_pairs names nodes, so it has a form but no bounds.

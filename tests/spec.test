@@ -275,6 +275,7 @@ set value_bounds {
     finger_max       um    0.005    0            7.56      7.565
     psd_top          um    0        -0.005       7.56      7.565
     gate_length      um    0.005    0            0.55      0.555
+    diffusion_length um    0.34     0.335        1.44      1.445
     ntap_bottom      um    0        -0.005       7.56      7.565
     ntap_top         um    0        -0.005       11.34     11.345
     ptap_bottom      um    0        -0.005       7.56      7.565
@@ -295,6 +296,10 @@ set value_bounds {
     pair_grid_fc     fC    0.1      0.099        10000     10000.001
     bisect_fc        fC    0.01     0.0099       100       100.001
     pair_spacing     um    0.005    0            15.12     15.125
+    write_phase_ns   ns    1        0.999        100       100.001
+    on_margin_v      V     0.05     0.0499       1.5       1.501
+    weak_zero_max_v  V     0.1      0.0999       1.5       1.501
+    hold_supply_max_a A    1e-15    0.99e-15     1e-6      1.01e-6
 }
 set list_keys {slew_index_ns load_index_pf charge_ladder_fc pair_grid_fc}
 
@@ -362,8 +367,8 @@ foreach {name key value refused} $hazards {
 
 # KIT GRID
 # Every value in um must be a whole number of 5 nm steps, within 1e-9 um.
-foreach {key unit least - - -} $value_bounds {
-    set value [expr {$least + 0.0025}]
+foreach {key unit least - greatest -} $value_bounds {
+    set value [expr {$least + min(0.0025, ($greatest - $least) / 2.0)}]
     if {$unit eq "um"} {
         test spec-grid-$key "$key $value half a grid step off is refused" -body {
             load_message [with_bound_value $key $value 0]

@@ -1,0 +1,346 @@
+Transcription of the RHL latch
+==============================
+
+eg_rhllat_1 is the radiation-hardened latch (RHL) of "Design of Robust Latch for Multiple-Node Upset (MNU) Mitigation in Nanoscale CMOS Technology", redrawn for sg13_hv_nmos and sg13_hv_pmos at 3.3 V. It is transparent while CLK = 0. The paper's Fig. 2 survives only as its caption, so ``cdl/eg_rhllat_1.cdl`` is rebuilt from the text of Sections II.A and II.B, from Table 1 and from the caption's sizes. This note says which sentence fixes each connection, lists every detail that the text leaves open with the choice we made, and gives the one change that lets the latch be written. The figures come from ``tests/rhl.test`` (hold, write, recovery and sensitive nodes at tt and ss), run on the CDL with the kit's cornerMOShv models, except where a row names the study runs of the write candidates.
+
+The circuit
+-----------
+
+The latch has five parts:
+
+- I1 makes CLKN from CLK. I2 and I3 buffer D into the net DBUF.
+- Two modules hold the value. Cell-1 holds S1 to S4 with TP1 to TP6 and TN1 to TN8. Cell-2 holds S5 to S8 with TP7 to TP12 and TN9 to TN16. It is cell-1 with every storage node number raised by 4, every PMOS number by 6, every NMOS number by 8 and every floating node number by 6.
+- The clocked C-element TP13 to TP15 and TN17 to TN19 drives Q from S3 and S7 while CLK = 1.
+- The transmission gate TP20 and TN20 passes DBUF to Q while CLK = 0.
+- The writers TP16 to TP19 pass DBUF to S1, S4, S5 and S8 while CLK = 0. TW4 and TW8 are NMOS beside TP17 and TP19, so that S4 and S8 have full transmission-gate writers. They are the only devices that the paper does not have (see Write).
+
+With Q = 1 stored, S1, S4, S5 and S8 are at 1 and S2, S3, S6 and S7 at 0. The roles of the cell-1 nodes are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - Q = 1
+     - Q = 0
+     - diffusion
+     - pull-up
+     - pull-down
+   * - S1
+     - 1
+     - weak 0
+     - PMOS only
+     - TP1 (gate S2)
+     - TP5 (gate S4), F1, TN7 (gate S2), F2, TN3 (gate S3)
+   * - S2
+     - weak 0
+     - 1
+     - PMOS only
+     - TP2 (gate S1)
+     - TP6 (gate S3), F5, TN8 (gate S1), F6, TN4 (gate S4)
+   * - S3
+     - 0
+     - 1
+     - both
+     - TP3 (gate S5), W/L = 2.5
+     - TN5 (gate S4), F3, TN1 (gate S8)
+   * - S4
+     - 1
+     - 0
+     - both
+     - TP4 (gate S6), W/L = 2.5
+     - TN6 (gate S3), F4, TN2 (gate S7)
+
+S1 and S2 touch only PMOS diffusion, so each is pulled low through a PMOS into an NMOS stack and settles at a weak zero near the PMOS threshold (see Hold). The two modules are cross-coupled through the gates of TP3, TP4, TN1 and TN2 (and TP9, TP10, TN9 and TN10). The C-element runs from VDD through TP13 (gate S3), F13, TP14 (gate S7), F14 and TP15 (gate CLKN) to Q, and from Q through TN17 (gate CLK), F15, TN18 (gate S3), F16 and TN19 (gate S7) to VSS.
+
+Sizes
+-----
+
+Every gate is 0.45 um long, and W/L = 1 is W = 0.45 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - W (um)
+     - fingers
+     - source
+   * - TP3, TP4, TP9, TP10
+     - 1.125
+     - 2 of 0.5625
+     - caption, W/L = 2.5. One PMOS finger is at most 0.90 um.
+   * - TP13, TP14, TP15, TP20, PMOS of I1 and I2
+     - 0.90
+     - 1
+     - caption, P/N = 2/1
+   * - TN17, TN18, TN19, TN20, NMOS of I1 and I2
+     - 0.45
+     - 1
+     - caption, P/N = 2/1
+   * - PMOS of I3
+     - 2.70
+     - 3 of 0.90
+     - our choice (see I3 below)
+   * - NMOS of I3
+     - 0.94
+     - 2 of 0.47
+     - the caption's 250 nm scaled by 0.45 um over its 120 nm unit
+   * - TW4, TW8
+     - 0.45
+     - 1
+     - added, W/L = 1 like the other writers
+   * - every other device
+     - 0.45
+     - 1
+     - caption, W/L = 1
+
+The caption gives I3 as 360 nm over 250 nm against a unit of 120 nm over 60 nm. We read these as the PMOS and NMOS widths, which scale to 1.35 um and 0.94 um here. The NMOS keeps that size. The PMOS is doubled to 2.70 um, because I3 drives the transmission gate and all four writers, and a 1 reaches S4 and S8 only while I3 holds DBUF high against the NMOS stacks below them. In the study runs a 1 was written at ss with an I3 PMOS of 1.55 um and more and was lost at 1.45 um, so 2.70 um leaves a factor of 1.7.
+
+How the text fixes each connection
+----------------------------------
+
+Section II.A and the caption give the following.
+
+- TP1 to TP20 are PMOS and TN1 to TN20 NMOS, with three inverters I1 to I3, 46 transistors in all.
+- TP16 to TP19 are switched by CLK, drive S1, S4, S5 and S8, and are on while CLK = 0. Their gates are therefore CLK and their drains S1, S4, S5 and S8 in that order.
+- TP20 and TN20 form a transmission gate from the input to Q, switched by CLK and CLKN. TP20 is on while CLK = 0, so its gate is CLK and TN20's is CLKN. CLKN comes from an inverter, which is I1.
+- I2 and I3 form a buffer between D and the transmission gate. D goes into I2 and its output DN into I3, whose output DBUF feeds the transmission gate, because I3 has sizes of its own and is therefore the driver.
+- TP1, TP2, TP5 to TP8, TP11 and TP12 keep S1, S2, S5 and S6 from being flipped low, because only positive charge is collected there. These eight PMOS (two on each node) and the writers of S1 and S5 are the only devices that touch those four nodes.
+- The C-element on Q is TP13 to TP15 and TN17 to TN19. TP15 and TN17 are off while CLK = 0, so TP15 is gated by CLKN and TN17 by CLK. With S3 = S7 = 0 the PMOS side drives Q high, and with S3 = S7 = 1 the NMOS side drives it low, so TP13, TP14, TN18 and TN19 are gated by S3 and S7.
+- For D = 1 the text lists TN1, TN4, TN5, TN8, TN9, TN12, TN13, TN16, TP1, TP4, TP6, TP7, TP10, TP12, TP13 and TP14 as on, and for D = 0 TN2, TN3, TN6, TN7, TN10, TN11, TN14, TN15, TP2, TP3, TP5, TP8, TP9, TP11, TN18 and TN19. At D = 1 each NMOS of the first list is gated by one of S1, S4, S5 and S8 and each PMOS by one of S2, S3, S6 and S7, and the second list the other way round.
+
+The recovery cases of Section II.B name the gates of each storage node.
+
+- Case 1. A flipped S2 turns off TP1 and TP10 and turns on TN7, so S2 gates exactly TP1, TP10 and TN7. S1, S3 and S4 keep TP6, TN8 and TN4 on, which then discharge S2, and case 5 says so again. S2's pull-down is therefore TP6, TN8 and TN4 in series, gated by S3, S1 and S4. TP6 must be the device on S2, because S2 carries only PMOS diffusion.
+- Case 2. A flipped S3 turns on TN3, TN6 and TN10 and turns off TP6, and S4 and S8 keep TN5 and TN1 on to recover S3. So S3 gates TN3, TN6, TN10 and TP6, and S3's pull-down is TN5 (gate S4) and TN1 (gate S8).
+- Case 3. S4 is the drain of TN6. A flipped S4 turns off TN5, TN4 and TN9 and turns on TP5 only, and TP4 restores it. So S4 gates exactly TN5, TN4, TN9 and, of the PMOS, only TP5.
+- Case 5. S3, S7 and S6 keep TN6 and TN2 off and TP4 on while S4 recovers. So TN2 is gated by S7 and TP4 by S6, and S4's pull-down is TN6 (gate S3) above F4 above TN2 (gate S7). Case 6 agrees, because TN1 and TN5 recover S3 once TP4 has restored S4.
+- Case 9. The two modules are symmetric, so cell-2 repeats cell-1 with the offsets above. This agrees with the text where both halves are named: TN9 is gated by S4 (case 3) as TN1 is by S8, TN10 by S3 (case 2) as TN2 by S7, and TP10 by S2 (case 1) as TP4 by S6.
+- The caption widens TP3, TP4, TP9 and TP10 to offset voltage degradation. TP4 and TP10 have weak zeros on their gates (S6 and S2), so TP3 and TP9 are the other two pull-ups of S3 and S7, gated by the other weak-zero nodes S5 and S1.
+- The latch recovers all cases "when 0 is latched" by the same symmetry, so exchanging S1 with S2, S3 with S4, S5 with S6 and S7 with S8 must map the circuit onto itself. This gives S1's pull-up TP1 (gate S2) as the image of S2's TP2 (gate S1), and S1's pull-down TP5 (gate S4), TN7 (gate S2) and TN3 (gate S3) as the image of S2's TP6, TN8 and TN4. It also puts TN5's drain on S3 as TN6's is on S4.
+
+With these gates the reading turns on exactly the devices of the paper's two lists (``rhl-paper-on-lists``). The sensitive-node lists then fix the diffusion types. S1 and S5 at 1 are not sensitive for Q = 1, and S2 and S6 at 1 are not sensitive for Q = 0, so these four carry no NMOS diffusion. S3, S4, S7 and S8 are sensitive in both values, so they carry both types. The reading has exactly these types.
+
+Floating nodes
+--------------
+
+The paper numbers floating nodes up to F16 but never says where they are. We number them as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - between
+     - where
+   * - F1
+     - TP5 and TN7
+     - cell-1, pull-down of S1
+   * - F2
+     - TN7 and TN3
+     - cell-1, pull-down of S1
+   * - F3
+     - TN5 and TN1
+     - cell-1, below S3
+   * - F4
+     - TN6 and TN2
+     - cell-1, below S4
+   * - F5
+     - TP6 and TN8
+     - cell-1, pull-down of S2
+   * - F6
+     - TN8 and TN4
+     - cell-1, pull-down of S2
+   * - F7 to F12
+     - as F1 to F6, with TP11, TN15, TN11, TN13, TN9, TN14, TN10, TP12, TN16 and TN12
+     - cell-2
+   * - F13
+     - TP13 and TP14
+     - C-element
+   * - F14
+     - TP14 and TP15
+     - C-element
+   * - F15
+     - TN17 and TN18
+     - C-element
+   * - F16
+     - TN18 and TN19
+     - C-element
+
+The evidence is:
+
+- In this numbering the paper's sensitive floating nodes for Q = 1 (F1, F2, F4, F7, F8, F10, F16) and for Q = 0 (F3, F5, F6, F9, F11, F12, F13) are exactly the stack nodes that no device on in that value touches, that is the nodes left undriven. That rule gives both lists and the counts of Table 1 (see Sensitive nodes).
+- F4 lies between TN6 and TN2 below S4, and F10 is its counterpart below S8, as the plan has it. The paper names (S4,F4) and (S8,F10) as close pairs.
+- The paper's other close pairs (F1,F2) and (F7,F8) then face each other across one channel (TN7 and TN15), as S4 and F4 do across TN6.
+- F1 collects charge of both signs in the paper's scenarios 4, 5 and 7, and as the junction of TP5 and TN7 it carries both diffusion types.
+- The value mirror maps the Q = 1 list onto the Q = 0 list (F1 to F5, F2 to F6, F4 to F3, F16 to F13), and ``rhl-mirror-lists`` checks it.
+- The lists name Q as F15 for Q = 1 and as F14 for Q = 0. While CLK = 1 the clocked TN17 joins F15 to Q, and for Q = 1 that joined node is the output's NMOS diffusion, the part that makes Q sensitive. For Q = 0 the clocked TP15 joins F14 to Q in the same way. We read "Q = F15" and "Q = F14" as one output node each, counted once.
+
+Details the text leaves open
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - detail
+     - choice
+     - reason
+   * - gate of TP2 (S1, S5 or S8)
+     - S1
+     - S4 gates TP5 as its only PMOS (case 3), so by case 9 S8 gates only TP11. Of S1 and S5, only S1 keeps the value mirror (TP1 gated by S2 maps onto TP2 gated by S1).
+   * - gates of TP3 and TP9
+     - S5 and S1
+     - the widened PMOS are the pull-ups with weak-zero gates, and TP3 on S5 mirrors TP4 on S6
+   * - pull-down of S1
+     - TP5, TN7, TN3
+     - value mirror of S2's TP6, TN8 and TN4 from cases 1 and 5
+   * - order within each stack
+     - as the text names them, from the storage node down (TP6, TN8, TN4; TN5 above TN1; TN6 above TN2)
+     - TP5 and TP6 must touch S1 and S2, case 3 puts TN6's drain on S4, and the mirror puts TN5's on S3
+   * - which of S3 and S7 gates TP13, TP14, TN18 and TN19
+     - S3 on TP13 and TN18, S7 on TP14 and TN19
+     - no effect on function. The sensitive node F16 then hangs below TN18.
+   * - order of the C-element
+     - TP13 at VDD, TP15 at Q, TN17 at Q, TN19 at VSS
+     - the paper counts from the rail, and clocked devices next to Q give the reading of F14 and F15 above
+   * - order of I2 and I3
+     - D, I2, DN, I3, DBUF
+     - I3 has sizes of its own, so it is the driver of the transmission gate
+   * - what the writers pass
+     - DBUF, the input of the transmission gate
+     - writers fed from Q would let a strike on Q reach the modules in hold, which case 11 rules out
+   * - size of I3
+     - PMOS 2.70 um in three fingers, NMOS 0.94 um in two
+     - see Sizes and Write
+   * - numbering of F1 to F16
+     - as in the table above
+     - see Floating nodes
+   * - net names DN and DBUF
+     - not in the paper
+     - the buffer's nets need names
+   * - writers of S4 and S8
+     - TP17 and TP19 with TW4 and TW8 beside them
+     - see Write
+
+Write
+-----
+
+From each stored value the other is written through D within one 10 ns transparent phase of a 20 ns clock. The paper's reading cannot write a 1 from a stored 0. TP17 and TP19 are W/L = 1 PMOS, and they fight the NMOS stacks below S4 and S8 (TN6 and TN2, TN14 and TN10), whose gates S3 and S7 are at 1, so S4 and S8 stop between 0.45 V and 0.61 V at tt, ss, sf and fs in the study runs. The C-element then restores Q. A 0 is written from a stored 1, in 4.3 ns at tt and 5.9 ns at ss.
+
+We compared the ways to make it write in study runs of the schematic at tt and ss, with the I3 PMOS at 2.70 um unless the row says so. The shortest transparent phase that still writes was found to 0.08 ns. These study runs were made with scripts that are not part of the repository, before the schematic was chosen. The suite tests the chosen schematic only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - shortest phase that writes a 1, tt / ss (ns)
+     - shortest phase that writes a 0, tt / ss (ns)
+     - devices
+     - what changes of the paper
+   * - paper's reading (I3 PMOS at 1.35 um, and at 2.70 um it does not write a 1 either)
+     - does not write
+     - 4.4 / 6.1
+     - 46
+     - nothing
+   * - NMOS beside all four writers
+     - 1.5 / 2.7
+     - 0.6 / 0.9
+     - 50
+     - S1 and S5 gain NMOS diffusion and become sensitive at Q = 1 (16 sensitive nodes and 120 pairs against 14 and 91)
+   * - NMOS beside the writers of S4 and S8 (chosen)
+     - 1.4 / 2.6
+     - 4.8 / 6.1
+     - 48
+     - two devices added. S4 and S8 already carry NMOS diffusion, so no node changes its type, and every size the caption fixes is kept.
+   * - NMOS in place of TP17 and TP19
+     - 2.3 / 4.8
+     - 4.6 / 6.0
+     - 46
+     - two of the paper's PMOS become NMOS
+   * - TN2 and TN10 switched off by the clock
+     - 1.0 / 1.6
+     - 4.4 / 6.1
+     - 48
+     - two stack nodes added (18 nodes against 16)
+   * - writers at W/L = 2
+     - 2.1 / 4.0
+     - 1.7 / 2.5
+     - 46
+     - the writers break W/L = 1
+   * - writers at W/L = 1.5
+     - 5.1 / does not write
+     - 2.3 / 3.4
+     - 46
+     - the writers break W/L = 1, and ss still fails
+
+The NMOS writers of S4 and S8 are the smallest departure that writes with margin at both corners. They add two devices but change no node's diffusion, no node count and no size the caption fixes, so the sensitive-node lists and the counts of Table 1 stand as the paper gives them. The writes at ss take 2.6 ns and 6.1 ns of the 10 ns phase. With the writers the latch also needs the stronger I3 of Sizes, because DBUF must stay high while TW4 and TW8 lift S4 and S8.
+
+``rhl-write-*`` in ``tests/rhl.test`` writes each value over the other at tt and ss with the chosen schematic, and requires every storage node and Q to hold the new value at the end of the transparent phase and 10 ns after CLK rises. All four pass.
+
+Hold
+----
+
+Each stored value is held in both clock phases (CLK = 0 with D at the stored value, and CLK = 1 with D at either level), at tt and ss, twelve states in all. A plain operating point of a latch can settle in the other state under gmin stepping, so each state is found by a 30 ns transient from the logic levels and its last point seeds the ``.nodeset`` of the operating point. The test checks that every storage node and Q hold the value.
+
+The judgement is by branch, because a weak zero of about 0.9 V turns on an NMOS that the paper lists as off (TN7 and TN8, for example). A branch is a series path of channels from a storage node or Q to VDD, VSS or DBUF through stack nodes. In every state every branch that holds a device which the logic turns off also holds a device below its threshold, every device on towards its own rail exceeds its threshold by more than 0.5 V (``on_margin_v``), every weak zero stays below 1.2 V (``weak_zero_max_v``) and the supply current stays below 1 nA (``hold_supply_max_a``). All twelve states pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - weak zeros at Q = 1 (S2, S6)
+     - weak zeros at Q = 0 (S1, S5)
+   * - tt
+     - 0.902 V
+     - 0.903 V
+   * - ss
+     - 0.897 V
+     - 0.903 V
+
+These levels are those of CLK = 1 with D at the stored value. In the study runs the least overdrive of a device on towards its own rail was 1.74 V at tt and 1.48 V at ss, and the supply current of a held state was at most 2.6 pA at tt and 0.24 nA at ss.
+
+Sensitive nodes
+---------------
+
+Table 1 counts 16 nodes for the RHL, of which 6 internal, 7 floating and 1 output node are sensitive, 14 in all with 91 pairs. We read the 16 as the eight storage nodes, the seven floating nodes that the paper lists for one stored value and Q. Of these S1 and S5 (at Q = 1) or S2 and S6 (at Q = 0) are not sensitive.
+
+The rule of the plan, a node at 1 with NMOS diffusion or at 0 with PMOS diffusion, applied to the simulated hold levels, does not give the paper's lists. At Q = 1 it gives S2, S3, S4, S6, S7, S8, F1, F5, F7, F11 and Q, that is 6 internal, 4 floating and 1 output node, 11 in all with 55 pairs, and Q = 0 gives the mirror image. The storage nodes and Q agree with the paper. The floating nodes do not, because F2, F4, F8, F10 and F16 sit between 0.05 V and 0.73 V with NMOS diffusion only, and F5 and F11 sit at 0 V with both types. ``rhl-sensitive-rule-*`` fails at both corners and in both values, and stays in the suite as a listed miss.
+
+The paper's lists come out exactly when the floating nodes are taken as sensitive where no device that is on touches them, so that nothing restores them. ``rhl-sensitive-undriven-q1`` and ``-q0`` check this reading on the CDL, with Q and its joined stack node counted once, and give 6, 7 and 1 sensitive nodes, 14 in all and 91 pairs, in both values. The plan has the upset engine strike every floating node in every direction its diffusion allows, so the hardening result will not rest on either reading.
+
+Recovery
+--------
+
+Each recovery case 1 to 11 of Section II.B is struck on the schematic as a double exponential with the spec's 50 ps and 200 ps constants, at 100 fC and at 1000 fC, in both stored values, at tt and ss. The cases are listed at Q = 1 and mapped to Q = 0 by the value mirror. Case 7 strikes F1, F2 and F4 alone and in pairs, case 8 pairs each of them with S2, S3 and S4, case 9 repeats cases 1 to 8 on cell-2, case 10 pairs each of S2, S3 and S4 with each of S6, S7 and S8, and case 11 strikes Q alone and with S2, S3, S4, S6, S7, S8 and F1.
+
+A node with one diffusion type is struck in the only direction it allows, out of the node for NMOS diffusion and into it for PMOS diffusion. A node with both types is struck away from the level it holds, to keep the test within its time. The study runs struck every combination of directions that the diffusions allow (1084 runs over both values, both corners and both charges). There no combination that pushes a node of both types towards the rail it holds flipped the latch, but three such runs at 1000 fC and ss (F1 in with F4 out at Q = 1, F5 in with S4 in and F11 in with S8 in at Q = 0) stopped on a time step too small, so their outcome is not known. Every run starts from the settled hold state (CLK = 1, D at the other value, so that the writers and the transmission gate see the wrong level on their far side), the strike lands 0.5 ns into the run, and every storage node and Q are judged 10 ns after it. A strike-free control of each stored value and corner holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - 100 fC, both values, tt and ss
+     - 1000 fC, both values, tt and ss
+   * - 1 to 6
+     - holds
+     - holds
+   * - 7
+     - holds
+     - flips (F1 with F4 at Q = 1, F5 or F6 with F3 at Q = 0)
+   * - 8
+     - holds
+     - flips (F1 or F2 with S4, and F1 with S2 at ss, at Q = 1; F5 or F6 with S3 at Q = 0)
+   * - 9
+     - holds
+     - flips (the cell-2 images of cases 7 and 8)
+   * - 10
+     - holds
+     - flips (S2 with S7 and S3 with S6 at Q = 1; S1 with S8 or S7, and S4 or S3 with S5, at Q = 0)
+   * - 11
+     - holds
+     - holds
+
+Every single-node strike holds, as the paper claims, and so does every named pair of cases 4 to 6 and every pair with Q. The flips at 1000 fC are listed misses (``rhl-recovery-CORNER-qV-case7-1000fc`` to ``case10``) and stand on the pending list. At 1000 fC the strikes drive nodes to 13.1 V and -22.8 V. The kit's thick-oxide devices have a drain and source junction resistance of 5000 ohm times L over W, and it is this resistance, not the diffusion area, that sets how far a strike pushes a node, so the planned diffusion areas of ``netlist::simulation`` barely limit the excursion. Those figures are therefore far outside the range the device models were fitted for, and the flips at 1000 fC must be read with that in mind. The upset engine measures the critical charge of each node on the charge ladder of the specification.
+
+Tests and budget
+----------------
+
+``tests/rhl.test`` runs 36 ngspice processes, at most two at a time: twelve settle and twelve hold runs, four write runs, four settle runs for the strikes and four strike sessions of 119 strikes each (one session for each corner and stored value, whose charges are set by ``alterparam``). On two cores it took 205 s, of which the strike sessions took 187 s, so one strike costs about 0.78 s of one core. One write run took 1.8 s to 3.0 s.

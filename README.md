@@ -50,6 +50,10 @@ The test `fo4-second-simulation` simulates the typical FO4 of eg_nand2_1 (A to Y
 
 Port order in every view is inputs, outputs, VDD, VSS. eg_tap carries its ntap on the VDD edge and its ptap just inside the VSS edge. Single-height logic cells are tapless, so eg_tap columns must be placed in every row at a pitch of at most 36 um.
 
+## The RHL latch
+
+eg_rhllat_1, the radiation-hardened latch (RHL) of "Design of Robust Latch for Multiple-Node Upset (MNU) Mitigation in Nanoscale CMOS Technology", exists so far as its schematic `cdl/eg_rhllat_1.cdl`, transparent while CLK = 0 with ports D, CLK, Q, VDD and VSS. `doc/rhl_transcription.rst` gives how each device follows from the paper, every detail the paper leaves open with the choice made, and the one departure: NMOS writers beside the PMOS writers of S4 and S8, because the paper's PMOS writers cannot write a 1 against the NMOS stacks below those nodes. `tests/rhl.test` holds the schematic to its hold, write, recovery and sensitive-node tests at tt and ss. The shared pieces are in `hardening/`: a strict netlist reader that gives the diffusion types at each node and turns a CDL into an ngspice netlist with planned diffusion areas, the strike writer that adds a double-exponential current to a node in the direction its diffusion allows, and the latch benches.
+
 ## Routed block
 
 `blocks/eghv_ctrl.v` is a four-bit match detector with a gated clock output and a constant-low output, written as structural Verilog so that eg_inv_1, eg_nand2_1 and eg_tiel_1 all appear and every instance reaches an output port. `flow/block.tcl` drives OpenROAD directly (no resizer and no clock tree, so the clock is routed as an ordinary net). It reads the kit's technology LEF, our site and cell LEFs and the typical Liberty, makes the tracks of the spec file, places eg_tap columns aligned in every row (one at each row start, one every 36 um, and one at the row end where a device would otherwise be more than 18 um from a tie), builds the power grid on the Metal1 rails with Metal4 straps, places, fills with eg_fill_1 and routes on Metal2 to Metal4. `flow/gds.tcl` has Magic read the DEF over the cells' own GDS and write the block's GDS. `flow/timing.tcl` times the routed netlist at tt and ss in OpenSTA with the OpenRCX parasitics, and `make views-commit` copies that report to `reports/eghv_ctrl_timing.rpt`.
@@ -102,4 +106,5 @@ The project's sign-off is the command `signoff`, a tool the project needs but do
 | reports/ | committed block timing report |
 | signoff/ | configuration, locked specification and the pending list |
 | tests/ | the tcltest suite (tests/all.tcl), with its inputs in tests/cases/ |
-| doc/ | design notes, among them the design review table |
+| hardening/ | netlist reader, strike writer and latch benches for the charge-injection tests |
+| doc/ | design notes, among them the design review table and the transcription of the RHL latch |

@@ -346,26 +346,23 @@ proc liberty::cell {doc cell} {
     if {[liberty::has_library $doc]} {
         set top [liberty::library $doc]
     }
-    set found [liberty::groups $top cell $cell]
+    return [liberty::single $doc [liberty::groups $top cell $cell] "no cell $cell" "cell $cell is given twice"]
+}
+
+# The one node of FOUND, failing with MISSING when there is none and TWICE when there are more
+proc liberty::single {doc found missing twice} {
     if {[llength $found] == 0} {
-        liberty::fail $doc "no cell $cell"
+        liberty::fail $doc $missing
     }
     if {[llength $found] > 1} {
-        liberty::fail_line $doc [liberty::line [lindex $found 1]] "cell $cell is given twice"
+        liberty::fail_line $doc [liberty::line [lindex $found 1]] $twice
     }
     return [lindex $found 0]
 }
 
 proc liberty::pin {doc cell_node pin} {
     set cell [liberty::value $cell_node]
-    set found [liberty::groups $cell_node pin $pin]
-    if {[llength $found] == 0} {
-        liberty::fail $doc "no pin $pin in cell $cell"
-    }
-    if {[llength $found] > 1} {
-        liberty::fail_line $doc [liberty::line [lindex $found 1]] "pin $pin of cell $cell is given twice"
-    }
-    return [lindex $found 0]
+    return [liberty::single $doc [liberty::groups $cell_node pin $pin] "no pin $pin in cell $cell" "pin $pin of cell $cell is given twice"]
 }
 
 proc liberty::pins {cell_node} {

@@ -193,7 +193,7 @@ Details the text leaves open
      - TP5, TN7, TN3
      - value mirror of S2's TP6, TN8 and TN4 from cases 1 and 5
    * - order within each stack
-     - as the text names them, from the storage node down (TP6, TN8, TN4; TN5 above TN1; TN6 above TN2)
+     - as the text names them, from the storage node down (TP6 above TN8 above TN4, TN5 above TN1, TN6 above TN2)
      - TP5 and TP6 must touch S1 and S2, case 3 puts TN6's drain on S4, and the mirror puts TN5's on S3
    * - which of S3 and S7 gates TP13, TP14, TN18 and TN19
      - S3 on TP13 and TN18, S7 on TP14 and TN19
@@ -295,7 +295,7 @@ The judgement is by branch, because a weak zero of about 0.9 V turns on an NMOS 
      - 0.897 V
      - 0.903 V
 
-These levels are those of CLK = 1 with D at the stored value. In the study runs the least overdrive of a device on towards its own rail was 1.74 V at tt and 1.48 V at ss, and the supply current of a held state was at most 2.6 pA at tt and 0.24 nA at ss.
+These levels are those of CLK = 1 with D at the stored value. The weak zero is set by two devices alone. S2 at Q = 1 with only TP2 (off) above it and TP6 passing it down to F5 at 0 V settles within 0.1 mV of the whole latch at both corners (``rhl-weak-zero-alone-tt`` and ``-ss``). It sits about 0.46 V below the threshold that the model gives TP6 at that point (1.36 V at tt, with the body at VDD), because TP6 goes on conducting below threshold until its current meets the leakage of TP2. In the study runs the least overdrive of a device on towards its own rail was 1.74 V at tt and 1.48 V at ss, and the supply current of a held state was at most 2.6 pA at tt and 0.24 nA at ss.
 
 Sensitive nodes
 ---------------
@@ -324,16 +324,16 @@ A node with one diffusion type is struck in the only direction it allows, out of
      - holds
    * - 7
      - holds
-     - flips (F1 with F4 at Q = 1, F5 or F6 with F3 at Q = 0)
+     - flips (F1 with F4 at Q = 1, and F5 or F6 with F3 at Q = 0)
    * - 8
      - holds
-     - flips (F1 or F2 with S4, and F1 with S2 at ss, at Q = 1; F5 or F6 with S3 at Q = 0)
+     - flips (F1 or F2 with S4 at Q = 1, also F1 with S2 at ss, and F5 or F6 with S3 at Q = 0)
    * - 9
      - holds
      - flips (the cell-2 images of cases 7 and 8)
    * - 10
      - holds
-     - flips (S2 with S7 and S3 with S6 at Q = 1; S1 with S8 or S7, and S4 or S3 with S5, at Q = 0)
+     - flips (S2 with S7 and S3 with S6 at Q = 1, and S1 with S8 or S7 and S4 or S3 with S5 at Q = 0)
    * - 11
      - holds
      - holds

@@ -124,8 +124,8 @@ proc latch::settle_deck {netlist cell body corner value clock data} {
     return "[join $lines \n]\n"
 }
 
-# The operating point of a settled state, with every node, each device's vgt and the supply
-# current. SEED holds the settled node voltages.
+# The operating point of a settled state, with every node, each device's vgt and vth and the
+# supply current. SEED holds the settled node voltages.
 proc latch::hold_deck {netlist cell body corner value clock data seed} {
     set vdd [spec::corner $corner vdd]
     set lines [latch::prologue "$cell holds, Q $value, CLK $clock, D $data, $corner" $corner $body \
@@ -138,7 +138,8 @@ proc latch::hold_deck {netlist cell body corner value clock data seed} {
         lassign $device name type
         set instance [string tolower [expr {[string match -nocase M* $name] ? "X$name" : $name}]]
         set path "@n.$instance.nsg13_hv_[expr {$type eq "p" ? "pmos" : "nmos"}]"
-        lappend lines "let vgt_$instance = $path\[vgt\]" "echo \"device $name \$&vgt_$instance\""
+        lappend lines "let vgt_$instance = $path\[vgt\]" "let vth_$instance = $path\[vth\]" \
+            "echo \"device $name \$&vgt_$instance \$&vth_$instance\""
     }
     lappend lines "let supply = -i(vvdd)" "echo \"supply \$&supply\"" ".endc" ".end"
     return "[join $lines \n]\n"

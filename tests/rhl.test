@@ -241,8 +241,8 @@ proc hold_failures {corner value clock data} {
     set vdd [spec::corner $corner vdd]
     set voltages [latch::nodes $text]
     set overdrive [dict create]
-    foreach row [latch::rows $text device 1 1] {
-        dict set overdrive {*}$row
+    foreach row [latch::rows $text device 1 2] {
+        dict set overdrive [lindex $row 0] [lindex $row 1]
     }
     set supply [lindex [latch::rows $text supply 0 1] 0 0]
     set logic [latch::logic $value $clock $data]
@@ -287,6 +287,23 @@ foreach corner $corners {
             hold_failures $corner $value $clock $data
         } -result {}
     }
+}
+
+# A second simulation of the weak zero: S2 at Q = 1 with only the two devices that touch it,
+# TP2 (gate S1 at VDD, off) above it and TP6 (gate S3 at 0 V) passing it down to F5, which
+# the NMOS stack below holds at 0 V. Its level must agree with the whole latch within 50 mV.
+foreach corner $corners {
+    test rhl-weak-zero-alone-$corner "S2 at Q = 1 and $corner settles where its two devices alone put it" -body {
+        hold_runs
+        set latch [dict get [latch::nodes [output hold_${corner}_111.sp]] S2]
+        lassign [latch::body [file join $root tests cases weak_zero.cdl] weak_zero] - alone
+        set lines [list [ngspice::header "S2 alone at $corner" $corner {}] "vvdd VDD 0 {vdd}" "vs1 S1 0 {vdd}" \
+            "vs3 S3 0 0" "vf5 F5 0 0" $alone ".nodeset v(S2)=1.0" ".control" "set num_threads=1" "op" \
+            "echo \"node S2 \$&v(S2)\"" ".endc" ".end"]
+        ngspice::write_file [file join $scratch alone_$corner.sp] "[join $lines \n]\n"
+        set single [dict get [latch::nodes [ngspice::run $scratch alone_$corner.sp]] S2]
+        expr {abs($single - $latch) < 0.05 ? "agree" : "latch $latch V, alone $single V"}
+    } -result agree
 }
 
 foreach corner $corners {

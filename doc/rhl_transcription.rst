@@ -223,7 +223,9 @@ Details the text leaves open
 Write
 -----
 
-From each stored value the other is written through D within one 10 ns transparent phase of a 20 ns clock. The paper's reading cannot write a 1 from a stored 0. TP17 and TP19 are W/L = 1 PMOS, and they fight the NMOS stacks below S4 and S8 (TN6 and TN2, TN14 and TN10), whose gates S3 and S7 are at 1, so S4 and S8 stop between 0.45 V and 0.61 V at tt, ss, sf and fs in the study runs. The C-element then restores Q. A 0 is written from a stored 1, in 4.3 ns at tt and 5.9 ns at ss.
+From each stored value the other is written through D within one 10 ns transparent phase of a 20 ns clock. The paper's reading writes a 0 over a 1 (in 4.4 ns at tt and 6.1 ns at ss), but it cannot write a 1 over a 0 at tt, ss, sf or fs. TP17 is the only device that can lift S4, and it is a W/L = 1 PMOS against TN6 and TN2, whose gates S3 and S7 are at full supply. At the end of the phase S4 stands at 0.39 V at tt and 0.34 V at ss with the caption's I3, and at 0.46 V at ss with the stronger I3. With S4 and S8 low, S3 and S7 stay high, and the C-element restores Q = 0 when CLK rises. S8 behaves in the same way. The failing node is the one the plan's review named, but in the other direction. Its figure of 2.84 V for S4 written low assumed that TP4 stays on during the write. In this reading TP4 is gated by S6, which the writer of S5 pulls up through TP8, so TP4 turns off and a 0 is written.
+
+A second limit lies in I3. While a 1 is written, DBUF feeds every writer and the transmission gate, and with the caption's I3 it sags to 2.7 V at tt and 2.4 V at ss.
 
 We compared the ways to make it write in study runs of the schematic at tt and ss, with the I3 PMOS at 2.70 um unless the row says so. The shortest transparent phase that still writes was found to 0.08 ns. These study runs were made with scripts that are not part of the repository, before the schematic was chosen. The suite tests the chosen schematic only.
 

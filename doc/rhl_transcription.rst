@@ -345,4 +345,4 @@ Every single-node strike holds, as the paper claims, and so does every named pai
 Tests and budget
 ----------------
 
-``tests/rhl.test`` runs 36 ngspice processes, at most two at a time: twelve settle and twelve hold runs, four write runs, four settle runs for the strikes and four strike sessions of 119 strikes each (one session for each corner and stored value, whose charges are set by ``alterparam``). On two cores it took 205 s, of which the strike sessions took 187 s, so one strike costs about 0.78 s of one core. One write run took 1.8 s to 3.0 s.
+``tests/rhl.test`` runs 38 ngspice processes, at most two at a time: twelve settle and twelve hold runs, four write runs, two runs of S2 alone, four settle runs for the strikes and four strike sessions of 119 strikes each (one session for each corner and stored value, whose charges are set by ``alterparam``). In two runs of ``.ci/run`` on two cores it took 212 s and 251 s (the first before the two runs of S2 alone were added), of which the strike sessions took 198 s and 231 s, so one strike costs about 0.8 s of one core. One write run took 1.6 s to 2.8 s. Both runs shared the machine with another simulation job, and the second is past the 4 minutes that the schematic tests are allowed.

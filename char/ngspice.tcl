@@ -99,6 +99,9 @@ proc ngspice::run_many {dir decks workers} {
     if {![string is integer -strict $workers] || $workers < 1} {
         error "ngspice: workers '$workers' is not a whole number of one or more"
     }
+    if {[llength [lsort -unique $decks]] != [llength $decks]} {
+        error "ngspice: a deck is named twice in '$decks'; give every run a deck of its own"
+    }
     set pending $decks
     set finished [dict create]
     set active 0

@@ -185,7 +185,7 @@ Details the text leaves open
      - reason
    * - gate of TP2 (S1, S5 or S8)
      - S1
-     - S4 gates TP5 as its only PMOS (case 3), so by case 9 S8 gates only TP11. Of S1 and S5, only S1 keeps the value mirror (TP1 gated by S2 maps onto TP2 gated by S1).
+     - S4 gates TP5 as its only PMOS (case 3), so by case 9 S8 gates only TP11. Of S1 and S5, only S1 keeps the value mirror (TP1 gated by S2 maps onto TP2 gated by S1). In the study runs TP2 on S5 held and wrote as well, but it flipped case 5 at 100 fC, which the paper says recovers.
    * - gates of TP3 and TP9
      - S5 and S1
      - the widened PMOS are the pull-ups with weak-zero gates, and TP3 on S5 mirrors TP4 on S6
@@ -313,7 +313,7 @@ Recovery
 
 Each recovery case 1 to 11 of Section II.B is struck on the schematic as a double exponential with the spec's 50 ps and 200 ps constants, at 100 fC and at 1000 fC, in both stored values, at tt and ss. The cases are listed at Q = 1 and mapped to Q = 0 by the value mirror. Case 7 strikes F1, F2 and F4 alone and in pairs, case 8 pairs each of them with S2, S3 and S4, case 9 repeats cases 1 to 8 on cell-2, case 10 pairs each of S2, S3 and S4 with each of S6, S7 and S8, and case 11 strikes Q alone and with S2, S3, S4, S6, S7, S8 and F1.
 
-A node with one diffusion type is struck in the only direction it allows, out of the node for NMOS diffusion and into it for PMOS diffusion. A node with both types is struck away from the level it holds, to keep the test within its time. The study runs struck every combination of directions that the diffusions allow (1084 runs over both values, both corners and both charges). There no combination that pushes a node of both types towards the rail it holds flipped the latch, but three such runs at 1000 fC and ss (F1 in with F4 out at Q = 1, F5 in with S4 in and F11 in with S8 in at Q = 0) stopped on a time step too small, so their outcome is not known. Every run starts from the settled hold state (CLK = 1, D at the other value, so that the writers and the transmission gate see the wrong level on their far side), the strike lands 0.5 ns into the run, and every storage node and Q are judged 10 ns after it. A strike-free control of each stored value and corner holds.
+A node with one diffusion type is struck in the only direction it allows, out of the node for NMOS diffusion and into it for PMOS diffusion. A node with both types is struck away from the level it holds, to keep the test within its time. The study runs struck every combination of directions that the diffusions allow (1084 runs over both values, both corners and both charges). There no combination that pushes a node of both types towards the rail it holds flipped the latch, but three such runs at 1000 fC and ss (F1 in with F4 out at Q = 1, F5 in with S4 in and F11 in with S8 in at Q = 0) stopped on a time step too small, so their outcome is not known. Every run starts from the settled hold state (CLK = 1, D at the other value, so that the writers and the transmission gate see the wrong level on their far side), the strike lands 0.5 ns into the run, and every storage node and Q are judged 10 ns after it. The settled state holds its weak zeros at 0.90 V. Just after a write they stand at 1.15 V to 1.25 V for more than 10 ns, and strikes in that time are not tested here. A strike-free control of each stored value and corner holds.
 
 .. list-table::
    :header-rows: 1
@@ -340,9 +340,9 @@ A node with one diffusion type is struck in the only direction it allows, out of
      - holds
      - holds
 
-Every single-node strike holds, as the paper claims, and so does every named pair of cases 4 to 6 and every pair with Q. The flips at 1000 fC are listed misses (``rhl-recovery-CORNER-qV-case7-1000fc`` to ``case10``) and stand on the pending list. At 1000 fC the strikes drive nodes to 13.1 V and -22.8 V. The kit's thick-oxide devices have a drain and source junction resistance of 5000 ohm times L over W, and it is this resistance, not the diffusion area, that sets how far a strike pushes a node, so the planned diffusion areas of ``netlist::simulation`` barely limit the excursion. Those figures are therefore far outside the range the device models were fitted for, and the flips at 1000 fC must be read with that in mind. The upset engine measures the critical charge of each node on the charge ladder of the specification.
+Every single-node strike holds, as the paper claims, and so does every named pair of cases 4 to 6 and every pair with Q. The flips at 1000 fC are listed misses (``rhl-recovery-CORNER-qV-case7-1000fc`` to ``case10``) and stand on the pending list. At 1000 fC the strikes drive nodes to 13.1 V and -22.8 V. The kit's thick-oxide devices have a drain and source junction resistance of 5000 ohm times L over W, and it is this resistance, not the diffusion area, that sets how far a strike pushes a node, so the planned diffusion areas of ``netlist::simulation`` barely limit the excursion. Those figures are therefore far outside the range the device models were fitted for, and the flips at 1000 fC must be read with that in mind. In the study runs, with diagnostic clamp diodes added to every node of the bench (they are not part of the cell), none of the 1084 strikes flipped the latch. A node struck low opens TP5 and S1 drains into a stack node that the other strike holds near -10 V, or S2 and S7 are driven to about 11 V and pull S1 down through their coupling. The upset engine measures the critical charge of each node on the charge ladder of the specification.
 
 Tests and budget
 ----------------
 
-``tests/rhl.test`` runs 38 ngspice processes, at most two at a time: twelve settle and twelve hold runs, four write runs, two runs of S2 alone, four settle runs for the strikes and four strike sessions of 119 strikes each (one session for each corner and stored value, whose charges are set by ``alterparam``). In two runs of ``.ci/run`` on two cores it took 212 s and 251 s (the first before the two runs of S2 alone were added), of which the strike sessions took 198 s and 231 s, so one strike costs about 0.8 s of one core. One write run took 1.6 s to 2.8 s. Both runs shared the machine with another simulation job, and the second is past the 4 minutes that the schematic tests are allowed.
+``tests/rhl.test`` runs 38 ngspice processes, at most two at a time: twelve settle and twelve hold runs, four write runs, two runs of S2 alone, four settle runs for the strikes and four strike sessions of 119 strikes each (one session for each corner and stored value, whose charges are set by ``alterparam``). In three runs of ``.ci/run`` on two cores it took 212 s, 251 s and 290 s (the first before the two runs of S2 alone were added), of which the strike sessions took 198 s, 231 s and 268 s, so one strike costs 0.8 s to 1.1 s of one core. One write run took 1.6 s to 3.8 s. The first two runs shared the machine with another simulation job. The last two are past the 4 minutes that the schematic tests are allowed, and the budget stands on the pending list. In trial runs made while the test was written, a time step of 50 ps in place of 20 ps saved about 40 % of the time of an eight-strike session, but in a run of the whole test it stopped the strike session of ss at Q = 0 on a time step too small, so the test keeps the 20 ps of ``step_max_ps``.

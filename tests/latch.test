@@ -150,6 +150,10 @@ test latch-run-many-error {an error in one deck fails the batch after every run 
     file delete -force $scratch
 } -result {1 1}
 
+test latch-run-many-twice {a deck named twice is refused before anything runs, never waited for} -body {
+    ngspice::run_many $scratch {d1.sp d2.sp d1.sp} 2
+} -returnCodes error -result {ngspice: a deck is named twice in 'd1.sp d2.sp d1.sp'; give every run a deck of its own}
+
 test latch-run-many-workers {a worker count below one is refused} -body {
     ngspice::run_many $scratch {d1.sp} 0
 } -returnCodes error -result {ngspice: workers '0' is not a whole number of one or more}

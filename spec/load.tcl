@@ -136,6 +136,17 @@ proc spec::load {file} {
     return $values
 }
 
+# Text of FILE, or MESSAGE as the error where it cannot be read
+proc spec::text {file message} {
+    if {![file isfile $file] || ![file readable $file]} {
+        error $message
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc spec::_read {file} {
     variable values
     variable corners
@@ -143,12 +154,7 @@ proc spec::_read {file} {
     variable bounds
     variable corner_keys
     variable corner_bounds
-    if {![file readable $file]} {
-        error "spec: cannot read $file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [spec::text $file "spec: cannot read $file"]
 
     set reader [spec::reader {value spec::_value corner spec::_corner}]
     set failed [catch {$reader eval $text} message]
@@ -344,12 +350,7 @@ proc spec::load_rules {{file ""}} {
     if {$file eq ""} {
         set file [spec::rule_file]
     }
-    if {![file readable $file]} {
-        error "spec: cannot read the kit's rule table $file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [spec::text $file "spec: cannot read the kit's rule table $file"]
     if {[catch {json::json2dict $text} table]} {
         error "spec: the kit's rule table $file is garbled: $table"
     }
@@ -395,12 +396,7 @@ proc spec::model_sections {{file ""}} {
     if {$file eq ""} {
         set file [spec::model_file]
     }
-    if {![file readable $file]} {
-        error "spec: cannot read the kit's corner models $file; check PDK_ROOT and the kit"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [spec::text $file "spec: cannot read the kit's corner models $file; check PDK_ROOT and the kit"]
     set sections [lmap {- name} [regexp -all -inline -line -nocase {^\s*\.lib\s+([^\s'"]+)\s*$} $text] {set name}]
     if {![llength $sections]} {
         error "spec: the kit's corner models $file have no .LIB section; check PDK_ROOT and the kit"
@@ -411,12 +407,7 @@ proc spec::model_sections {{file ""}} {
 # Corners of the [[corner]] tables of a signoff specification, as a dict by name. Other tables
 # are passed over, and a line inside a corner table that does not parse is an error.
 proc spec::load_locked {file} {
-    if {![file readable $file]} {
-        error "spec: cannot read the locked specification $file; restore it from the repository"
-    }
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [spec::text $file "spec: cannot read the locked specification $file; restore it from the repository"] \n]
 
     set tables {}
     set table ""

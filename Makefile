@@ -30,10 +30,10 @@ BLOCK    := build/block/eghv_ctrl
 OPENROAD := openroad -no_init -no_splash -exit
 STA      := sta -no_init -no_splash -exit
 
-.PHONY: all cells lef lib verilog block timing views-commit check test signoff kit clean
+.PHONY: all cells lef lib verilog block timing hold views-commit check test signoff kit clean
 .DELETE_ON_ERROR:
 
-all: cells lef lib verilog block timing
+all: cells lef lib verilog block timing hold
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
@@ -85,6 +85,17 @@ verilog: $(VERILOG)
 
 build/verilog/%.v: verilog/gen.tcl char/liberty.tcl spec/cells.tcl $(LIB_$(TYPICAL))
 	$(TCLSH) verilog/gen.tcl $(LIB_$(TYPICAL)) $*
+
+# HOLD VOLTAGES
+# upset_rhl_s2 starts from the intact latch's hold state, which signoff copies with the build
+# into the copy that carries a fault
+UPSET_SRC := hardening/upset.tcl hardening/benches.tcl hardening/latch.tcl hardening/strike.tcl \
+	hardening/netlist.tcl char/ngspice.tcl $(SPEC_SRC)
+HOLD     := $(CORNERS:%=build/hardening/eg_rhllat_1_%.hold)
+hold: $(HOLD)
+
+build/hardening/eg_rhllat_1_%.hold: cdl/eg_rhllat_1.cdl $(UPSET_SRC)
+	$(TCLSH) hardening/upset.tcl hold upset_rhl_s2 $*
 
 # ROUTED BLOCK
 # The block is built from the committed LEF and Liberty, which signoff holds equal to the rebuilt ones.

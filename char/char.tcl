@@ -3,7 +3,8 @@ namespace eval char {
     variable functions [dict create]
     variable physical {}
     variable roles [dict create]   ;# role of each physical cell: tap or fill
-    variable names {}   ;# every cell of spec/cells.tcl, in its order
+    variable names {}   ;# every drawn cell of spec/cells.tcl, in its order
+    variable schematics {}   ;# cells that exist so far as a schematic alone
     variable settle_share 0.10   ;# an output must end within this share of the supply from its rail
 }
 
@@ -22,10 +23,11 @@ proc char::load_cells {{file ""}} {
     set physical {}
     set roles [dict create]
     set char::names {}
+    set char::schematics {}
     if {![file readable $file]} {
         error "char: cannot read the cell list $file"
     }
-    set reader [spec::reader {function char::_function physical char::_physical}]
+    set reader [spec::reader {function char::_function physical char::_physical schematic char::_schematic}]
     set channel [open $file r]
     set text [read $channel]
     close $channel
@@ -66,17 +68,39 @@ proc char::_physical {args} {
     dict set roles $cell $role
 }
 
+proc char::_schematic {args} {
+    variable schematics
+    variable names
+    if {[llength $args] != 1} {
+        error "schematic takes one cell, not '$args'"
+    }
+    set cell [lindex $args 0]
+    if {$cell in $names || $cell in $schematics} {
+        error "cell $cell is listed twice"
+    }
+    lappend schematics $cell
+}
+
 proc char::_name {cell} {
     variable names
+    if {$cell in $char::schematics} {
+        error "cell $cell is listed twice"
+    }
     if {$cell ni $names} {
         lappend names $cell
     }
 }
 
-# Every cell of the library, as spec/cells.tcl lists them
+# Every drawn cell of the library, as spec/cells.tcl lists them
 proc char::cells {} {
     variable names
     return $names
+}
+
+# Cells that are not drawn yet, which the build leaves out and signoff judges on their schematic
+proc char::schematic_cells {} {
+    variable schematics
+    return $schematics
 }
 
 # The physical cell that plays ROLE (tap or fill) in a placed block

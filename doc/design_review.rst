@@ -56,7 +56,7 @@ First review
      - A bench that holds only sg13g2_dlhq_1 is not measured by signoff.
      - high
      - One bench, upset_ref, holds eg_dlat_1 and runs the kit cell at its own supply.
-     - The upset_ref rows, pending until step 3.
+     - The upset_ref rows, pending until step 3. The engine that upset_ref will call runs any latch of the bench definitions, as the ideal latches of ``tests/upset.test`` show.
    * - 9
      - S4 and F4 are the drain and source of one transistor, so no ptap can lie between them.
      - high
@@ -66,22 +66,22 @@ First review
      - upset_rhl needs at least 620 runs a corner against the first cap of 400.
      - high
      - The run count is computed from the spec lists before a bench starts, against locked caps of 800 and 500.
-     - The rhl_runs and ref_runs rows, pending until steps 2 and 3. The charge ladder and pair grid that the count uses are in ``spec/eghv.tcl`` now.
+     - ``upset::count`` in ``hardening/upset.tcl`` counts the settle runs, controls, ladders, top runs and pair grids before the strikes start and stops past the cap (``upset-count-at-cap``, ``-past-cap``, ``-mixed``, ``-empty`` and ``-garbled-*`` in ``tests/upset.test``, and ``upset-rhl-count`` for the real bench). upset_rhl prints ``runs`` for the rhl_runs row, judged on the schematic (``doc/upset.rst`` gives the counts). ref_runs waits for step 3.
    * - 11
      - Timed runs of characterisation and upset benches exceed the 60 minute CI limit.
      - high
      - Runs start from the settled hold state at a 20 ps step, corners run side by side, and every stage prints its count and time.
-     - ``.ci/run`` prints the time of each stage. The benches of steps 2 and 3 add their run counts.
+     - ``.ci/run`` prints the time of each stage. upset_rhl prints its run count and time at each corner, and the closing note of step 2b gives them. The reference bench of step 3 adds its own.
    * - 12
      - With TP6 open, S2 is never written, so the S2 bench catches the fault at zero charge whatever the injection does.
      - medium
      - Every case has a zero-charge control and counts as unwritten when it fails. upset_rhl_s2 starts from the intact cell's hold voltages.
-     - The unwritten rows, pending until step 2.
+     - One control per stored value and corner, whose failure makes every case of that value unwritten (``upset-unwritten`` in ``tests/upset.test`` runs latches with no write path and gets 8 unwritten cases and no flip). upset_rhl_s2 reads the hold voltages that ``make hold`` writes from the intact CDL into build/, and the fault tp6_open is caught by ``rhl_s2_flips/schematic`` in every signoff run. The rhl_unwritten and rhl_s2_unwritten rows are judged on the schematic.
    * - 13
      - The locked counts sat below the lists they guard, so a bench that drops nodes still passed.
      - medium
      - cases >= 36, pairs >= 6 and missing = 0 are locked.
-     - The locked rows, pending until step 2.
+     - upset_rhl counts and names every listed node or pair that the netlist lacks or that touches no diffusion (``upset-plan-missing-*``, ``upset-plan-no-diffusion`` and ``upset-missing-run``, where one missing name gives missing = 1). The rhl_cases and rhl_missing rows are judged on the schematic. The pairs rows wait for pairs_qa.
    * - 14
      - Taps placed every 20 um put a row's taps 40 um apart.
      - low
@@ -95,7 +95,7 @@ The routed block showed one more fault, which the first review did not list. ``i
 Second review
 -------------
 
-The four cases of the second reading concern parts that are not built yet. Each held for the plan as written, by reasoning on the plan and the specification (no simulation was possible without the cells). Each stands on the pending list under the key given, and the rule below belongs to the part when it is built.
+The four cases of the second reading concerned parts that were not built then. Each held for the plan as written, by reasoning on the plan and the specification (no simulation was possible without the cells). Each stands on the pending list under the key given until its part is built, and the rule below belongs to the part. Case 4 is now covered by the upset engine.
 
 .. list-table::
    :header-rows: 1
@@ -124,8 +124,8 @@ The four cases of the second reading concern parts that are not built yet. Each 
    * - 4
      - After 230 single-node runs and 36 named-pair runs, the 800-run cap leaves room for about 29 close pairs, fewer than a compact double-height latch is likely to have within 2.0 um.
      - The run count of upset_rhl is worked out from the floorplan of eg_rhllat_1 before the cell is drawn. Pair strikes that push either node towards the rail it already holds may be left out, because the single-node sweep covers them.
-     - library:case:pair_budget
-     - not built yet
+     - (was library:case:pair_budget)
+     - ``hardening/floorplan.tcl`` gives the close pairs of the sketch in ``doc/rhl_transcription.rst`` (Floorplan), and ``upset::count`` counts upset_rhl from them before it starts. ``doc/upset.rst`` gives the count against 800 and the runs that the pruning saves. ``upset-rhl-count`` holds the count of the real bench.
 
 Review of the step 2 plan
 -------------------------
@@ -145,12 +145,12 @@ A reading of the step 2 plan against its work items found five faults between th
      - S4 is also the drain of the holder TP4 in the PMOS band, 1.24 um from F4's drain (TN2) across the band gap, where no ptap can lie, so (S4,F4) and (S8,F10) fail the layout rule on the intact cell.
      - high
      - TN2 is drawn across the central ptap column from every S4 diffusion and joined in metal (TN14 likewise from S8), and the QA counts a node's drains in both bands.
-     - The layout of eg_rhllat_1 and the pairs_qa rows, pending (``eghv:spec:rhl_pairs_*``, ``library:eg_rhllat_1``). The schematic keeps F4 and F10 as nets of their own, so the layout can split them.
+     - The layout of eg_rhllat_1 and the pairs_qa rows, pending (``eghv:spec:rhl_pairs_*``, ``library:eg_rhllat_1``). The schematic keeps F4 and F10 as nets of their own, so the layout can split them. The floorplan sketch in ``hardening/floorplan.tcl`` already puts TN2 across a ptap column from every S4 diffusion and TN10 (the device whose drain is F10) across one from every S8 diffusion, and ``floorplan::check`` holds every guarded pair's drains 2.0 um apart with a column between them (``floorplan-check``, ``floorplan-guarded`` and the planted sketches of ``tests/floorplan.test``).
    * - S2
      - Single nodes alone fill most of the 800 runs of upset_rhl, and the close pairs that the band gaps create add hundreds more.
      - high
      - One zero-charge control per stored value and corner, single strikes towards a held rail run once, close pairs only where both nodes are pushed away, ladder and bisection in one session, and the count worked out from the floorplan.
-     - The upset engine and its run counter, pending (``library:case:pair_budget``, ``eghv:spec:rhl_runs``). ``tests/rhl.test`` already runs its strikes in one ngspice session for each corner and stored value.
+     - ``hardening/upset.tcl``: one control per stored value, a single top run for a strike towards the held rail, close pairs pruned where a node cannot be pushed away, and the ladder and bisection of every case in one ngspice session for each stored value. ``upset-plan-*`` and ``upset-count-*`` in ``tests/upset.test`` cover the pruning and the count, ``upset-cap-*`` the bisection stopped at the cap. ``doc/upset.rst`` gives the runs and times per corner.
    * - S3
      - Setup and hold searches of the latch at 3 s a run overrun the characterisation budget.
      - medium
@@ -160,7 +160,7 @@ A reading of the step 2 plan against its work items found five faults between th
      - signoff refuses a fault whose fails key is the whole row while only the schematic item of that row passes.
      - medium
      - tp6_open names ``spec:rhl_s2_flips/schematic`` until the layout exists.
-     - The fault enters with the upset engine, pending (``library:fault:tp6_open``).
+     - ``[[fault]] tp6_open`` in ``signoff/eghv.toml`` with fails = ``spec:rhl_s2_flips/schematic``. signoff's faults check passes on it in every run (``doc/upset.rst`` gives the critical charge of S2 with the fault).
    * - S5
      - Every way to make the latch write departs from the paper somewhere (diffusion types, node count or sizes), and the choice was not judged on that.
      - high

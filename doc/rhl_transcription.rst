@@ -342,6 +342,173 @@ A node with one diffusion type is struck in the only direction it allows, out of
 
 Every single-node strike holds, as the paper claims, and so does every named pair of cases 4 to 6 and every pair with Q. The flips at 1000 fC are listed misses (``rhl-recovery-CORNER-qV-case7-1000fc`` to ``case10``) and stand on the pending list. At 1000 fC the strikes drive nodes to 13.1 V and -22.8 V. The kit's thick-oxide devices have a drain and source junction resistance of 5000 ohm times L over W, and it is this resistance, not the diffusion area, that sets how far a strike pushes a node, so the planned diffusion areas of ``netlist::simulation`` barely limit the excursion. Those figures are therefore far outside the range the device models were fitted for, and the flips at 1000 fC must be read with that in mind. In the study runs, with diagnostic clamp diodes added to every node of the bench (they are not part of the cell), none of the 1084 strikes flipped the latch. A node struck low opens TP5 and S1 drains into a stack node that the other strike holds near -10 V, or S2 and S7 are driven to about 11 V and pull S1 down through their coupling. The upset engine measures the critical charge of each node on the charge ladder of the specification.
 
+Floorplan
+---------
+
+We sketch the diffusion of eg_rhllat_1 before drawing it, so that the upset bench knows which node pairs will lie closer than 2.0 um (``pair_spacing``) and will be struck together. The sketch is data in ``hardening/floorplan.tcl``. Each of the four device bands lists its diffusion islands from left to right, and each island lists its devices in chain order with the node of every strip. The tool turns the sketch into rectangles, checks it against ``cdl/eg_rhllat_1.cdl`` and the layout rule, and prints every figure of this section with ``tclsh hardening/floorplan.tcl``. These figures are estimates from a sketch made before drawing. pairs_qa will measure the drawn layout, and its table takes the place of this one.
+
+The sketch uses the device geometry of eg_nand2_1:
+
+- Every gate is 0.45 um long. An end strip reaches 0.365 um past its gate (``diffusion_length``), and a strip between two gates is 0.51 um wide, contacted or not.
+- Every strip is centred in its band and is as tall as the widest finger beside it, with the finger widths of the CDL.
+- Islands of one band are at least Act.b (0.21 um) apart, and the outermost islands keep 0.13 um from the cell edges, as in eg_inv_1. The width is rounded up to whole sites.
+- Every ptap column is 0.34 um wide, as the ptap of eg_tap is tall, and runs over the full height of the cell. A PMOS island keeps 1.24 um from it (NW.c1 inside its own NWell, then NW.f1 from the NWell to the ptap), and an NMOS island keeps 0.21 um (Act.b, and pSD.d beyond the pSD.c1 enclosure of the ptap).
+- A distance is taken edge to edge, and corner to corner where two strips overlap in neither x nor y.
+
+The islands of each band, from left to right, with x in um:
+
+::
+
+   top_nmos, y = 6.50 to 7.26 um
+     x =  1.850 to  5.910  DBUF I3N VSS I3N DBUF TW4 S4 TN6 F4
+     x =  7.900 to  9.080  F4 TN2 VSS
+     x = 10.000 to 12.140  VSS TN4 F6 TN8 F5
+     x = 15.850 to 17.990  F7 TN15 F8 TN11 VSS
+     x = 18.360 to 20.500  VSS TN9 F9 TN13 S7
+     x = 25.570 to 28.670  VSS TN19 F16 TN18 F15 TN17 Q
+   top_pmos, y = 4.36 to 5.26 um
+     x =  0.130 to  6.110  VDD I3P DBUF I3P VDD I3P DBUF TP17 S4 TP4 VDD TP4 S4
+     x =  9.850 to 11.990  VDD TP2 S2 TP6 F5
+     x = 15.810 to 19.870  F7 TP11 S5 TP7 VDD TP9 S7 TP9 VDD
+     x = 23.870 to 25.050  S5 TP18 DBUF
+     x = 25.570 to 28.670  VDD TP13 F13 TP14 F14 TP15 Q
+   bottom_pmos, y = 2.30 to 3.20 um
+     x =  0.130 to  1.310  CLKN I1P VDD
+     x =  1.520 to  2.700  DN I2P VDD
+     x =  3.750 to  4.930  DBUF TP16 S1
+     x =  8.930 to 12.990  VDD TP3 S3 TP3 VDD TP1 S1 TP5 F1
+     x = 16.810 to 18.950  F11 TP12 S6 TP8 VDD
+     x = 22.690 to 26.750  S8 TP10 VDD TP10 S8 TP19 DBUF TP20 Q
+   bottom_nmos, y = 0.30 to 1.06 um
+     x =  0.130 to  1.310  CLKN I1N VSS
+     x =  1.520 to  2.700  DN I2N VSS
+     x =  8.300 to 10.440  S3 TN5 F3 TN1 VSS
+     x = 10.810 to 12.950  VSS TN3 F2 TN7 F1
+     x = 16.660 to 18.800  F11 TN16 F12 TN12 VSS
+     x = 19.720 to 20.900  VSS TN10 F10
+     x = 22.890 to 25.990  F10 TN14 S8 TW8 DBUF TN20 Q
+
+The cell is 28.80 um wide (60 sites), inside the 35 um between two tap columns, and the ptap columns run at x from 7.35 um to 7.69 um, from 14.23 um to 14.57 um and from 21.11 um to 21.45 um. The central column divides the modules. Cell-1 lies left of it, and cell-2 lies right of it as cell-1 turned by half a turn, so each distance within cell-2 equals that of its image in cell-1. I1 and I2 sit at the left end, and I3 shares its DBUF strips with the writers TP17 and TW4. The transmission gate and the C-element sit at the right end, and TP20 and TN20 share DBUF with the writers TP19 and TW8.
+
+Each module has a ptap column of its own. In cell-1 the diffusions of S4 (TP4, TP17, TN6 and TW4) lie left of it next to I3, and those of S2 and S3 (TP2, TP6, TP3 and TN5) lie right of it with the rest of the module. Cell-2 has S8 against S6 and S7 in the same way. We added these columns because four pairs flipped the schematic in the upset bench while they stood within 2.0 um of each other in the sketch with one column. With the charges given in the order of the pair, (S3,S4) and (S7,S8) flipped at Q = 0 from 300 + 100 fC at tt and at Q = 1 from 100 + 300 fC at ss, and (S6,S8) and (S2,S4) flipped at Q = 1 from 1000 + 100 fC at ss. The plan counts every pair that the schematic-level pair sweep shows to flip among the guarded pairs (section Layout rule and its QA), so these four are guarded as well.
+
+Each module is split over the two rows along the pairs that flip in the recovery study (see Recovery). In cell-1 the bottom row holds the pull-downs of S1 and S3 (TP5, TN7, TN3, TN5 and TN1) with TP1, TP3 and TP16, and the top row holds those of S2 and S4 (TP6, TN8, TN4, TN6 and TN2) with TP2, TP4, TP17 and TW4. Every pair of the recovery study that flips within a module then has one node in each row, so its NMOS strips are a row apart. The two PMOS bands face each other across VDD, 1.16 um to 1.61 um apart, so the PMOS strips of F1 are set off along x from those of S2, and those of F5 from those of S3.
+
+No ptap can lie between the NMOS band and the PMOS band of one row, because NW.f1 keeps a ptap 0.62 um from the NWell edge (item S1 in the section Review of the step 2 plan of the design review findings). TN2 (drain F4, gate S7, source VSS) is therefore an island of its own just right of the module column, across it from every S4 diffusion, and is joined to the source of TN6 in metal over the column. The plan (section Layout rule and its QA) names TN14 for the same place on the side of S8, but in the CDL F10 is the drain of TN10, the image of TN2, while TN14 drains S8. TN10 is therefore the island just left of the module column of cell-2.
+
+Every guarded pair keeps its drains at least 2.0 um apart and on the two sides of a ptap column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - least distance between drains (um)
+   * - S1, S5
+     - 4.732
+   * - S2, S6
+     - 6.648
+   * - S3, S7
+     - 8.424
+   * - S4, S8
+     - 16.647
+   * - S4, F4
+     - 2.377
+   * - S8, F10
+     - 2.377
+   * - S2, S4
+     - 4.555
+   * - S3, S4
+     - 3.931
+   * - S6, S8
+     - 4.555
+   * - S7, S8
+     - 3.931
+
+S4 and F4 still face each other across the channel of TN6, 0.45 um apart, and S8 and F10 across TN14, so both pairs stay in the close-pair list below. Every diffusion of S2 and S3 lies at least 2.0 um from every diffusion of S4, and every diffusion of S6 and S7 as far from S8, so the four pairs that flipped while close are not close pairs.
+
+The pairs that flip in the recovery study at 1000 fC all lie at least 2.0 um apart. Each cell-1 pair lies as far apart as its image in cell-2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - image in cell-2
+     - distance (um)
+   * - F1, F4
+     - F7, F10
+     - 5.705
+   * - F1, S4
+     - F7, S8
+     - 6.698
+   * - F2, S4
+     - F8, S8
+     - 6.599
+   * - F1, S2
+     - F7, S6
+     - 2.167
+   * - F5, F3
+     - F11, F9
+     - 4.188
+   * - F6, F3
+     - F12, F9
+     - 5.872
+   * - F5, S3
+     - F11, S7
+     - 2.071
+   * - F6, S3
+     - F12, S7
+     - 3.667
+
+The pairs across the modules lie further apart. (S1,S7) and (S3,S5) are 6.557 um apart, (S2,S7) and (S3,S6) 7.370 um, and (S1,S8) and (S4,S5) 10.515 um. No node of cell-1 lies within 2.0 um of a node of cell-2, and the nearest, F1 and F7, are 3.247 um apart.
+
+The sketch has 52 pairs of signal nodes closer than 2.0 um. 14 lie within cell-1 and their 14 images within cell-2, 8 join a module node to a node of the shared parts, and 16 lie within the shared parts. Of these, 21 face each other across a single channel. The nodes of stacked devices cannot all be kept apart, and the sketch separates only the pairs above. The close pairs, each listed under the first of its two nodes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - closer than 2.0 um (distance in um)
+   * - S1
+     - S2 1.683, S3 1.410, S4 1.571, F1 0.450, F2 1.620, F5 1.610, DBUF 0.450
+   * - S2
+     - S3 1.607, F5 0.450, F6 1.620
+   * - S3
+     - F3 0.450
+   * - S4
+     - F4 0.450, DBUF 0.450
+   * - S5
+     - S6 1.683, S7 1.410, S8 1.571, F7 0.450, F8 1.620, F11 1.610, DBUF 0.450
+   * - S6
+     - S7 1.607, F11 0.450, F12 1.620
+   * - S7
+     - F9 0.450
+   * - S8
+     - Q 1.410, F10 0.450, F13 1.937, DBUF 0.450
+   * - Q
+     - F13 1.160, F14 0.450, F15 0.450, F16 1.410, DBUF 0.450
+   * - F1
+     - F2 0.450, F5 1.731
+   * - F4
+     - DBUF 1.410
+   * - F5
+     - F6 0.450
+   * - F7
+     - F8 0.450, F11 1.731
+   * - F10
+     - DBUF 1.410
+   * - F11
+     - F12 0.450
+   * - F13
+     - F14 0.450, F15 1.466, F16 1.395, DBUF 1.244
+   * - F14
+     - F15 1.395, F16 1.466, DBUF 1.826
+   * - F15
+     - F16 0.450
+   * - CLKN
+     - DBUF 1.244, DN 1.025
+   * - DBUF
+     - DN 1.162
+
 Tests and budget
 ----------------
 

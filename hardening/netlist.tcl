@@ -58,7 +58,7 @@ proc netlist::parse {text source} {
             }
             {^\.} {
                 netlist::_fail $where "the command $first is not read" \
-                    "keep only .SUBCKT, .ENDS, *.PININFO, comments and M, X, C, R or I lines in the file"
+                    "keep only .SUBCKT, .ENDS, *.PININFO, comments and M, X, C, R, I or B lines in the file"
             }
             default {
                 if {$cell eq ""} {
@@ -176,6 +176,15 @@ proc netlist::_element {where body words} {
             return [dict create kind [string tolower [string index $name 0]] \
                 nodes [lrange $words 1 2] value [lindex $words 3]]
         }
+        B {
+            # behavioural sources stand for ideal parts in test cells
+            if {![regexp -nocase {^\S+\s+(\S+)\s+(\S+)\s+([VI]=.*\S)$} $body - plus minus expression]
+                    || ![netlist::is_name $plus] || ![netlist::is_name $minus]} {
+                netlist::_fail $where "behavioural source $name does not read NAME NODE NODE V=EXPRESSION or I=EXPRESSION: '$body'" \
+                    "give two nodes and one expression"
+            }
+            return [dict create kind b nodes [list $plus $minus] value $expression]
+        }
         I {
             set number {([^\s()]+)}
             if {![regexp -nocase "^\\S+\\s+(\\S+)\\s+(\\S+)\\s+exp\\s*\\(\\s*$number\\s+$number\\s+$number\\s+$number\\s+$number\\s+$number\\s*\\)\$" \
@@ -190,7 +199,7 @@ proc netlist::_element {where body words} {
         }
     }
     netlist::_fail $where "element $name is of a kind the reader does not take" \
-        "use M or X devices of sg13_hv_nmos or sg13_hv_pmos, and C, R or I lines"
+        "use M or X devices of sg13_hv_nmos or sg13_hv_pmos, and C, R, I or B lines"
 }
 
 # M and X devices

@@ -71,4 +71,6 @@ value hold_supply_max_a 1e-9   ;# leakage only; a held path through two on devic
 
 # REDUNDANT NODE SEPARATION
 value pair_spacing      2.0
-value guarded_pairs     {{S1 S5} {S2 S6} {S3 S7} {S4 S8} {S4 F4} {S8 F10}}
+# The module counterparts, the close pairs of the paper, and the pairs that flipped the
+# schematic in the upset bench while they stood close in the floorplan
+value guarded_pairs     {{S1 S5} {S2 S6} {S3 S7} {S4 S8} {S4 F4} {S8 F10} {S2 S4} {S3 S4} {S6 S8} {S7 S8}}

@@ -288,7 +288,7 @@ test make-clean-broken-spec {make clean needs no readable spec} -body {
 } -match glob -result {0 *rm -rf build*}
 
 # A plan of the whole build in a copy of every folder that the build reads
-set build_folders {cdl verilog flow blocks lib}
+set build_folders {cdl verilog flow blocks lib hardening}
 
 test make-corner-rules {a corner added to the spec gets characterisation and Liberty rules} -body {
     set dir [make_copy {*}$build_folders]
@@ -307,7 +307,7 @@ test make-test-builds-first {make test on a fresh copy builds every view before 
     lassign [run_tool $dir make -C $dir -n test] failed output
     set suite [lsearch -glob [split $output \n] "*tclsh tests/all.tcl*"]
     set last_build -1
-    foreach pattern {*layout/build.tcl* *lef/write.tcl* *char/merge.tcl* *verilog/gen.tcl* *flow/block.tcl* *flow/timing.tcl*} {
+    foreach pattern {*layout/build.tcl* *lef/write.tcl* *char/merge.tcl* *verilog/gen.tcl* *flow/block.tcl* *flow/timing.tcl* *hardening/upset.tcl hold*} {
         set last_build [expr {max($last_build, [lsearch -glob [split $output \n] $pattern])}]
     }
     list $failed [expr {$last_build >= 0 && $suite > $last_build}]

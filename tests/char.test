@@ -88,6 +88,32 @@ test char-cells-config {the sign-off configuration lists exactly the cells of sp
     expr {$listed eq [char::cells] ? "same" : "signoff lists {$listed}, spec/cells.tcl {[char::cells]}"}
 } -result same
 
+test char-cells-schematic {a cell not drawn yet is listed apart from the drawn cells, which the build makes} -body {
+    list [char::schematic_cells] [expr {"eg_rhllat_1" in [char::cells]}]
+} -result {eg_rhllat_1 0}
+
+test char-cells-config-schematic {the sign-off configuration lists every undrawn cell with no layout, LEF or Verilog} -body {
+    set text [read_text [file join $root signoff eghv.toml]]
+    set undrawn {}
+    foreach block [lrange [regexp -all -inline -indices {\[\[cell\]\]} $text] 0 end] {
+        set rest [string range $text [lindex $block 1] end]
+        set rest [lindex [regexp -inline {^[^\[]*} [string range $rest 1 end]] 0]
+        if {[regexp -line {^name = "([^"]+)"$} $rest -> name] && [regexp -line {^layout = ""$} $rest]
+                && [regexp -line {^lef = ""$} $rest] && [regexp -line {^verilog = ""$} $rest]} {
+            lappend undrawn $name
+        }
+    }
+    expr {$undrawn eq [char::schematic_cells] ? "same" : "signoff lists {$undrawn}, spec/cells.tcl {[char::schematic_cells]}"}
+} -result same
+
+test char-cells-schematic-twice {a cell listed as drawn and as a schematic alone is refused} -body {
+    char::load_cells [file join $cases cells_schematic_twice.tcl]
+} -returnCodes error -match glob -result {char: *cells_schematic_twice.tcl: cell eg_inv_1 is listed twice}
+
+test char-cells-schematic-two-words {a schematic line with two cells is refused} -body {
+    char::load_cells [file join $cases cells_schematic_two_words.tcl]
+} -returnCodes error -match glob -result {*schematic takes one cell, not 'eg_rhllat_1 eg_dlat_1'}
+
 # SCHEMATIC PORTS
 test char-ports {ports come in the schematic's order with their directions} -body {
     char::schematic_ports [file join $root cdl eg_nand2_1.cdl]

@@ -130,7 +130,7 @@ foreach {name file message} $faulty {
 # and MP0 on line 5
 #   name             pattern              replacement                                                     message
 set edits {
-    unknown-element  {^MN0 .*$}           {QN0 Y A VSS npn}                                               {edited.cdl line 4: element QN0 is of a kind the reader does not take; use M or X devices of sg13_hv_nmos or sg13_hv_pmos, and C, R or I lines}
+    unknown-element  {^MN0 .*$}           {QN0 Y A VSS npn}                                               {edited.cdl line 4: element QN0 is of a kind the reader does not take; use M or X devices of sg13_hv_nmos or sg13_hv_pmos, and C, R, I or B lines}
     five-terminals   {^MN0 .*$}           {MN0 Y A VSS VSS VSS sg13_hv_nmos w=0.30u l=0.45u}              {edited.cdl line 4: device MN0 has 5 terminals before its model sg13_hv_nmos, not 4; give drain, gate, source and bulk}
     no-model         {^MN0 .*$}           {MN0 Y A VSS VSS w=0.30u l=0.45u}                               {edited.cdl line 4: device MN0 has the model VSS, which is no thick-oxide device of the kit; use sg13_hv_nmos or sg13_hv_pmos}
     other-cell       {^MN0 .*$}           {XI0 Y A VSS VSS eg_inv_1}                                      {edited.cdl line 4: device XI0 has the model eg_inv_1, which is no thick-oxide device of the kit; use sg13_hv_nmos or sg13_hv_pmos}
@@ -153,7 +153,7 @@ set edits {
     nested           {^MP0 .*$}           {.SUBCKT eg_inner A}                                            {edited.cdl line 5: .SUBCKT eg_inner opens inside eg_inv_1; close eg_inv_1 with .ENDS first}
     ends-other       {^\.ENDS$}           {.ENDS eg_inv_2}                                                {edited.cdl line 6: '.ENDS eg_inv_2' does not close eg_inv_1; write .ENDS eg_inv_1 or .ENDS alone}
     ends-alone       {^\* eg_inv_1.*$}    {.ENDS}                                                         {edited.cdl line 1: .ENDS closes no .SUBCKT; remove it or open its cell with .SUBCKT}
-    command          {^\* eg_inv_1.*$}    {.include models.lib}                                           {edited.cdl line 1: the command .include is not read; keep only .SUBCKT, .ENDS, *.PININFO, comments and M, X, C, R or I lines in the file}
+    command          {^\* eg_inv_1.*$}    {.include models.lib}                                           {edited.cdl line 1: the command .include is not read; keep only .SUBCKT, .ENDS, *.PININFO, comments and M, X, C, R, I or B lines in the file}
     no-name          {^\.SUBCKT .*$}      {.SUBCKT}                                                       {edited.cdl line 2: .SUBCKT has no cell name; write .SUBCKT NAME PORTS}
     port-parameter   {VDD VSS$}           {VDD VSS w=1u}                                                  {edited.cdl line 2: .SUBCKT eg_inv_1 has the port 'w=1u', which is no node name; give ports alone, with no parameters}
     port-twice       {VDD VSS$}           {VDD VSS vdd}                                                   {edited.cdl line 2: .SUBCKT eg_inv_1 gives the port vdd twice; give each port once}

@@ -1,0 +1,386 @@
+Upset engine
+============
+
+``hardening/upset.tcl`` strikes a latch with charge and reports whether it keeps its value. signoff runs it as a command bench once for each corner, tt and ss side by side. It reads the cell's netlist from ``$SIGNOFF_NETLIST`` and the models, temperature and supply from ``$SIGNOFF_HEADER``, so the same code runs on the schematic now and on the netlist of ``signoff extract`` once the cell is drawn. The benches are defined in ``hardening/benches.tcl``. Each names the cell, the storage nodes with their levels while Q = 1 is stored, the nodes struck alone, the pairs struck in every stored value, the close pairs, the stored values, where the start state comes from and the run cap.
+
+The strike
+----------
+
+Each strike is a double-exponential current with the rise and fall constants of the specification (50 ps and 200 ps), written by ``strike::source``. Its direction follows the diffusion it lands on, read from the netlist's devices: out of the node for NMOS diffusion, into it for PMOS diffusion, and both for a node that touches both. A node that touches no diffusion cannot be struck and counts as missing.
+
+Every run starts from the hold state of the stored value, lands the strike 0.2 ns into the run, which is 5 ns after the closing clock edge (``strike_delay_ns``), and reads every storage node and Q 10 ns after the strike (``observe_ns``). The latch is upset when any of them is on the wrong side of half the supply. The time step is at most 20 ps (``step_max_ps``). A run that stops on a time step too small is run again at 10 ps and then at 5 ps, and the bench counts and prints these runs (``retried_runs``).
+
+The start state of each stored value comes from one strike-free run, the settle run. It holds the other value, writes the value through D in one transparent phase of 10 ns, closes the clock, turns D back to the other value 2.5 ns later, and reads every node 4.8 ns after the closing edge. The other value is given only as a ``.nodeset`` of the first operating point, never as an ``.ic``. A zero that only PMOS diffusion holds settles near a PMOS threshold, and an ``.ic`` at 0 V would leave S1, S2, S5 or S6 there and make the write harder than it is. In the first trial it did, and the latch could not be written to 0. The settle run thus also checks that the latch can be written. Every strike run and the control start from its node voltages with an ``.ic``, with CLK high and D at the other value, so that the writers and the transmission gate see the wrong level on their far side. upset_rhl_s2 takes its start states from the file that ``make hold`` writes from the intact CDL into build/, so that a fault in the copy under test cannot change the state that the strike starts from.
+
+Controls
+--------
+
+Before the strikes of a stored value, one control run starts from the same ``.ic`` with no strike. Every storage node and Q must hold its level at the strike time and at the observation time. Every case of the value starts from that ``.ic``, so one control serves them all. When the control fails, every case of that value counts as unwritten and none is struck, so a latch that never stored the value is never counted as upset or as holding.
+
+Searches
+--------
+
+- A single node struck away from the level it holds steps up the ladder of the specification (10, 30, 100, 300 and 1000 fC) until the latch flips, and then bisects the interval below the first flip to 1 fC. The least flipping charge is the node's critical charge.
+- A single node that the strike can only push towards the rail it holds is struck once, at 1000 fC.
+- A pair runs the 3 x 3 grid of 100, 300 and 1000 fC on each node. The paper's pairs (S2,S3) and (S2,S4) run in both stored values, each node pushed away from its level where its diffusion allows. A close pair runs only in a stored value where both nodes can be pushed away, since a node pushed towards its rail is only reinforced. A close pair that is also a named pair runs once.
+
+The ladder, the bisection and the grids of one stored value run in one ngspice session, which changes the charge between runs with ``alter`` on the source and never reloads the models. The ngspice side steers the ladder and the bisection by the storage nodes it reads, and the Tcl side reads every node again from the output, stops when the two disagree, and stops on any line that is missing, truncated or garbled.
+
+Run count
+---------
+
+``upset::count`` works out the runs that the bench needs before any bisection: one settle run and one control for each stored value, five runs for each ladder, one for each top run and nine for each pair. It stops the bench with an error when this passes the cap (800 for upset_rhl, the locked rhl_runs row). A bisection is counted as it runs. It starts only where the runs made, its own worst case and the runs still reserved for later cases stay within the cap. Otherwise the bench reports the ladder interval for that node and adds the runs the bisection would have taken to its ``runs`` figure, so the rhl_runs row fails. A node that flips fails the rhl_flips row anyway.
+
+Output
+------
+
+Each corner prints these lines for signoff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - flips
+     - cases that upset the latch anywhere in the range
+   * - unwritten
+     - cases whose control failed
+   * - missing
+     - listed nodes and pairs that the netlist lacks or that touch no diffusion
+   * - cases
+     - cases searched, one for each node, stored value and direction and one for each pair and stored value
+   * - qmax_fc, tau_rise_ps, tau_fall_ps, step_ps, observe_ns
+     - the settings of the runs
+   * - runs
+     - ngspice runs made, with any bisection that the cap stopped
+   * - pruned_runs
+     - runs that the pruning saved against a ladder for every case, a control for every case and every close pair in both values
+   * - retried_runs
+     - runs made again at a smaller time step
+   * - qcrit_min_fc
+     - the least critical charge of the cell
+   * - node_max_v, node_min_v
+     - the highest and lowest node voltage of all runs
+   * - qcrit_NODE_qV_fc
+     - the critical charge of each node in each stored value, 1001 where nothing flipped up to 1000 fC
+
+Then come the misses, one line each with the node or pair, the stored value, the charge, the corner and the directions (``miss S3+S4 q0 300+100 fC tt out+in``), the unwritten values and the missing names.
+
+Integration
+-----------
+
+A 1000 fC strike on F7 at Q = 0 stopped on a time step too small at the peak of the strike, at ss with the trapezoidal rule and at tt with Gear's. The decks therefore use Gear's rule, which does not ring after the sharp edge of a strike, with ``cshunt=1e-18``, an attofarad on every node that lets both corners run through and is far below the femtofarads of any node. The retries at a smaller step stand behind that.
+
+Results on the schematic
+------------------------
+
+These figures come from ``signoff run signoff/eghv.toml`` on the commit that brought the engine, with the cell listed without a layout, so upset_rhl ran on ``cdl/eg_rhllat_1.cdl`` with the planned diffusion areas of ``netlist::simulation``. The close pairs are the 52 of the floorplan sketch (``doc/rhl_transcription.rst``, Floorplan).
+
+No single node flips the latch anywhere in the range, at either corner or in either stored value. The critical charge of every node is thus above 1000 fC, and every qcrit line reads 1001. A search "ladder" is a strike away from the node's level, which stepped up to 1000 fC. A search "1000 fC" is a strike towards the level, struck once at the top. The level of a floating node is the side of half the supply on which it starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - diffusion
+     - search at Q = 1
+     - tt (fC)
+     - ss (fC)
+     - search at Q = 0
+     - tt (fC)
+     - ss (fC)
+   * - S1
+     - PMOS
+     - in 1000 fC
+     - above 1000
+     - above 1000
+     - in ladder
+     - above 1000
+     - above 1000
+   * - S2
+     - PMOS
+     - in ladder
+     - above 1000
+     - above 1000
+     - in 1000 fC
+     - above 1000
+     - above 1000
+   * - S3
+     - NMOS and PMOS
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+     - out ladder, in 1000 fC
+     - above 1000
+     - above 1000
+   * - S4
+     - NMOS and PMOS
+     - out ladder, in 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+   * - S5
+     - PMOS
+     - in 1000 fC
+     - above 1000
+     - above 1000
+     - in ladder
+     - above 1000
+     - above 1000
+   * - S6
+     - PMOS
+     - in ladder
+     - above 1000
+     - above 1000
+     - in 1000 fC
+     - above 1000
+     - above 1000
+   * - S7
+     - NMOS and PMOS
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+     - out ladder, in 1000 fC
+     - above 1000
+     - above 1000
+   * - S8
+     - NMOS and PMOS
+     - out ladder, in 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+   * - Q
+     - NMOS and PMOS
+     - out ladder, in 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+   * - F1
+     - NMOS and PMOS
+     - out ladder, in 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+   * - F2
+     - NMOS
+     - out 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC
+     - above 1000
+     - above 1000
+   * - F3
+     - NMOS
+     - out 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC
+     - above 1000
+     - above 1000
+   * - F4
+     - NMOS
+     - out 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC
+     - above 1000
+     - above 1000
+   * - F5
+     - NMOS and PMOS
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+   * - F6
+     - NMOS
+     - out 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC
+     - above 1000
+     - above 1000
+   * - F7
+     - NMOS and PMOS
+     - out ladder, in 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+   * - F8
+     - NMOS
+     - out 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC
+     - above 1000
+     - above 1000
+   * - F9
+     - NMOS
+     - out 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC
+     - above 1000
+     - above 1000
+   * - F10
+     - NMOS
+     - out 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC
+     - above 1000
+     - above 1000
+   * - F11
+     - NMOS and PMOS
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+   * - F12
+     - NMOS
+     - out 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC
+     - above 1000
+     - above 1000
+   * - F13
+     - PMOS
+     - in 1000 fC
+     - above 1000
+     - above 1000
+     - in 1000 fC
+     - above 1000
+     - above 1000
+   * - F14
+     - PMOS
+     - in 1000 fC
+     - above 1000
+     - above 1000
+     - in ladder
+     - above 1000
+     - above 1000
+   * - F15
+     - NMOS
+     - out ladder
+     - above 1000
+     - above 1000
+     - out 1000 fC
+     - above 1000
+     - above 1000
+   * - F16
+     - NMOS
+     - out 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC
+     - above 1000
+     - above 1000
+
+The flips all come from pairs, and each needs 1000 fC on its first node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - stored value
+     - directions
+     - flipping charges (fC)
+     - corner
+   * - S2 and F5
+     - Q = 1
+     - in, in
+     - 1000 + 1000
+     - tt and ss
+   * - S2 and F5
+     - Q = 1
+     - in, in
+     - 1000 + 300
+     - ss
+   * - S6 and F11
+     - Q = 1
+     - in, in
+     - 1000 + 1000
+     - tt and ss
+   * - S6 and F11
+     - Q = 1
+     - in, in
+     - 1000 + 300
+     - ss
+   * - S1 and F1
+     - Q = 0
+     - in, in
+     - 1000 + 1000
+     - ss
+   * - S5 and F7
+     - Q = 0
+     - in, in
+     - 1000 + 1000
+     - ss
+   * - S2 and S4 (a pair of the paper)
+     - Q = 1
+     - in, out
+     - 1000 + 100
+     - ss
+
+That is 2 flipping cases at tt and 5 at ss, so the rows rhl_flips and rhl_flips/schematic fail and stand on the pending list. Every other row of upset_rhl holds on the schematic: no case is unwritten and no listed node or pair is missing. The bench searched 106 cases, the strikes reached 20.9 V and -19.2 V, and one run at ss was run again at 10 ps.
+
+In each flip the PMOS-only pair of one module changes over while the rest of the latch holds. After S2 and F5 are struck at Q = 1, S2 stands at 3.20 V and S1 at 0.90 V at tt 10 ns later, while S3, S4, Q and the other module keep their values. The pair then holds itself, because S1 low turns on TP2 and S2 high turns off TP1. In a study run the state of (S2,S4) at ss was unchanged 20 ns after the strike, and the trapezoidal rule gave the same flip as Gear's. S2 and F5 are the drain and the source of TP6 (S1 and F1 of TP5, S5 and F7 of TP11, S6 and F11 of TP12), 0.45 um apart across one channel, so no floorplan can part them. The strikes of 1000 fC on both drive S2 to 14.5 V and F5 to 16.6 V at tt, far past any junction of the real device, because the kit's thick-oxide junctions carry a series resistance of 5000 ohm times L over W (see the transcription note, Recovery). We read the flips as the coupling of that excursion into S1 through TP1, but no run has separated the model's excursion from the circuit's own weakness, so they stand as misses of the circuit.
+
+The first floorplan sketch put S3 within 1.56 um of S4, S7 of S8, and S2 and S6 within 1.41 um of S4 and S8. Struck together, (S3,S4) flipped the latch from 300 + 100 fC at tt and from 100 + 300 fC at ss, (S7,S8) likewise, and (S6,S8) at 1000 + 100 fC at ss. These four pairs are now guarded pairs of ``spec/eghv.tcl``, and the sketch places a ptap column of each module between them, which parts every diffusion of each pair by at least 2.0 um, so they are no longer close pairs. (S2,S4) is still struck as a pair of the paper.
+
+Runs and time
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - cases
+     - runs
+     - time
+   * - upset_rhl
+     - tt
+     - 106
+     - 510
+     - 413 s
+   * - upset_rhl
+     - ss
+     - 106
+     - 511 (one retry)
+     - 410 s
+   * - upset_rhl_s2
+     - tt
+     - 2
+     - 8
+     - 9 s
+   * - upset_rhl_s2
+     - ss
+     - 2
+     - 8
+     - 8 s
+
+Both corners ran side by side on two cores, and the spec check of signoff took 414 s in all. The count before the strikes is 510 at each corner against the cap of 800: 4 settle runs and controls, 24 ladders of 5 runs, 44 top runs and 38 pairs of 9 runs (the two pairs of the paper in both values and 34 close pairs in the values where both nodes are pushed away). No single node flipped, so no bisection ran. ``upset-rhl-count-tt`` and ``-ss`` in ``tests/upset.test`` count the bench again from the lists, apart from the engine's plan, and get 510.
+
+The pruning saves 892 runs against a bench that runs the whole ladder for every single case, gives every case its own control and strikes every close pair in both values: 44 top runs save 4 runs each, 104 controls are saved, and 68 close pairs in one stored value each are left out, which saves 612 runs.
+
+One strike of eg_rhllat_1 took 1.07 s to 1.35 s as an ngspice process of its own (three runs of the same deck with signoff's header on one free core), and 0.57 s a strike within a session (the session of upset_rhl at tt with Q = 1 on the first floorplan sketch, 262 strikes in 148 s, run again alone on one free core). The session therefore halves the time, because the models are loaded once for all the strikes of a stored value.
+
+The fault tp6_open
+------------------
+
+``tests/faults/tp6_open.patch`` moves the drain of TP6 from S2 to a net of its own. signoff applies it to a copy and runs upset_rhl_s2, which starts from the intact cell's hold voltages in build/. The control holds, because S2 keeps its weak zero for the 10 ns of the run with nothing to move it, and S2 struck at Q = 1 flips the latch from 4 fC at tt and 2 fC at ss, where the intact cell holds past 1000 fC. signoff's faults check passes on it, because rhl_s2_flips/schematic passes on the intact cell and fails on the copy.

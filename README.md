@@ -54,6 +54,8 @@ Port order in every view is inputs, outputs, VDD, VSS. eg_tap carries its ntap o
 
 eg_rhllat_1, the radiation-hardened latch (RHL) of "Design of Robust Latch for Multiple-Node Upset (MNU) Mitigation in Nanoscale CMOS Technology", exists so far as its schematic `cdl/eg_rhllat_1.cdl`, transparent while CLK = 0 with ports D, CLK, Q, VDD and VSS. `doc/rhl_transcription.rst` gives how each device follows from the paper, every detail the paper leaves open with the choice made, and the one departure: NMOS writers beside the PMOS writers of S4 and S8, because the paper's PMOS writers cannot write a 1 against the NMOS stacks below those nodes. `tests/rhl.test` holds the schematic to its hold, write, recovery and sensitive-node tests at tt and ss. The shared pieces are in `hardening/`: a strict netlist reader that gives the diffusion types at each node and turns a CDL into an ngspice netlist with planned diffusion areas, the strike writer that adds a double-exponential current to a node in the direction its diffusion allows, and the latch benches.
 
+The upset engine `hardening/upset.tcl` runs as two signoff benches on the cell's netlist, at tt and ss side by side: upset_rhl strikes every storage node, Q and every floating node in both stored values, the paper's pairs and the close pairs of the floorplan, and upset_rhl_s2 strikes S2 alone from the intact cell's hold voltages, which `make hold` writes into build/. `doc/upset.rst` describes the engine and gives its results on the schematic. Until eg_rhllat_1 is drawn, signoff judges the locked upset rows on its schematic, and the close pairs come from the floorplan sketch in `hardening/floorplan.tcl`, which `doc/rhl_transcription.rst` (Floorplan) describes. The planted fault tp6_open (`tests/faults/tp6_open.patch`) cuts TP6 from S2, and signoff requires upset_rhl_s2 to catch it.
+
 ## Routed block
 
 `blocks/eghv_ctrl.v` is a four-bit match detector with a gated clock output and a constant-low output, written as structural Verilog so that eg_inv_1, eg_nand2_1 and eg_tiel_1 all appear and every instance reaches an output port. `flow/block.tcl` drives OpenROAD directly (no resizer and no clock tree, so the clock is routed as an ordinary net). It reads the kit's technology LEF, our site and cell LEFs and the typical Liberty, makes the tracks of the spec file, places eg_tap columns aligned in every row (one at each row start, one every 36 um, and one at the row end where a device would otherwise be more than 18 um from a tie), builds the power grid on the Metal1 rails with Metal4 straps, places, fills with eg_fill_1 and routes on Metal2 to Metal4. `flow/gds.tcl` has Magic read the DEF over the cells' own GDS and write the block's GDS. `flow/timing.tcl` times the routed netlist at tt and ss in OpenSTA with the OpenRCX parasitics, and `make views-commit` copies that report to `reports/eghv_ctrl_timing.rpt`.
@@ -67,7 +69,7 @@ The double-height rows that `initialize_floorplan -additional_sites eghv_dbl` ad
 The two commands are:
 
 ```
-make          # every view into build/: layouts, GDS, LEF, Liberty, Verilog, the routed block
+make          # every view into build/: layouts, GDS, LEF, Liberty, Verilog, the routed block, the latch hold voltages
 make check    # builds what is missing, then the tcltest suite, then signoff run signoff/eghv.toml
 ```
 
@@ -105,6 +107,6 @@ The project's sign-off is the command `signoff`, a tool the project needs but do
 | flow/ | OpenROAD, OpenSTA and Magic scripts for the block |
 | reports/ | committed block timing report |
 | signoff/ | configuration, locked specification and the pending list |
-| tests/ | the tcltest suite (tests/all.tcl), with its inputs in tests/cases/ |
-| hardening/ | netlist reader, strike writer and latch benches for the charge-injection tests |
-| doc/ | design notes, among them the design review table and the transcription of the RHL latch |
+| tests/ | the tcltest suite (tests/all.tcl), with its inputs in tests/cases/ and the planted faults in tests/faults/ |
+| hardening/ | netlist reader, strike writer, latch benches, the upset engine with its bench definitions, and the floorplan sketch of eg_rhllat_1 |
+| doc/ | design notes, among them the design review table, the transcription of the RHL latch and the upset engine |

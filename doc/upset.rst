@@ -76,7 +76,7 @@ Results on the schematic
 
 These figures come from ``signoff run signoff/eghv.toml`` on the commit that brought the engine, with the cell listed without a layout, so upset_rhl ran on ``cdl/eg_rhllat_1.cdl`` with the planned diffusion areas of ``netlist::simulation``. The close pairs are the 52 of the floorplan sketch (``doc/rhl_transcription.rst``, Floorplan).
 
-No single node flips the latch anywhere in the range, at either corner or in either stored value. The critical charge of every node is thus above 1000 fC, and every qcrit line reads 1001. A search "ladder" is a strike away from the node's level, which stepped up to 1000 fC. A search "1000 fC" is a strike towards the level, struck once at the top. The level of a floating node is the side of half the supply on which it starts.
+upset_rhl strikes S1 to S8, Q, the sixteen floating nodes and the inner clock and data nets CLKN, DN and DBUF, because a lifted CLKN would open TN20, TW4 and TW8 while D is opposite. No single node flips the latch anywhere in the range, at either corner or in either stored value. The critical charge of every node is thus above 1000 fC, and every qcrit line reads 1001. A search "ladder" is a strike away from the node's level, which stepped up to 1000 fC. A search "1000 fC" is a strike towards the level, struck once at the top. The level of a floating node is the side of half the supply on which it starts.
 
 .. list-table::
    :header-rows: 1
@@ -289,6 +289,30 @@ No single node flips the latch anywhere in the range, at either corner or in eit
      - out 1000 fC
      - above 1000
      - above 1000
+   * - CLKN
+     - NMOS and PMOS
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+   * - DN
+     - NMOS and PMOS
+     - out ladder, in 1000 fC
+     - above 1000
+     - above 1000
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+   * - DBUF
+     - NMOS and PMOS
+     - out 1000 fC, in ladder
+     - above 1000
+     - above 1000
+     - out ladder, in 1000 fC
+     - above 1000
+     - above 1000
 
 The flips all come from pairs, and each needs 1000 fC on its first node.
 
@@ -336,7 +360,7 @@ The flips all come from pairs, and each needs 1000 fC on its first node.
      - 1000 + 100
      - ss
 
-That is 2 flipping cases at tt and 5 at ss, so the rows rhl_flips and rhl_flips/schematic fail and stand on the pending list. Every other row of upset_rhl holds on the schematic: no case is unwritten and no listed node or pair is missing. The bench searched 106 cases, the strikes reached 20.9 V and -19.2 V, and one run at ss was run again at 10 ps.
+That is 2 flipping cases at tt and 5 at ss, so the rows rhl_flips and rhl_flips/schematic fail and stand on the pending list. Every other row of upset_rhl holds on the schematic: no case is unwritten and no listed node or pair is missing. The bench searched 118 cases, the strikes reached 20.9 V and -19.2 V, and one run at ss was run again at 10 ps.
 
 In each flip the PMOS-only pair of one module changes over while the rest of the latch holds. After S2 and F5 are struck at Q = 1, S2 stands at 3.20 V and S1 at 0.90 V at tt 10 ns later, while S3, S4, Q and the other module keep their values. The pair then holds itself, because S1 low turns on TP2 and S2 high turns off TP1. In a study run the state of (S2,S4) at ss was unchanged 20 ns after the strike, and the trapezoidal rule gave the same flip as Gear's. S2 and F5 are the drain and the source of TP6 (S1 and F1 of TP5, S5 and F7 of TP11, S6 and F11 of TP12), 0.45 um apart across one channel, so no floorplan can part them. The strikes of 1000 fC on both drive S2 to 14.5 V and F5 to 16.6 V at tt, far past any junction of the real device, because the kit's thick-oxide junctions carry a series resistance of 5000 ohm times L over W (see the transcription note, Recovery). We read the flips as the coupling of that excursion into S1 through TP1, but no run has separated the model's excursion from the circuit's own weakness, so they stand as misses of the circuit.
 
@@ -355,14 +379,14 @@ Runs and time
      - time
    * - upset_rhl
      - tt
-     - 106
-     - 510
-     - 413 s
+     - 118
+     - 546
+     - 433 s
    * - upset_rhl
      - ss
-     - 106
-     - 511 (one retry)
-     - 410 s
+     - 118
+     - 547 (one retry)
+     - 457 s
    * - upset_rhl_s2
      - tt
      - 2
@@ -372,11 +396,11 @@ Runs and time
      - ss
      - 2
      - 8
-     - 8 s
+     - 9 s
 
-Both corners ran side by side on two cores, and the spec check of signoff took 414 s in all. The count before the strikes is 510 at each corner against the cap of 800: 4 settle runs and controls, 24 ladders of 5 runs, 44 top runs and 38 pairs of 9 runs (the two pairs of the paper in both values and 34 close pairs in the values where both nodes are pushed away). No single node flipped, so no bisection ran. ``upset-rhl-count-tt`` and ``-ss`` in ``tests/upset.test`` count the bench again from the lists, apart from the engine's plan, and get 510.
+Both corners ran side by side, and the spec check of signoff took 457 s in all. In the clean-clone run of ``.ci/run`` on two cores before CLKN, DN and DBUF were added (510 runs a corner), upset_rhl took 369 s at tt and 389 s at ss. The count before the strikes is 546 at each corner against the cap of 800: 4 settle runs and controls, 30 ladders of 5 runs, 50 top runs and 38 pairs of 9 runs (the two pairs of the paper in both values and 34 close pairs in the values where both nodes are pushed away). No single node flipped, so no bisection ran. ``upset-rhl-count-tt`` and ``-ss`` in ``tests/upset.test`` count the bench again from the lists, apart from the engine's plan, and get 546.
 
-The pruning saves 892 runs against a bench that runs the whole ladder for every single case, gives every case its own control and strikes every close pair in both values: 44 top runs save 4 runs each, 104 controls are saved, and 68 close pairs in one stored value each are left out, which saves 612 runs.
+The pruning saves 928 runs against a bench that runs the whole ladder for every single case, gives every case its own control and strikes every close pair in both values: 50 top runs save 4 runs each, 116 controls are saved, and 68 close pairs in one stored value each are left out, which saves 612 runs.
 
 One strike of eg_rhllat_1 took 1.07 s to 1.35 s as an ngspice process of its own (three runs of the same deck with signoff's header on one free core), and 0.57 s a strike within a session (the session of upset_rhl at tt with Q = 1 on the first floorplan sketch, 262 strikes in 148 s, run again alone on one free core). The session therefore halves the time, because the models are loaded once for all the strikes of a stored value.
 

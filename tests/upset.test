@@ -33,12 +33,12 @@ test upset-benches {both benches of the configuration are defined} -body {
         [dict get [upset::get upset_rhl_s2] struck] [dict get [upset::get upset_rhl_s2] start]
 } -result {eg_rhllat_1 800 S2 build/hardening/eg_rhllat_1_{corner}.hold}
 
-test upset-bench-rhl-nodes {upset_rhl strikes S1 to S8, Q and every floating node of the schematic} -body {
+test upset-bench-rhl-nodes {upset_rhl strikes S1 to S8, Q, every floating node and every inner net of the schematic} -body {
     set netlist [netlist::read $cdl]
-    set floating [lmap node [netlist::nodes $netlist eg_rhllat_1] {expr {[string match F* $node] ? $node : [continue]}}]
+    set inner [latch::inner_nodes $netlist eg_rhllat_1]
     set struck [dict get [upset::get upset_rhl] struck]
-    list [lrange $struck 0 8] [lsort -dictionary [lrange $struck 9 end]] [lsort -dictionary $floating]
-} -result {{S1 S2 S3 S4 S5 S6 S7 S8 Q} {F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16} {F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16}}
+    list [lrange $struck 0 8] [lsort -dictionary [lrange $struck 9 end]] [lsort -dictionary [lmap node $inner {expr {[string match S* $node] ? [continue] : $node}}]]
+} -result {{S1 S2 S3 S4 S5 S6 S7 S8 Q} {CLKN DBUF DN F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16} {CLKN DBUF DN F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16}}
 
 #   name             key       value                   message
 set bad_benches {
@@ -193,7 +193,7 @@ proc rhl_levels {corner} {
 }
 
 foreach corner {tt ss} {
-    test upset-rhl-count-$corner "upset_rhl needs 510 runs at $corner before any bisection, within its cap of 800" -body {
+    test upset-rhl-count-$corner "upset_rhl needs 546 runs at $corner before any bisection, within its cap of 800" -body {
         lassign [rhl_levels $corner] netlist levels
         set bench [upset::get upset_rhl]
         set plan [upset::plan $bench $netlist $levels [floorplan::close_pairs]]
@@ -233,7 +233,7 @@ foreach corner {tt ss} {
             }
         }
         list $count $second [llength [dict get $plan cases]] [dict get $plan missing]
-    } -result {510 510 106 {}}
+    } -result {546 546 118 {}}
 }
 
 # LEAST CHARGE

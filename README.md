@@ -54,7 +54,7 @@ Port order in every view is inputs, outputs, VDD, VSS. eg_tap carries its ntap o
 
 eg_rhllat_1, the radiation-hardened latch (RHL) of "Design of Robust Latch for Multiple-Node Upset (MNU) Mitigation in Nanoscale CMOS Technology", exists so far as its schematic `cdl/eg_rhllat_1.cdl`, transparent while CLK = 0 with ports D, CLK, Q, VDD and VSS. `doc/rhl_transcription.rst` gives how each device follows from the paper, every detail the paper leaves open with the choice made, and the one departure: NMOS writers beside the PMOS writers of S4 and S8, because the paper's PMOS writers cannot write a 1 against the NMOS stacks below those nodes. `tests/rhl.test` holds the schematic to its hold, write, recovery and sensitive-node tests at tt and ss. The shared pieces are in `hardening/`: a strict netlist reader that gives the diffusion types at each node and turns a CDL into an ngspice netlist with planned diffusion areas, the strike writer that adds a double-exponential current to a node in the direction its diffusion allows, and the latch benches.
 
-The upset engine `hardening/upset.tcl` runs as two signoff benches on the cell's netlist, at tt and ss side by side: upset_rhl strikes every storage node, Q and every floating node in both stored values, the paper's pairs and the close pairs of the floorplan, and upset_rhl_s2 strikes S2 alone from the intact cell's hold voltages, which `make hold` writes into build/. `doc/upset.rst` describes the engine and gives its results on the schematic. Until eg_rhllat_1 is drawn, signoff judges the locked upset rows on its schematic, and the close pairs come from the floorplan sketch in `hardening/floorplan.tcl`, which `doc/rhl_transcription.rst` (Floorplan) describes. The planted fault tp6_open (`tests/faults/tp6_open.patch`) cuts TP6 from S2, and signoff requires upset_rhl_s2 to catch it.
+The upset engine `hardening/upset.tcl` runs as two signoff benches on the cell's netlist, at tt and ss side by side: upset_rhl strikes every storage node, Q, every floating node and the inner clock and data nets in both stored values, the paper's pairs and the close pairs of the floorplan, and upset_rhl_s2 strikes S2 alone from the intact cell's hold voltages, which `make hold` writes into build/. `doc/upset.rst` describes the engine and gives its results on the schematic. Until eg_rhllat_1 is drawn, signoff judges the locked upset rows on its schematic, and the close pairs come from the floorplan sketch in `hardening/floorplan.tcl`, which `doc/rhl_transcription.rst` (Floorplan) describes. The planted fault tp6_open (`tests/faults/tp6_open.patch`) cuts TP6 from S2, and signoff requires upset_rhl_s2 to catch it.
 
 ## Routed block
 

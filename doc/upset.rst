@@ -362,7 +362,7 @@ The flips all come from pairs, and each needs 1000 fC on its first node.
 
 That is 2 flipping cases at tt and 5 at ss, so the rows rhl_flips and rhl_flips/schematic fail and stand on the pending list. Every other row of upset_rhl holds on the schematic: no case is unwritten and no listed node or pair is missing. The bench searched 118 cases, the strikes reached 20.9 V and -19.2 V, and one run at ss was run again at 10 ps.
 
-In each flip the PMOS-only pair of one module changes over while the rest of the latch holds. After S2 and F5 are struck at Q = 1, S2 stands at 3.20 V and S1 at 0.90 V at tt 10 ns later, while S3, S4, Q and the other module keep their values. The pair then holds itself, because S1 low turns on TP2 and S2 high turns off TP1. In a study run the state of (S2,S4) at ss was unchanged 20 ns after the strike, and the trapezoidal rule gave the same flip as Gear's. S2 and F5 are the drain and the source of TP6 (S1 and F1 of TP5, S5 and F7 of TP11, S6 and F11 of TP12), 0.45 um apart across one channel, so no floorplan can part them. The strikes of 1000 fC on both drive S2 to 14.5 V and F5 to 16.6 V at tt, far past any junction of the real device, because the kit's thick-oxide junctions carry a series resistance of 5000 ohm times L over W (see the transcription note, Recovery). We read the flips as the coupling of that excursion into S1 through TP1, but no run has separated the model's excursion from the circuit's own weakness, so they stand as misses of the circuit.
+In each flip the PMOS-only pair of one module changes over while the rest of the latch holds. After S2 and F5 are struck at Q = 1, S2 stands at 3.20 V and S1 at 0.90 V at tt 10 ns later, while S3, S4, Q and the other module keep their values. The pair then holds itself, because S1 low turns on TP2 and S2 high turns off TP1. In a study run the state of (S2,S4) at ss was unchanged 20 ns after the strike, and the trapezoidal rule gave the same flip as Gear's. S2 and F5 are the drain and the source of TP6 (S1 and F1 of TP5, S5 and F7 of TP11, S6 and F11 of TP12), 0.45 um apart across one channel, so no floorplan can part them. The strikes of 1000 fC on both drive S2 to 14.5 V and F5 to 16.6 V at tt, far past any junction of the real device, because the kit's thick-oxide junctions carry a series resistance of 5000 ohm times L over W (see the transcription note, Recovery). We read the flips as the coupling of that excursion into S1 through TP1. A study run, made with a script that is not part of the repository, gave every node of the bench two diagnostic diodes (``is=1e-14``, ``n=1``, ``rs=10``), one to VDD and one to VSS, which are not part of the cell. With them the five flipping pairs held at every point of the grid, in both stored values, at tt and ss (94 runs a corner), and no node went above 4.02 V or below -0.72 V. The flips therefore need the excursion that the kit's junction resistance allows. Whether a drawn junction limits the excursion as the diodes did is a question about the model, not one the schematic can answer, so the flips stand as misses until the extracted netlist is struck.
 
 The first floorplan sketch put S3 within 1.56 um of S4, S7 of S8, and S2 and S6 within 1.41 um of S4 and S8. Struck together, (S3,S4) flipped the latch from 300 + 100 fC at tt and from 100 + 300 fC at ss, (S7,S8) likewise, and (S6,S8) at 1000 + 100 fC at ss. These four pairs are now guarded pairs of ``spec/eghv.tcl``, and the sketch places a ptap column of each module between them, which parts every diffusion of each pair by at least 2.0 um, so they are no longer close pairs. (S2,S4) is still struck as a pair of the paper.
 
@@ -398,7 +398,7 @@ Runs and time
      - 8
      - 9 s
 
-Both corners ran side by side, and the spec check of signoff took 457 s in all. In the clean-clone run of ``.ci/run`` on two cores before CLKN, DN and DBUF were added (510 runs a corner), upset_rhl took 369 s at tt and 389 s at ss. The count before the strikes is 546 at each corner against the cap of 800: 4 settle runs and controls, 30 ladders of 5 runs, 50 top runs and 38 pairs of 9 runs (the two pairs of the paper in both values and 34 close pairs in the values where both nodes are pushed away). No single node flipped, so no bisection ran. ``upset-rhl-count-tt`` and ``-ss`` in ``tests/upset.test`` count the bench again from the lists, apart from the engine's plan, and get 546.
+Both corners ran side by side, and the spec check of signoff took 457 s in all. In a clean-clone run of ``.ci/run`` pinned to two cores, upset_rhl took 416 s at tt and 421 s at ss, and signoff as a whole 490 s. The count before the strikes is 546 at each corner against the cap of 800: 4 settle runs and controls, 30 ladders of 5 runs, 50 top runs and 38 pairs of 9 runs (the two pairs of the paper in both values and 34 close pairs in the values where both nodes are pushed away). No single node flipped, so no bisection ran. ``upset-rhl-count-tt`` and ``-ss`` in ``tests/upset.test`` count the bench again from the lists, apart from the engine's plan, and get 546.
 
 The pruning saves 928 runs against a bench that runs the whole ladder for every single case, gives every case its own control and strikes every close pair in both values: 50 top runs save 4 runs each, 116 controls are saved, and 68 close pairs in one stored value each are left out, which saves 612 runs.
 

@@ -7,7 +7,6 @@ namespace eval floorplan {
     variable bands {top_nmos n top_pmos p bottom_pmos p bottom_nmos n}   ;# top to bottom
     variable supplies {VDD VSS}
     variable order {S1 S2 S3 S4 S5 S6 S7 S8 Q F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16}
-    variable rule_names {Act_b NW_c1 NW_f1 pSD_c1 pSD_d pSD_j1}
     variable schematic ""       ;# the CDL as netlist::read gives it, read once
 
     # SKETCH
@@ -89,27 +88,6 @@ proc floorplan::devices {} {
             width [floorplan::um [expr {[dict get $values w] * 1e6 / $fingers}]]]
     }
     return $devices
-}
-
-# Kit rules that spec::load_rules does not read, from the kit's rule table
-proc floorplan::rules {{file ""}} {
-    variable rule_names
-    package require json
-    if {$file eq ""} {
-        set file [spec::rule_file]
-    }
-    set text [spec::text $file "floorplan: cannot read the kit's rule table $file; check PDK_ROOT and the kit"]
-    if {[catch {json::json2dict $text} table] || [catch {dict exists $table drc_rules} found] || !$found} {
-        error "floorplan: the kit's rule table $file is garbled; restore it from the kit"
-    }
-    set rules [dict create]
-    foreach name $rule_names {
-        if {![dict exists $table drc_rules $name] || ![spec::is_number [dict get $table drc_rules $name]]} {
-            error "floorplan: the kit's rule table $file gives no number for $name; restore it from the kit"
-        }
-        dict set rules $name [dict get $table drc_rules $name]
-    }
-    return $rules
 }
 
 # The sketch given as the one optional argument, or the sketch above
@@ -415,7 +393,6 @@ proc floorplan::check {args} {
     variable edge
     set layout [floorplan::layout {*}$args]
     set devices [floorplan::devices]
-    set rules [floorplan::rules]
     set problems {}
 
     # Devices and their strips
@@ -455,10 +432,10 @@ proc floorplan::check {args} {
     # NW.c1 inside its NWell, which keeps NW.f1 from the ptap. An NMOS island keeps Act.b from
     # the ptap, and pSD.d and pSD.j1 from its implant, which runs pSD.c1 past it.
     set columns [dict get $layout columns]
-    set act_b [dict get $rules Act_b]
-    set well_gap [expr {[dict get $rules NW_c1] + [dict get $rules NW_f1]}]
-    set tap_gap [expr {max($act_b, [dict get $rules pSD_c1] + [dict get $rules pSD_d],
-        [dict get $rules pSD_c1] + [dict get $rules pSD_j1] - [spec::get diffusion_length])}]
+    set act_b [spec::rule Act_b]
+    set well_gap [expr {[spec::rule NW_c1] + [spec::rule NW_f1]}]
+    set tap_gap [expr {max($act_b, [spec::rule pSD_c1] + [spec::rule pSD_d],
+        [spec::rule pSD_c1] + [spec::rule pSD_j1] - [spec::get diffusion_length])}]
     foreach value [list {*}[lmap column $columns {lindex $column 0}] {*}[lmap island [dict get $layout islands] {dict get $island x1}]] {
         if {abs($value / $spec::grid - round($value / $spec::grid)) > 1e-6} {
             lappend problems "x = $value um is off the kit's $spec::grid um grid; round it to a multiple of $spec::grid um"

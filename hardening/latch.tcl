@@ -75,10 +75,13 @@ proc latch::mos {netlist cell} {
 }
 
 # DECKS
-proc latch::prologue {title corner body clock data} {
+# HEADER defaults to the models, temperature and supply of the spec's CORNER
+proc latch::prologue {title corner body clock data {header ""}} {
     variable load_pf
-    set vdd [spec::corner $corner vdd]
-    return [list [ngspice::header $title $corner {}] "vvdd VDD 0 {vdd}" "vvss VSS 0 0" \
+    if {$header eq ""} {
+        set header [ngspice::header $title $corner {}]
+    }
+    return [list $header "vvdd VDD 0 {vdd}" "vvss VSS 0 0" \
         "vclk CLK 0 $clock" "vd D 0 $data" "cq Q 0 ${load_pf}p" $body]
 }
 

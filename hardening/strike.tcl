@@ -31,14 +31,19 @@ proc strike::source {name node charge direction t0 tau_rise tau_fall} {
     if {$tau_rise >= $tau_fall} {
         error "strike: tau_rise $tau_rise ps is not below tau_fall $tau_fall ps; give a rise constant shorter than the fall constant"
     }
-    set peak [expr {$charge * 1e-15 / (($tau_fall - $tau_rise) * 1e-12)}]
-    set delay [format %.6e [expr {$t0 * 1e-12}]]
-    set shape [format "exp(0 %.6e %s %.6e %s %.6e)" $peak $delay [expr {$tau_rise * 1e-12}] $delay [expr {$tau_fall * 1e-12}]]
+    set shape "exp([join [strike::waveform $charge $t0 $tau_rise $tau_fall] { }])"
     set supply [dict get $supplies $direction]
     if {$direction eq "out"} {
         return "$name $node $supply $shape"
     }
     return "$name $supply $node $shape"
+}
+
+# The six parameters of ngspice's EXP source for CHARGE_FC fC from T0, with times in ps
+proc strike::waveform {charge t0 tau_rise tau_fall} {
+    set peak [expr {$charge * 1e-15 / (($tau_fall - $tau_rise) * 1e-12)}]
+    set delay [format %.6e [expr {$t0 * 1e-12}]]
+    return [list 0 [format %.6e $peak] $delay [format %.6e [expr {$tau_rise * 1e-12}]] $delay [format %.6e [expr {$tau_fall * 1e-12}]]]
 }
 
 # DIRECTIONS

@@ -251,8 +251,8 @@ proc upset::header {title corner} {
 # through and adds nothing that a node's femtofarads would notice. Gear's rule is kept, because
 # it does not ring after the sharp edge of a strike.
 proc upset::prologue {title corner body clock data} {
-    return [list [upset::header $title $corner] ".options method=gear cshunt=1e-18" "vvdd VDD 0 {vdd}" "vvss VSS 0 0" \
-        "vclk CLK 0 $clock" "vd D 0 $data" "cq Q 0 ${::latch::load_pf}p" $body]
+    return [linsert [latch::prologue $title $corner $body $clock $data [upset::header $title $corner]] 1 \
+        ".options method=gear cshunt=1e-18"]
 }
 
 # The start state of VALUE: from the other value held, the latch is written through D in one
@@ -344,15 +344,16 @@ proc upset::source_name {strike} {
     return i_[string tolower $node]_$direction
 }
 
+# CHARGE may be an ngspice variable such as $q, so the peak of 1 fC is scaled in the script
 proc upset::alter {strike charge} {
     variable lead_ns
-    set unit [expr {1e-15 / (([spec::get tau_fall_ps] - [spec::get tau_rise_ps]) * 1e-12)}]
-    set t0 [format %.6e [expr {$lead_ns * 1e-9}]]
-    set shape "$t0 [format %.6e [expr {[spec::get tau_rise_ps] * 1e-12}]] $t0 [format %.6e [expr {[spec::get tau_fall_ps] * 1e-12}]]"
+    set waveform [strike::waveform 1 [expr {$lead_ns * 1000}] [spec::get tau_rise_ps] [spec::get tau_fall_ps]]
+    set unit [lindex $waveform 1]
+    set shape [lrange $waveform 2 end]
     if {$charge eq "0"} {
-        return "alter @[upset::source_name $strike]\[exp\] = \[ 0 0 $shape \]"
+        return "alter @[upset::source_name $strike]\[exp\] = \[ 0 0 [join $shape { }] \]"
     }
-    return [list "let peak = $charge * $unit" "alter @[upset::source_name $strike]\[exp\] = \[ 0 \$&peak $shape \]"]
+    return [list "let peak = $charge * $unit" "alter @[upset::source_name $strike]\[exp\] = \[ 0 \$&peak [join $shape { }] \]"]
 }
 
 # The control run of VALUE: the start state with no strike
@@ -445,16 +446,7 @@ proc upset::strike_deck {bench corner body nodes value start cases offset later 
 # RESULTS
 # Node voltages of a settle run
 proc upset::read_nodes {text nodes} {
-    set voltages [dict create]
-    foreach line [split $text \n] {
-        if {[lindex $line 0] ne "node"} {
-            continue
-        }
-        if {[llength $line] != 3 || ![spec::is_number [lindex $line 2]]} {
-            error "upset: garbled settle line '$line'"
-        }
-        dict set voltages [lindex $line 1] [lindex $line 2]
-    }
+    set voltages [latch::nodes $text]
     foreach node $nodes {
         if {![dict exists $voltages $node]} {
             error "upset: the settle run gave no voltage of $node"
@@ -687,7 +679,8 @@ proc upset::run {name netlist_file corner dir} {
     }
     set plan [upset::plan $bench $netlist $levels $close]
     set cases [dict get $plan cases]
-    set reserved [upset::count $cases [dict get $bench cap] [expr {[dict get $bench start] eq "run"}]]
+    upset::count $cases [dict get $bench cap] [expr {[dict get $bench start] eq "run"}]
+
     # Runs that the cases after each one still reserve, in the order they run, with the
     # controls of the values after its own
     set values [dict get $bench values]

@@ -524,32 +524,9 @@ foreach {name edit message} $garbled {
 }
 
 # KIT RULES AND SCHEMATIC
-test floorplan-rules-kit {the kit's values of the rules the check reads} -body {
-    floorplan::rules
-} -result {Act_b 0.21 NW_c1 0.62 NW_f1 0.62 pSD_c1 0.03 pSD_d 0.18 pSD_j1 0.4}
-
-test floorplan-rules-no-file {a missing rule table fails} -body {
-    floorplan::rules [file join $scratch nokit.json]
-} -returnCodes error -result "floorplan: cannot read the kit's rule table [file join $scratch nokit.json]; check PDK_ROOT and the kit"
-
-test floorplan-rules-garbled {a garbled rule table fails} -body {
-    floorplan::rules [file join $cases rules_garbled.json]
-} -returnCodes error -result "floorplan: the kit's rule table [file join $cases rules_garbled.json] is garbled; restore it from the kit"
-
-test floorplan-rules-missing {a rule table without Act_b fails} -body {
-    floorplan::rules [file join $cases rules_no_psd_i1.json]
-} -returnCodes error -result "floorplan: the kit's rule table [file join $cases rules_no_psd_i1.json] gives no number for Act_b; restore it from the kit"
-
-test floorplan-rules-not-number {a rule that is no number fails} -setup {
-    set file [file join $scratch rules.json]
-    set channel [open $file w]
-    puts $channel [regsub {"NW_f1":\s*[0-9.]+} [read_text [spec::rule_file]] {"NW_f1": "0.62um"}]
-    close $channel
-} -body {
-    floorplan::rules $file
-} -cleanup {
-    file delete $file
-} -returnCodes error -result "floorplan: the kit's rule table [file join $scratch rules.json] gives no number for NW_f1; restore it from the kit"
+test floorplan-rules-kit {the kit's values of the rules the check reads, through the spec's rule reader} -body {
+    lmap name {Act_b NW_c1 NW_f1 pSD_c1 pSD_d pSD_j1} {spec::rule $name}
+} -result {0.21 0.62 0.62 0.03 0.18 0.4}
 
 test floorplan-schematic-missing {a missing schematic fails with its path} -setup {
     set saved $floorplan::root

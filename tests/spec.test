@@ -216,6 +216,8 @@ set tables {
     missing-rule     {file join $cases rules_no_psd_i1.json}            {the kit's rule table has no pSD_i1}
     garbled-rule     {makeFile [regsub {"M1_b":\s*[0-9.]+} [kit_table] {"M1_b": "0.18um"}] rules.json} {the kit's rule M1_b is garbled: '0.18um'}
     no-grid          {makeFile [regsub {"grid":\s*[0-9.]+,} [kit_table] {}] rules.json} {the kit's rule table has no grid}
+    no-act-b         {makeFile [regsub {"Act_b":\s*[0-9.]+,} [kit_table] {}] rules.json} {the kit's rule table has no Act_b}
+    garbled-nw-f1    {makeFile [regsub {"NW_f1":\s*[0-9.]+} [kit_table] {"NW_f1": "0.62um"}] rules.json} {the kit's rule NW_f1 is garbled: '0.62um'}
     other-grid       {makeFile [regsub {"grid":\s*[0-9.]+} [kit_table] {"grid": 0.001}] rules.json} {the kit's grid is 0.001 um, but spec::load checks lengths on 0.005 um; set the grid in spec/load.tcl to the kit's}
 }
 
@@ -227,7 +229,7 @@ foreach {name table message} $tables {
 
 test spec-rules-kit {the kit's own table gives every rule the check reads} -body {
     dict keys [spec::load_rules]
-} -result {NW_c1 NW_d1 NW_e1 TGO_a pSD_b pSD_c1 pSD_d1 pSD_i1 pSD_j1 Gat_a3 Gat_a4 Act_a Cnt_a Cnt_c M1_a M1_b M1_e V1_a V1_c LU_a LU_b grid}
+} -result {NW_c1 NW_d1 NW_e1 TGO_a pSD_b pSD_c1 pSD_d1 pSD_i1 pSD_j1 Gat_a3 Gat_a4 Act_a Cnt_a Cnt_c M1_a M1_b M1_e V1_a V1_c LU_a LU_b grid Act_b NW_f1 pSD_d}
 
 test spec-rules-init {spec::init stops on a bad table even with the real spec} -body {
     spec::init $real_file [file join $cases rules_no_psd_i1.json]

@@ -42,6 +42,15 @@ proc run_deck {dir cells lines} {
 
 # SOURCE LINE
 # I0 = Q / (tau_fall - tau_rise) = 100 fC / 150 ps = 0.6667 mA
+# 150 fC over the 150 ps between the two constants is a peak of 1 mA
+test strike-waveform {the EXP parameters give the peak charge / (tau_fall - tau_rise) and both delays at T0} -body {
+    strike::waveform 150 200 50 200
+} -result {0 1.000000e-03 2.000000e-10 5.000000e-11 2.000000e-10 2.000000e-10}
+
+test strike-waveform-linear {the peak scales with the charge, which the upset engine uses to alter a 1 fC source} -body {
+    expr {abs([lindex [strike::waveform 1000 0 50 200] 1] / [lindex [strike::waveform 1 0 50 200] 1] - 1000) < 1e-6}
+} -result 1
+
 test strike-source-out {a strike out of a node runs from the node to VSS} -body {
     strike::source istrike1 N 100 out 5000 50 200
 } -result {istrike1 N VSS exp(0 6.666667e-04 5.000000e-09 5.000000e-11 5.000000e-09 2.000000e-10)}

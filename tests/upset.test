@@ -311,6 +311,14 @@ test upset-read-control-garbled {a garbled control line stops the engine} -body 
     upset::read_control $reader_bench 1 "control N1 3.3\ncontrol Q 3.3 3.3" 3.3
 } -returnCodes error -result {upset: garbled control line 'control N1 3.3'}
 
+test upset-read-nodes-garbled {a garbled settle line stops the engine} -body {
+    upset::read_nodes "node N1 3.x\nnode Q 3.3" {N1 Q}
+} -returnCodes error -result {latch: a measurement is missing or garbled in 'node N1 3.x'}
+
+test upset-read-nodes-empty {a settle run that printed no node stops the engine} -body {
+    upset::read_nodes "" {N1 Q}
+} -returnCodes error -result {latch: the run printed no node lines}
+
 test upset-read-nodes-missing {a settle run that lacks a node stops the engine} -body {
     upset::read_nodes "node N1 3.3" {N1 Q}
 } -returnCodes error -result {upset: the settle run gave no voltage of Q}

@@ -13,6 +13,7 @@ query_answer = $(if $(filter 0,$(3)),$(if $(strip $(2)),$(strip $(2)),$(error ma
 
 ifneq ($(MAKECMDGOALS),clean)
 CELLS    := $(call query,cells)
+TIMED    := $(call query,timed)
 LOGIC    := $(call query,logic)
 CORNERS  := $(call query,corners)
 TYPICAL  := $(call query,typical)
@@ -22,7 +23,7 @@ endif
 
 MAG      := $(CELLS:%=build/mag/%.mag)
 LEF      := $(CELLS:%=build/lef/%.lef) build/lef/eghv_sites.lef
-VERILOG  := $(CELLS:%=build/verilog/%.v)
+VERILOG  := $(TIMED:%=build/verilog/%.v)
 SPEC_SRC := spec/eghv.tcl spec/load.tcl signoff/eghv.limits.toml
 CHAR_SRC := char/characterise.tcl char/char.tcl char/ngspice.tcl char/liberty.tcl spec/cells.tcl $(SPEC_SRC)
 
@@ -42,7 +43,8 @@ kit:
 # LAYOUT
 cells: $(MAG)
 
-build/mag/%.mag: layout/%.tcl layout/template.tcl $(SPEC_SRC) | kit
+build/mag/%.mag: layout/%.tcl layout/template.tcl layout/devices.tcl layout/router.tcl layout/build.tcl \
+		cdl/%.cdl hardening/netlist.tcl $(SPEC_SRC) | kit
 	@mkdir -p build/logs
 	$(MAGIC) layout/build.tcl $* > build/logs/$*.layout.log 2>&1 || { cat build/logs/$*.layout.log >&2; exit 1; }
 	@grep '^layout:' build/logs/$*.layout.log
@@ -72,8 +74,8 @@ build/char/$(1)/%.lib: $$(CHAR_SRC) build/lef/%.lef
 
 $$(LOGIC:%=build/char/$(1)/%.lib): build/char/$(1)/%.lib: build/extracted/%.spice
 
-$$(LIB_$(1)): char/merge.tcl char/liberty.tcl $$(CELLS:%=build/char/$(1)/%.lib)
-	$$(TCLSH) char/merge.tcl $(1) $$(CELLS)
+$$(LIB_$(1)): char/merge.tcl char/liberty.tcl $$(TIMED:%=build/char/$(1)/%.lib)
+	$$(TCLSH) char/merge.tcl $(1) $$(TIMED)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call CORNER_RULES,$(corner))))
 
@@ -87,15 +89,15 @@ build/verilog/%.v: verilog/gen.tcl char/liberty.tcl spec/cells.tcl $(LIB_$(TYPIC
 	$(TCLSH) verilog/gen.tcl $(LIB_$(TYPICAL)) $*
 
 # HOLD VOLTAGES
-# upset_rhl_s2 starts from the intact latch's hold state, which signoff copies with the build
-# into the copy that carries a fault
+# upset_rhl_s2 starts from the hold state of the intact latch as extracted, which signoff copies
+# with the build into the copy that carries a fault
 UPSET_SRC := hardening/upset.tcl hardening/benches.tcl hardening/latch.tcl hardening/strike.tcl \
 	hardening/netlist.tcl char/ngspice.tcl $(SPEC_SRC)
 HOLD     := $(CORNERS:%=build/hardening/eg_rhllat_1_%.hold)
 hold: $(HOLD)
 
-build/hardening/eg_rhllat_1_%.hold: cdl/eg_rhllat_1.cdl $(UPSET_SRC)
-	$(TCLSH) hardening/upset.tcl hold upset_rhl_s2 $*
+build/hardening/eg_rhllat_1_%.hold: build/extracted/eg_rhllat_1.spice $(UPSET_SRC)
+	$(TCLSH) hardening/upset.tcl hold upset_rhl_s2 $* build/extracted/eg_rhllat_1.spice
 
 # ROUTED BLOCK
 # The block is built from the committed LEF and Liberty, which signoff holds equal to the rebuilt ones.

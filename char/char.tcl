@@ -5,6 +5,7 @@ namespace eval char {
     variable roles [dict create]   ;# role of each physical cell: tap or fill
     variable names {}   ;# every drawn cell of spec/cells.tcl, in its order
     variable schematics {}   ;# cells that exist so far as a schematic alone
+    variable storage {}   ;# drawn storage cells that have no timing models yet
     variable settle_share 0.10   ;# an output must end within this share of the supply from its rail
 }
 
@@ -24,10 +25,11 @@ proc char::load_cells {{file ""}} {
     set roles [dict create]
     set char::names {}
     set char::schematics {}
+    set char::storage {}
     if {![file readable $file]} {
         error "char: cannot read the cell list $file"
     }
-    set reader [spec::reader {function char::_function physical char::_physical schematic char::_schematic}]
+    set reader [spec::reader {function char::_function physical char::_physical schematic char::_schematic storage char::_storage}]
     set channel [open $file r]
     set text [read $channel]
     close $channel
@@ -81,9 +83,22 @@ proc char::_schematic {args} {
     lappend schematics $cell
 }
 
+proc char::_storage {args} {
+    variable storage
+    if {[llength $args] != 1} {
+        error "storage takes one cell, not '$args'"
+    }
+    set cell [lindex $args 0]
+    if {$cell in $char::names} {
+        error "cell $cell is listed twice"
+    }
+    char::_name $cell
+    lappend storage $cell
+}
+
 proc char::_name {cell} {
     variable names
-    if {$cell in $char::schematics} {
+    if {$cell in $char::schematics || $cell in $char::storage} {
         error "cell $cell is listed twice"
     }
     if {$cell ni $names} {
@@ -95,6 +110,20 @@ proc char::_name {cell} {
 proc char::cells {} {
     variable names
     return $names
+}
+
+# Drawn storage cells with no timing models yet: laid out, extracted and placed, but left out of
+# the Liberty files and the Verilog models
+proc char::storage_cells {} {
+    variable storage
+    return $storage
+}
+
+# Drawn cells that carry timing models
+proc char::timed_cells {} {
+    variable names
+    variable storage
+    return [lmap cell $names {expr {$cell in $storage ? [continue] : $cell}}]
 }
 
 # Cells that are not drawn yet, which the build leaves out and signoff judges on their schematic

@@ -21,7 +21,7 @@ First review
      - A 1.12 um PMOS finger ends 0.18 um below the pSD edge, against the 0.40 um of pSD.i1.
      - high
      - The PMOS band is 2.30 to 3.20 um, so one finger is at most 0.90 um. Wider PMOS are folded into two fingers.
-     - The spec checks ``pmos_to_psd`` and ``finger`` in ``tests/spec.test`` (a band top of 3.21 um is refused), and signoff drc of every cell. Two-finger devices are first drawn in step 2.
+     - The spec checks ``pmos_to_psd`` and ``finger`` in ``tests/spec.test`` (a band top of 3.21 um is refused), and signoff drc of every cell. eg_rhllat_1 draws TP3, TP4, TP9 and TP10 as two fingers of 0.565 and 0.56 um within the band, and passes signoff drc.
    * - 2
      - Magic grows pSD 0.40 um around thick-oxide PMOS gates, so an early band reached over the ntap of the row above. eg_tap alone failed NW.e1.
      - high
@@ -41,7 +41,7 @@ First review
      - Staggered taps meet a double-height cell every 10 um, so the storage cells cannot be placed.
      - high
      - eg_tap columns are aligned in every row at 36 um, and storage cells carry their own ties.
-     - The spec check ``tap_pitch`` (half the pitch within LU.a and LU.b), the column tests in ``tests/flow.test``, and the DRC of eghv_ctrl, whose deck runs LU.a and LU.b. The storage cells with their own ties come in step 2.
+     - The spec check ``tap_pitch`` (half the pitch within LU.a and LU.b), the column tests in ``tests/flow.test``, and the DRC of eghv_ctrl, whose deck runs LU.a and LU.b. eg_rhllat_1 ties its own wells with three ptap columns and an ntap in each of its four NWell islands, and ``template::end`` refuses a double-height cell without a column or with an untied island (``tests/template.test``). It is 30.72 um wide, within the 35 um between tap columns, and signoff routed places it in eghv_ctrl.
    * - 6
      - The PMOS writers of the RHL cannot pull S4 low against W/L = 2.5 holders on weak-zero gates, and no test wrote the latch.
      - high
@@ -61,7 +61,7 @@ First review
      - S4 and F4 are the drain and source of one transistor, so no ptap can lie between them.
      - high
      - Drains are taken from the CDL's drain terminal, and one device's own channel is outside the rule. TN2 is a separate island.
-     - The pairs_qa rows and the s4_f4_close fault, pending until step 2.
+     - eg_rhllat_1 draws TN2 as an island of its own across a ptap column from every S4 diffusion, joined to TN6's source in metal, and TN10 likewise from S8. ``tclsh hardening/floorplan.tcl drawn`` measures the drawn drains of (S4,F4) 2.652 um apart and those of (S8,F10) 2.649 um apart, each pair with a column between, counting only drain strips (``floorplan-drawn-facing-source`` in ``tests/floorplan.test`` refuses a source facing across one device). The pairs_qa rows and the s4_f4_close fault stay pending until the QA script of step 2 exists.
    * - 10
      - upset_rhl needs at least 620 runs a corner against the first cap of 400.
      - high
@@ -145,7 +145,7 @@ A reading of the step 2 plan against its work items found five faults between th
      - S4 is also the drain of the holder TP4 in the PMOS band, 1.24 um from F4's drain (TN2) across the band gap, where no ptap can lie, so (S4,F4) and (S8,F10) fail the layout rule on the intact cell.
      - high
      - TN2 is drawn across the central ptap column from every S4 diffusion and joined in metal (TN14 likewise from S8), and the QA counts a node's drains in both bands.
-     - The layout of eg_rhllat_1 and the pairs_qa rows, pending (``eghv:spec:rhl_pairs_*``, ``library:eg_rhllat_1``). The schematic keeps F4 and F10 as nets of their own, so the layout can split them. The floorplan sketch in ``hardening/floorplan.tcl`` already puts TN2 across a ptap column from every S4 diffusion and TN10 (the device whose drain is F10) across one from every S8 diffusion, and ``floorplan::check`` holds every guarded pair's drains 2.0 um apart with a column between them (``floorplan-check``, ``floorplan-guarded`` and the planted sketches of ``tests/floorplan.test``).
+     - The drawn eg_rhllat_1 (``layout/eg_rhllat_1.tcl``, ``doc/rhl_layout.rst``) puts TN2 on track 18 across cell-1's ptap column from every S4 diffusion and TN10 on track 45 across cell-2's from every S8 diffusion. ``tclsh hardening/floorplan.tcl drawn`` on the strips that the layout build records gives (S4,F4) 2.652 um and (S8,F10) 2.649 um between drains, with a column between each, and counts a node's drains in both bands (``floorplan-drawn-latch`` and ``floorplan-drawn-hand-s4-f4`` in ``tests/floorplan.test``). ``hardening/strips_check.py`` holds the recorded strips to the cell's GDS (``strips-check-built``). The pairs_qa rows stay pending (``eghv:spec:rhl_pairs_*``) until the QA script that reads the layout in Magic exists.
    * - S2
      - Single nodes alone fill most of the 800 runs of upset_rhl, and the close pairs that the band gaps create add hundreds more.
      - high
@@ -159,8 +159,8 @@ A reading of the step 2 plan against its work items found five faults between th
    * - S4
      - signoff refuses a fault whose fails key is the whole row while only the schematic item of that row passes.
      - medium
-     - tp6_open names ``spec:rhl_s2_flips/schematic`` until the layout exists.
-     - ``[[fault]] tp6_open`` in ``signoff/eghv.toml`` with fails = ``spec:rhl_s2_flips/schematic``. signoff's faults check passes on it in every run (``doc/upset.rst`` gives the critical charge of S2 with the fault).
+     - tp6_open named ``spec:rhl_s2_flips/schematic`` until the layout existed, and names ``spec:rhl_s2_flips`` since.
+     - ``[[fault]] tp6_open`` in ``signoff/eghv.toml`` with fails = ``spec:rhl_s2_flips``. Its patch opens TP6 in the schematic and the layout alike, and signoff remakes the layouts of the copy before it extracts it. signoff's faults check passes on it in every run (``doc/upset.rst`` gives the critical charge of S2 with the fault).
    * - S5
      - Every way to make the latch write departs from the paper somewhere (diffusion types, node count or sizes), and the choice was not judged on that.
      - high

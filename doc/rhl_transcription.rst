@@ -345,7 +345,7 @@ Every single-node strike holds, as the paper claims, and so does every named pai
 Floorplan
 ---------
 
-We sketch the diffusion of eg_rhllat_1 before drawing it, so that the upset bench knows which node pairs will lie closer than 2.0 um (``pair_spacing``) and will be struck together. The sketch is data in ``hardening/floorplan.tcl``. Each of the four device bands lists its diffusion islands from left to right, and each island lists its devices in chain order with the node of every strip. The tool turns the sketch into rectangles, checks it against ``cdl/eg_rhllat_1.cdl`` and the layout rule, and prints every figure of this section with ``tclsh hardening/floorplan.tcl``. These figures are estimates from a sketch made before drawing. pairs_qa will measure the drawn layout, and its table takes the place of this one.
+We sketch the diffusion of eg_rhllat_1 before drawing it, so that the upset bench knows which node pairs will lie closer than 2.0 um (``pair_spacing``) and will be struck together. The sketch is data in ``hardening/floorplan.tcl``. Each of the four device bands lists its diffusion islands from left to right, and each island lists its devices in chain order with the node of every strip. The tool turns the sketch into rectangles, checks it against ``cdl/eg_rhllat_1.cdl`` and the layout rule, and prints every figure of this section with ``tclsh hardening/floorplan.tcl``. These figures are estimates from a sketch made before drawing. The drawn cell follows the sketch's modules, rows and ptap columns, with its islands on the Metal2 tracks, and ``doc/rhl_layout.rst`` gives it with its measured spacings. pairs_qa will measure the drawn layout in Magic, and its table takes the place of this one.
 
 The sketch uses the device geometry of eg_nand2_1:
 

@@ -10,7 +10,7 @@ Each strike is a double-exponential current with the rise and fall constants of 
 
 Every run starts from the hold state of the stored value, lands the strike 0.2 ns into the run, which is 5 ns after the closing clock edge (``strike_delay_ns``), and reads every storage node and Q 10 ns after the strike (``observe_ns``). The latch is upset when any of them is on the wrong side of half the supply. The time step is at most 20 ps (``step_max_ps``). A run that stops on a time step too small is run again at 10 ps and then at 5 ps, and the bench counts and prints these runs (``retried_runs``).
 
-The start state of each stored value comes from one strike-free run, the settle run. It holds the other value, writes the value through D in one transparent phase of 10 ns, closes the clock, turns D back to the other value 2.5 ns later, and reads every node 4.8 ns after the closing edge. The other value is given only as a ``.nodeset`` of the first operating point, never as an ``.ic``. A zero that only PMOS diffusion holds settles near a PMOS threshold, and an ``.ic`` at 0 V would leave S1, S2, S5 or S6 there and make the write harder than it is. In the first trial it did, and the latch could not be written to 0. The settle run thus also checks that the latch can be written. Every strike run and the control start from its node voltages with an ``.ic``, with CLK high and D at the other value, so that the writers and the transmission gate see the wrong level on their far side. upset_rhl_s2 takes its start states from the file that ``make hold`` writes from the intact CDL into build/, so that a fault in the copy under test cannot change the state that the strike starts from.
+The start state of each stored value comes from one strike-free run, the settle run. It holds the other value, writes the value through D in one transparent phase of 10 ns, closes the clock, turns D back to the other value 2.5 ns later, and reads every node 4.8 ns after the closing edge. The other value is given only as a ``.nodeset`` of the first operating point, never as an ``.ic``. A zero that only PMOS diffusion holds settles near a PMOS threshold, and an ``.ic`` at 0 V would leave S1, S2, S5 or S6 there and make the write harder than it is. In the first trial it did, and the latch could not be written to 0. The settle run thus also checks that the latch can be written. Every strike run and the control start from its node voltages with an ``.ic``, with CLK high and D at the other value, so that the writers and the transmission gate see the wrong level on their far side. upset_rhl_s2 takes its start states from the file that ``make hold`` writes into build/ from the netlist of the intact cell that ``signoff extract`` writes, so that a fault in the copy under test cannot change the state that the strike starts from. Magic's netlist names the inner nets in lower case, and the engine matches node names without regard to case, as SPICE does.
 
 Controls
 --------
@@ -366,6 +366,61 @@ In each flip the PMOS-only pair of one module changes over while the rest of the
 
 The first floorplan sketch put S3 within 1.56 um of S4, S7 of S8, and S2 and S6 within 1.41 um of S4 and S8. Struck together, (S3,S4) flipped the latch from 300 + 100 fC at tt and from 100 + 300 fC at ss, (S7,S8) likewise, and (S6,S8) at 1000 + 100 fC at ss. These four pairs are now guarded pairs of ``spec/eghv.tcl``, and the sketch places a ptap column of each module between them, which parts every diffusion of each pair by at least 2.0 um, so they are no longer close pairs. (S2,S4) is still struck as a pair of the paper.
 
+Results on the drawn cell
+------------------------
+
+Once eg_rhllat_1 was drawn, signoff ran both benches on the netlist of ``signoff extract``, with the devices' drawn diffusion areas and 84.6 fF of wiring capacitance. These figures come from ``signoff run signoff/eghv.toml`` on the drawn cell (the run that ``doc/rhl_layout.rst`` names). The close pairs are still the 52 of the floorplan sketch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic, tt / ss
+     - drawn cell, tt / ss
+   * - single nodes that flip up to 1000 fC
+     - none / none
+     - none / none
+   * - flipping cases
+     - 2 / 5
+     - 0 / 1
+   * - cases, runs
+     - 118, 546 / 118, 547
+     - 118, 546 / 118, 546
+   * - unwritten, missing
+     - 0, 0 / 0, 0
+     - 0, 0 / 0, 0
+   * - highest and lowest node voltage (V)
+     - 20.9, -19.2 (ss)
+     - 19.5, -19.0 / 20.8, -19.2
+   * - upset_rhl time
+     - 433 s / 457 s
+     - 432 s / 455 s
+
+Every qcrit line reads 1001 on the drawn cell as on the schematic, so no node's critical charge lies within the range. The one flip left is (S6,F11) at ss with Q = 1, 1000 fC in each, the drain and source of TP12, which flipped the schematic too. (S2,F5), (S1,F1), (S5,F7) and (S2,S4) now hold at every point of the grid. rhl_flips therefore fails with 1 at ss and stands on the pending list, and every other row of upset_rhl and upset_rhl_s2 passes.
+
+The weak zeros of the drawn cell in its start state, 4.8 ns after the closing edge, are lower on the side of the module whose weak zero sits beside CLKN, which falls with the closing edge and pulls it down:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S2 at Q = 1
+     - S6 at Q = 1
+     - S1 at Q = 0
+     - S5 at Q = 0
+   * - tt
+     - 0.864 V
+     - 0.524 V
+     - 1.439 V
+     - 1.264 V
+   * - ss
+     - 0.764 V
+     - 0.467 V
+     - 1.426 V
+     - 1.239 V
+
+Two earlier wirings of the cell passed every drawn check and failed here. In the first, S2 and S6 ran beside S4, S5, S8 and DBUF, and the latch could not be written to 0 at tt or ss, so every case of Q = 0 counted as unwritten. In the second, S2 and S6 ran beside S7, and single strikes flipped the latch: S7 from 970 fC at tt, S7 from 627 fC and S3 from 829 fC at ss, all at Q = 0. The same netlist without its coupling capacitances held at 1000 fC. ``doc/rhl_layout.rst`` (Wiring) gives the rules that the wiring now follows.
+
 Runs and time
 -------------
 
@@ -407,4 +462,4 @@ One strike of eg_rhllat_1 took 1.07 s to 1.35 s as an ngspice process of its own
 The fault tp6_open
 ------------------
 
-``tests/faults/tp6_open.patch`` moves the drain of TP6 from S2 to a net of its own. signoff applies it to a copy and runs upset_rhl_s2, which starts from the intact cell's hold voltages in build/. The control holds, because S2 keeps its weak zero for the 10 ns of the run with nothing to move it, and S2 struck at Q = 1 flips the latch from 4 fC at tt and 2 fC at ss, where the intact cell holds past 1000 fC. signoff's faults check passes on it, because rhl_s2_flips/schematic passes on the intact cell and fails on the copy.
+``tests/faults/tp6_open.patch`` moves the drain of TP6 from S2 to a net of its own, S2_OPEN, in the schematic and in the layout, where TP6 becomes an island of its own and TP2 keeps the strip of S2, so that the two still match. signoff applies it to a copy, remakes the layouts there (``make cells``), extracts the copy and runs upset_rhl_s2, which starts from the intact cell's hold voltages in build/. The control holds, because S2 keeps its weak zero for the 10 ns of the run with nothing to move it. S2 struck at Q = 1 then flips the latch from 9 fC at tt and at ss on the drawn cell (4 fC and 2 fC on the schematic), where the intact cell holds past 1000 fC. signoff's faults check passes on it, because rhl_s2_flips passes on the intact cell and fails on the copy.

@@ -284,6 +284,12 @@ proc floorplan::of_node {strips node} {
     return [lmap strip $strips {expr {[dict get $strip node] eq $node ? $strip : [continue]}}]
 }
 
+proc floorplan::drains_of {strips node} {
+    return [lmap strip [floorplan::of_node $strips $node] {
+        expr {[llength [dict get $strip drains]] ? $strip : [continue]}
+    }]
+}
+
 proc floorplan::distance {a b args} {
     if {$a eq $b} {
         error "floorplan: the distance of $a to itself was asked; give two different nodes"
@@ -316,8 +322,12 @@ proc floorplan::compare {a b} {
 
 # Every pair of signal nodes closer than pair_spacing, as {A B DISTANCE}
 proc floorplan::close_distances {args} {
+    return [floorplan::close_of [dict get [floorplan::layout {*}$args] strips]]
+}
+
+# The same of a list of strips
+proc floorplan::close_of {strips} {
     variable supplies
-    set strips [dict get [floorplan::layout {*}$args] strips]
     set nodes {}
     foreach strip $strips {
         set node [dict get $strip node]
@@ -353,9 +363,7 @@ proc floorplan::guarded_drains {layout} {
     foreach pair [spec::get guarded_pairs] {
         set lists {}
         foreach node $pair {
-            set drains [lmap strip [floorplan::of_node $strips $node] {
-                expr {[llength [dict get $strip drains]] ? $strip : [continue]}
-            }]
+            set drains [floorplan::drains_of $strips $node]
             if {![llength $drains]} {
                 error "floorplan: node $node of the guarded pair [join $pair ,] has no drain in the sketch of $floorplan::cell; place the devices it drains"
             }
@@ -504,6 +512,151 @@ proc floorplan::check {args} {
     return ok
 }
 
+# DRAWN CELL
+# The strips file that the layout build writes, as {columns {{X1 X2} ...} strips {STRIP ...}}.
+# Each strip is a dict of node, type, row, x1, y1, x2, y2, role and line, and drains holds the
+# role where the strip is a drain of its node, so that the procs of the sketch read it alike.
+proc floorplan::read_drawn {file} {
+    variable cell
+    set fix "write it again with the layout build of $cell (make -B build/mag/$cell.mag)"
+    if {![file isfile $file] || [catch {open $file r} channel]} {
+        error "floorplan: cannot read $file, the drawn strips of $cell; $fix"
+    }
+    set text [read $channel]
+    close $channel
+
+    # Drain and source terminals of every node in the CDL, by diffusion type
+    set schematic [floorplan::schematic]
+    set nodes [netlist::nodes $schematic $cell]
+    set terminals [dict create]
+    dict for {name device} [floorplan::devices] {
+        foreach terminal {drain source} {
+            dict lappend terminals [dict get $device $terminal] "[dict get $device type] $terminal"
+        }
+    }
+
+    set forms {column {X1 X2} strip {NET TYPE ROW X1 Y1 X2 Y2 ROLE}}
+    set choices {TYPE {n p} ROW {0 1} ROLE {drain source both}}
+    set columns {}
+    set strips {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set where "$file line $number"
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} {
+            continue
+        }
+        set kind [lindex $words 0]
+        if {![dict exists $forms $kind]} {
+            error "floorplan: $where has the unknown kind '$kind'; give only column and strip lines, or $fix"
+        }
+        set fields [dict get $forms $kind]
+        if {[llength $words] != [llength $fields] + 1} {
+            error "floorplan: $where is garbled: '[string trim $line]' is no line '$kind $fields'; $fix"
+        }
+        set values [dict create]
+        foreach field $fields value [lrange $words 1 end] {
+            if {[regexp {^[XY][12]$} $field] && ![spec::is_number $value]} {
+                error "floorplan: $where gives $field as '$value', which is no number; $fix"
+            }
+            if {[dict exists $choices $field] && $value ni [dict get $choices $field]} {
+                error "floorplan: $where gives $field as '$value', which is none of [join [dict get $choices $field] {, }]; $fix"
+            }
+            dict set values $field $value
+        }
+        if {[dict get $values X2] <= [dict get $values X1]
+                || ([dict exists $values Y1] && [dict get $values Y2] <= [dict get $values Y1])} {
+            error "floorplan: $where gives an empty rectangle; $fix"
+        }
+        if {$kind eq "column"} {
+            lappend columns [list [dict get $values X1] [dict get $values X2]]
+            continue
+        }
+
+        # A strip's node and role must be those of the CDL
+        dict with values {}
+        if {$NET ni $nodes} {
+            error "floorplan: $where has a strip of $NET, which is no node of cdl/$cell.cdl; $fix"
+        }
+        set needed [expr {$ROLE eq "both" ? {drain source} : $ROLE}]
+        set have [expr {[dict exists $terminals $NET] ? [dict get $terminals $NET] : {}}]
+        foreach terminal $needed {
+            if {"$TYPE $terminal" ni $have} {
+                error "floorplan: $where gives $NET the role $ROLE, but $NET is the $terminal of no [expr {$TYPE eq "n" ? "NMOS" : "PMOS"}] device of cdl/$cell.cdl; $fix"
+            }
+        }
+        lappend strips [dict create node $NET type $TYPE row $ROW x1 $X1 y1 $Y1 x2 $X2 y2 $Y2 \
+            role $ROLE line $number drains [expr {$ROLE eq "source" ? {} : $ROLE}]]
+    }
+    if {![llength $strips]} {
+        error "floorplan: $file holds no strip; $fix"
+    }
+    return [dict create columns $columns strips $strips]
+}
+
+# Whether some column divides each strip of THESE from each strip of THOSE
+proc floorplan::tapped {columns these those} {
+    foreach a $these {
+        foreach b $those {
+            set crossing [lmap column $columns {
+                expr {[floorplan::divides $column [list $a] [list $b]] ? $column : [continue]}
+            }]
+            if {![llength $crossing]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Each guarded pair of the drawn cell as {A B DISTANCE TAPPED ABSENT}, where ABSENT names the
+# nodes of the pair without a drain strip, and then DISTANCE and TAPPED are empty
+proc floorplan::drawn_guarded {drawn} {
+    set strips [dict get $drawn strips]
+    set result {}
+    foreach pair [spec::get guarded_pairs] {
+        set lists [lmap node $pair {floorplan::drains_of $strips $node}]
+        set absent [lmap node $pair drains $lists {expr {[llength $drains] ? [continue] : $node}}]
+        if {[llength $absent]} {
+            lappend result [list {*}$pair {} {} $absent]
+        } else {
+            lappend result [list {*}$pair [floorplan::least {*}$lists] \
+                [floorplan::tapped [dict get $drawn columns] {*}$lists] {}]
+        }
+    }
+    return $result
+}
+
+proc floorplan::drawn_report {file} {
+    variable cell
+    set drawn [floorplan::read_drawn $file]
+    set entries [floorplan::drawn_guarded $drawn]
+    set measured [lmap entry $entries {expr {[llength [lindex $entry 4]] ? [continue] : $entry}}]
+    if {![llength $measured]} {
+        error "floorplan: $file has drain strips of both nodes of no guarded pair, so no spacing can be measured; write it again with the layout build of $cell"
+    }
+    set least [tcl::mathfunc::min {*}[lmap entry $measured {lindex $entry 2}]]
+    set untapped [llength [lmap entry $measured {expr {[lindex $entry 3] ? [continue] : $entry}}]]
+    set lines [list [format "spacing_min_um = %.3f" $least] "untapped = $untapped" \
+        "pairs = [llength $entries]" "missing = [expr {[llength $entries] - [llength $measured]}]"]
+    lappend lines "guarded pairs, least distance between drains (um)"
+    foreach entry $entries {
+        lassign $entry a b distance tapped absent
+        if {[llength $absent]} {
+            lappend lines [format "  %-4s %-4s missing, no drain strip of %s" $a $b [join $absent { and }]]
+        } else {
+            lappend lines [format "  %-4s %-4s %6.3f  %s" $a $b $distance [expr {$tapped ? "tapped" : "untapped"}]]
+        }
+    }
+    set pairs [floorplan::close_of [dict get $drawn strips]]
+    lappend lines "close pairs, below [spec::get pair_spacing] um ([llength $pairs])"
+    foreach entry $pairs {
+        lappend lines [format "  %-4s %-4s %6.3f" {*}$entry]
+    }
+    return [join $lines \n]
+}
+
 # COMMAND LINE
 proc floorplan::report {} {
     variable cell
@@ -541,8 +694,15 @@ proc floorplan::report {} {
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
     if {[catch {
         spec::init [file join $floorplan::root spec eghv.tcl]
-        floorplan::check
-        set text [floorplan::report]
+        if {[lindex $::argv 0] eq "drawn" && [llength $::argv] <= 2} {
+            set file [file join $floorplan::root build mag $floorplan::cell.strips]
+            set text [floorplan::drawn_report [expr {[llength $::argv] == 2 ? [lindex $::argv 1] : $file}]]
+        } elseif {[llength $::argv]} {
+            error "floorplan: '$::argv' is no command; run tclsh hardening/floorplan.tcl for the sketch or tclsh hardening/floorplan.tcl drawn \[FILE\] for the drawn cell"
+        } else {
+            floorplan::check
+            set text [floorplan::report]
+        }
     } message]} {
         puts stderr $message
         exit 1

@@ -461,10 +461,11 @@ proc upset::wrong {bench value voltages vdd} {
     set half [expr {$vdd / 2.0}]
     set wrong {}
     dict for {node level} [dict get $bench storage] {
-        if {![dict exists $voltages $node]} {
+        set key [lsearch -exact -nocase -inline [dict keys $voltages] $node]
+        if {$key eq ""} {
             error "upset: no voltage of the storage node $node"
         }
-        set voltage [dict get $voltages $node]
+        set voltage [dict get $voltages $key]
         if {abs($voltage - $half) < $undecided_v} {
             error "upset: $node ends at $voltage V, at half the supply, so the run decides nothing"
         }
@@ -739,7 +740,13 @@ proc upset::read_hold {file values nodes} {
         if {[llength $line] != 3 || ![regexp {^q([01])$} [lindex $line 0] - value] || ![spec::is_number [lindex $line 2]]} {
             error "upset: $file has the garbled line '$line'"
         }
-        dict set starts $value [lindex $line 1] [lindex $line 2]
+        # SPICE names are not case-sensitive, and Magic's netlist writes inner nets in lower case
+        set node [lindex $line 1]
+        set at [lsearch -exact -nocase $nodes $node]
+        if {$at >= 0} {
+            set node [lindex $nodes $at]
+        }
+        dict set starts $value $node [lindex $line 2]
     }
     foreach value $values {
         if {![dict exists $starts $value]} {
@@ -868,13 +875,16 @@ proc upset::print {result} {
 # HOLD VOLTAGES
 # The start states of every stored value of BENCH from the cell's own CDL at CORNER, as the
 # file that a bench with its start in the build reads
-proc upset::hold {name corner file dir} {
+proc upset::hold {name corner file dir {source ""}} {
     set bench [upset::get $name]
     set cell [dict get $bench cell]
     set vdd [spec::corner $corner vdd]
-    lassign [upset::prepare $bench [file join $upset::root cdl $cell.cdl] $dir] netlist body nodes
+    if {$source eq ""} {
+        set source [file join $upset::root cdl $cell.cdl]
+    }
+    lassign [upset::prepare $bench $source $dir] netlist body nodes
     set lines [list "# hold voltages of $cell at $corner, [spec::get strike_delay_ns] ns after the closing edge," \
-        "# written by tclsh hardening/upset.tcl hold $name $corner from cdl/$cell.cdl"]
+        "# written by tclsh hardening/upset.tcl hold $name $corner from [string map [list $upset::root/ {}] [file normalize $source]]"]
     dict for {value voltages} [upset::settle $bench $corner $body $nodes $dir] {
         set wrong [upset::wrong $bench $value $voltages $vdd]
         if {[llength $wrong]} {
@@ -893,21 +903,21 @@ proc upset::main {arguments} {
     global env
     spec::init [file join $upset::root spec eghv.tcl]
     if {[lindex $arguments 0] eq "hold"} {
-        if {[llength $arguments] != 3} {
-            error "usage: tclsh hardening/upset.tcl hold BENCH CORNER"
+        if {[llength $arguments] ni {3 4}} {
+            error "usage: tclsh hardening/upset.tcl hold BENCH CORNER \[NETLIST\]"
         }
-        lassign $arguments - name corner
+        lassign $arguments - name corner netlist
         set start [dict get [upset::get $name] start]
         if {$start eq "run"} {
             error "upset: bench $name makes its own start state, so it reads no hold voltages"
         }
         set file [string map [list \{corner\} $corner] $start]
-        upset::hold $name $corner $file [file join [file dirname $file] run_${name}_$corner]
+        upset::hold $name $corner $file [file join [file dirname $file] run_${name}_$corner] $netlist
         puts "upset: hold voltages of [dict get [upset::get $name] cell] at $corner written to $file"
         return
     }
     if {[llength $arguments] != 1} {
-        error "usage: tclsh hardening/upset.tcl BENCH (under signoff), or hold BENCH CORNER"
+        error "usage: tclsh hardening/upset.tcl BENCH (under signoff), or hold BENCH CORNER \[NETLIST\]"
     }
     foreach key {SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_DIR} {
         if {![info exists env($key)] || $env($key) eq ""} {

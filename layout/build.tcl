@@ -13,6 +13,8 @@ if {[catch {
         error "unknown cell '$cell' (no layout/$cell.tcl)"
     }
     source [file join $root layout template.tcl]
+    source [file join $root layout devices.tcl]
+    source [file join $root layout router.tcl]
     spec::init [file join $root spec eghv.tcl]
     snap internal
     source $script

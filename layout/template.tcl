@@ -8,6 +8,8 @@ namespace eval template {
     variable rows 1
     variable pins {}
     variable metal1 {}
+    variable columns {}   ;# left edges of the ptap columns of a self-tied cell
+    variable ntaps {}     ;# x ranges of the ntaps drawn on the VDD rail
 }
 
 source [file join $template::root spec load.tcl]
@@ -84,7 +86,7 @@ proc template::hint {mask rectangles} {
 }
 
 # CELL FRAME
-proc template::begin {name sites {rows 1}} {
+proc template::begin {name sites {rows 1} {columns {}}} {
     variable cell
     variable width
     variable height
@@ -94,6 +96,8 @@ proc template::begin {name sites {rows 1}} {
     set pins {}
     set template::metal1 {}
     set template::rows $rows
+    set template::ntaps {}
+    set template::columns [lsort -real $columns]
     set width [expr {$sites * [spec::get site_width]}]
     set height [expr {$rows * [spec::get row_height]}]
 
@@ -118,15 +122,22 @@ proc template::begin {name sites {rows 1}} {
         rect metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
     }
 
-    # wells, implant and thick oxide as bands that merge with every neighbour
-    set side [spec::get nwell_side]
+    # wells, implant and thick oxide as bands that merge with every neighbour; a ptap column
+    # cuts the NWell band into islands
     set wells {}
     set implants {}
+    set islands [well_islands $width $template::columns]
     for {set row 0} {$row < $rows} {incr row} {
         lassign [band $row [spec::get well_bottom] [expr {[spec::get row_height] + [spec::get nwell_over_vdd]}]] y1 y2
-        rect nwell [expr {-$side}] $y1 [expr {$width + $side}] $y2
-        lappend wells [list [expr {-$side}] $y1 [expr {$width + $side}] $y2]
+        foreach island $islands {
+            lassign $island x1 x2
+            rect nwell $x1 $y1 $x2 $y2
+            lappend wells [list $x1 $y1 $x2 $y2]
+        }
         lappend implants [concat 0 [band $row [spec::get well_bottom] [spec::get psd_top]] $width]
+    }
+    foreach x $template::columns {
+        ptap_column $x
     }
     set implants [lmap r $implants {list [lindex $r 0] [lindex $r 1] [lindex $r 3] [lindex $r 2]}]
     hint NWELL $wells
@@ -146,6 +157,116 @@ proc template::band {row y1 y2} {
         return [list [expr {$top - $y2}] [expr {$top - $y1}]]
     }
     return [list [expr {$base + $y1}] [expr {$base + $y2}]]
+}
+
+# SELF-TIED CELLS
+# A double-height cell ties its own wells. Each ptap column is as wide as the ptap of eg_tap is
+# tall and runs over the full cell height, so the NWell band stops NW.f1 short of it on both
+# sides, and every NWell island between two columns needs an ntap of its own.
+proc template::column_width {} {
+    return [expr {[spec::get ptap_top] - [spec::get ptap_bottom]}]
+}
+
+# NWell islands {x1 x2} of a cell WIDTH um wide with ptap columns at the left edges COLUMNS
+proc template::well_islands {width columns} {
+    set side [spec::get nwell_side]
+    set gap [spec::rule NW_f1]
+    set column [column_width]
+    set islands {}
+    set left [expr {-$side}]
+    foreach x [lsort -real $columns] {
+        if {$x < 0 || $x + $column > $width + 1e-6} {
+            error "template: a ptap column at x = $x does not fit in a cell $width um wide"
+        }
+        set right [expr {$x - $gap}]
+        if {$right - $left < [spec::rule NW_c1] * 2 - 1e-6} {
+            error [format "template: the NWell island from %.3f to %.3f left of the ptap column at %s is narrower than twice NW.c1; move the column" $left $right $x]
+        }
+        lappend islands [list $left $right]
+        set left [expr {$x + $column + $gap}]
+    }
+    set right [expr {$width + $side}]
+    if {$right - $left < [spec::rule NW_c1] * 2 - 1e-6} {
+        error [format "template: the NWell island from %.3f to %.3f right of the last ptap column is narrower than twice NW.c1; move the column" $left $right]
+    }
+    lappend islands [list $left $right]
+    return $islands
+}
+
+# Islands of ISLANDS with no ntap of NTAPS inside them by NW.e1; an ntap in no island is an error
+proc template::untied {islands ntaps} {
+    set margin [spec::rule NW_e1]
+    set tied {}
+    foreach ntap $ntaps {
+        lassign $ntap x1 x2
+        set home ""
+        foreach island $islands {
+            lassign $island left right
+            if {$x1 >= $left + $margin - 1e-6 && $x2 <= $right - $margin + 1e-6} {
+                set home $island
+            }
+        }
+        if {$home eq ""} {
+            error [format "template: the ntap from %.3f to %.3f lies in no NWell island by NW.e1 (%s); move it NW.e1 inside one island" $x1 $x2 $margin]
+        }
+        lappend tied $home
+    }
+    lmap island $islands {expr {$island in $tied ? [continue] : $island}}
+}
+
+# A ptap column at left edge X, strapped to the VSS rails in Metal1. The straps stop short of
+# the VDD rails by M1.e, and the contacts run along the straps at the rule pitch.
+proc template::ptap_column {x} {
+    variable height
+    variable rows
+    set column [column_width]
+    set inset [spec::get ptap_bottom]
+    rect hvpsd $x $inset [expr {$x + $column}] [expr {$height - $inset}]
+    set xc [expr {$x + $column / 2.0}]
+    set row_height [spec::get row_height]
+    set rail [expr {[spec::get rail_width] / 2.0}]
+    set gap [spec::rule M1_e]
+    set pitch [expr {[contact_size] + [spec::rule Cnt_b]}]
+    for {set row 0} {$row < $rows} {incr row} {
+        # the strap runs from the row's VSS edge towards its VDD edge
+        set base [expr {$row * $row_height}]
+        if {$row % 2} {
+            set vss [expr {$base + $row_height}]
+            set y1 [expr {$base + $rail + $gap}]
+            set y2 $vss
+        } else {
+            set vss $base
+            set y1 $vss
+            set y2 [expr {$base + $row_height - $rail - $gap}]
+        }
+        rect metal1 $x $y1 [expr {$x + $column}] $y2
+        set low [expr {max($y1, $inset) + [spec::rule Cnt_c] + [contact_size] / 2.0}]
+        set high [expr {min($y2, $height - $inset) - [spec::rule Cnt_c] - [contact_size] / 2.0}]
+        for {set y $low} {$y <= $high + 1e-6} {set y [expr {$y + $pitch}]} {
+            contact hvpsc $xc [expr {round($y / 0.005) * 0.005}]
+        }
+    }
+}
+
+# An ntap from X1 to X2 on the VDD rail between two rows, its contacts under the rail
+proc template::ntap {x1 x2 {row 1}} {
+    variable ntaps
+    set y [expr {$row * [spec::get row_height]}]
+    if {$row % 2 == 0} {
+        error "template: row edge $row carries VSS, so no ntap can lie on it"
+    }
+    if {$x2 - $x1 < [contact_size] + 2 * [spec::rule Cnt_c] - 1e-6} {
+        error [format "template: the ntap from %.3f to %.3f of %s is narrower than a contact with Cnt.c on both sides; widen it" $x1 $x2 $template::cell]
+    }
+    set half [expr {([spec::get ntap_top] - [spec::get ntap_bottom]) / 2.0}]
+    rect hvnsd $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    set pitch [expr {[contact_size] + [spec::rule Cnt_b]}]
+    set count [expr {max(1, int(floor(($x2 - $x1 - 2 * [spec::rule Cnt_c] + [spec::rule Cnt_b]) / $pitch + 1e-6)))}]
+    set start [expr {($x1 + $x2) / 2.0 - ($count - 1) * $pitch / 2.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        contact hvnsc [expr {round(($start + $k * $pitch) / 0.005) * 0.005}] $y
+    }
+    lappend ntaps [list $x1 $x2]
 }
 
 # DEVICE BANDS
@@ -222,6 +343,18 @@ proc template::end {mag_dir gds_dir} {
     variable cell
     variable width
     variable rows
+    variable columns
+    variable ntaps
+    # a double-height cell ties its own wells: at least one ptap column and an ntap in every island
+    if {$rows > 1 && ![llength $columns]} {
+        error "template: $cell is $rows rows high but has no ptap column; give begin the columns"
+    }
+    if {[llength $columns] || [llength $ntaps]} {
+        set loose [untied [well_islands $width $columns] $ntaps]
+        if {[llength $loose]} {
+            error "template: $cell has no ntap in the NWell islands [join [lmap i $loose {format {%.3f to %.3f} {*}$i}] {, }]; draw one in each island with template::ntap"
+        }
+    }
     set row_height [spec::get row_height]
     foreach name {VDD VSS} use {power ground} {
         for {set row 0} {$row <= $rows} {incr row} {

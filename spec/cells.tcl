@@ -7,5 +7,6 @@ function eg_tiel_1  L_LO {0}
 physical eg_tap     tap
 physical eg_fill_1  fill
 
-# Cells not drawn yet, which the build leaves out and signoff judges on their schematic
-schematic eg_rhllat_1
+# Drawn storage cells whose timing models come later: laid out, extracted and placed in the
+# routed block, but not yet in the Liberty files or the Verilog models
+storage eg_rhllat_1

@@ -2,8 +2,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char char.tcl]
 
 namespace eval query {
-    variable usage "usage: tclsh spec/query.tcl cells | logic | corners | typical | lib CORNER | role ROLE"
-    variable arguments {cells 0 logic 0 corners 0 typical 0 lib 1 role 1}
+    variable usage "usage: tclsh spec/query.tcl cells | timed | logic | corners | typical | lib CORNER | role ROLE"
+    variable arguments {cells 0 timed 0 logic 0 corners 0 typical 0 lib 1 role 1}
 }
 
 # READING
@@ -28,7 +28,7 @@ proc query::load {} {
     if {[catch {char::load_cells $cells} message]} {
         set fix "mend spec/cells.tcl"
         if {[string match "*invalid command name*" $message]} {
-            set fix "every line of spec/cells.tcl must read 'function CELL PIN EXPRESSION' or 'physical CELL tap|fill'"
+            set fix "every line of spec/cells.tcl must read 'function CELL PIN EXPRESSION', 'physical CELL tap|fill', 'storage CELL' or 'schematic CELL'"
         }
         error "[query::short $message]; $fix"
     }
@@ -46,6 +46,9 @@ proc query::answer {what words} {
     switch -- $what {
         cells {
             set answer [char::cells]
+        }
+        timed {
+            set answer [char::timed_cells]
         }
         logic {
             set answer [lmap cell [char::cells] {

@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set kit_rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
 set scratch [scratch_dir build]
-set folders {spec layout lef char signoff}
+set folders {spec layout lef char signoff hardening}
 
 proc run_tool {dir args} {
     run_command {*}$args
@@ -316,7 +316,8 @@ test make-test-builds-first {make test on a fresh copy builds every view before 
 # SPEC QUERIES
 #   name             words            answer
 set queries {
-    cells            cells            {eg_inv_1 eg_nand2_1 eg_tiel_1 eg_tap eg_fill_1}
+    cells            cells            {eg_inv_1 eg_nand2_1 eg_tiel_1 eg_tap eg_fill_1 eg_rhllat_1}
+    timed            timed            {eg_inv_1 eg_nand2_1 eg_tiel_1 eg_tap eg_fill_1}
     logic            logic            {eg_inv_1 eg_nand2_1 eg_tiel_1}
     corners          corners          {tt ss}
     typical          typical          tt
@@ -332,7 +333,7 @@ foreach {name words answer} $queries {
     } -result [list 0 $answer]
 }
 
-set usage "query: usage: tclsh spec/query.tcl cells | logic | corners | typical | lib CORNER | role ROLE"
+set usage "query: usage: tclsh spec/query.tcl cells | timed | logic | corners | typical | lib CORNER | role ROLE"
 #   name             words            message
 set refusals [list \
     no-words         {}               $usage \

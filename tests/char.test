@@ -88,9 +88,40 @@ test char-cells-config {the sign-off configuration lists exactly the cells of sp
     expr {$listed eq [char::cells] ? "same" : "signoff lists {$listed}, spec/cells.tcl {[char::cells]}"}
 } -result same
 
-test char-cells-schematic {a cell not drawn yet is listed apart from the drawn cells, which the build makes} -body {
-    list [char::schematic_cells] [expr {"eg_rhllat_1" in [char::cells]}]
-} -result {eg_rhllat_1 0}
+test char-cells-schematic {no cell stands as a schematic alone once the latch is drawn} -body {
+    char::schematic_cells
+} -result {}
+
+test char-cells-storage {a drawn storage cell is built and placed but has no timing models yet} -body {
+    list [char::storage_cells] [expr {"eg_rhllat_1" in [char::cells]}] [expr {"eg_rhllat_1" in [char::timed_cells]}] \
+        [expr {[llength [char::timed_cells]] + [llength [char::storage_cells]] == [llength [char::cells]]}]
+} -result {eg_rhllat_1 1 0 1}
+
+test char-cells-config-storage {the sign-off configuration gives every storage cell no Verilog model} -body {
+    set text [read_text [file join $root signoff eghv.toml]]
+    set untimed {}
+    foreach block [regexp -all -inline -indices {\[\[cell\]\]} $text] {
+        set rest [string range $text [lindex $block 1] end]
+        set rest [lindex [regexp -inline {^[^\[]*} [string range $rest 1 end]] 0]
+        if {[regexp -line {^name = "([^"]+)"$} $rest -> name] && [regexp -line {^verilog = ""$} $rest]
+                && ![regexp -line {^layout = ""$} $rest]} {
+            lappend untimed $name
+        }
+    }
+    expr {$untimed eq [char::storage_cells] ? "same" : "signoff lists {$untimed}, spec/cells.tcl {[char::storage_cells]}"}
+} -result same
+
+test char-cells-storage-twice {a cell listed as logic and as storage is refused} -body {
+    char::load_cells [file join $cases cells_storage_twice.tcl]
+} -returnCodes error -match glob -result {char: *cells_storage_twice.tcl: cell eg_inv_1 is listed twice}
+
+test char-cells-storage-first {a storage cell listed again as logic is refused} -body {
+    char::load_cells [file join $cases cells_storage_first.tcl]
+} -returnCodes error -match glob -result {char: *cells_storage_first.tcl: cell eg_inv_1 is listed twice}
+
+test char-cells-storage-two-words {a storage line with two cells is refused} -body {
+    char::load_cells [file join $cases cells_storage_two_words.tcl]
+} -returnCodes error -match glob -result {*storage takes one cell, not 'eg_rhllat_1 eg_dlat_1'}
 
 test char-cells-config-schematic {the sign-off configuration lists every undrawn cell with no layout, LEF or Verilog} -body {
     set text [read_text [file join $root signoff eghv.toml]]

@@ -229,7 +229,7 @@ foreach {name table message} $tables {
 
 test spec-rules-kit {the kit's own table gives every rule the check reads} -body {
     dict keys [spec::load_rules]
-} -result {NW_c1 NW_d1 NW_e1 TGO_a pSD_b pSD_c1 pSD_d1 pSD_i1 pSD_j1 Gat_a3 Gat_a4 Act_a Cnt_a Cnt_c M1_a M1_b M1_e V1_a V1_c LU_a LU_b grid Act_b NW_f1 pSD_d}
+} -result {NW_c1 NW_d1 NW_e1 TGO_a pSD_b pSD_c1 pSD_d1 pSD_i1 pSD_j1 Gat_a3 Gat_a4 Act_a Cnt_a Cnt_c M1_a M1_b M1_e V1_a V1_c LU_a LU_b grid Act_b NW_f1 pSD_d Cnt_b Cnt_d Cnt_e Gat_c Gat_d M1_d V1_c1 Mn_a Mn_b Mn_c Mn_d Vn_a Vn_b Vn_c1}
 
 test spec-rules-init {spec::init stops on a bad table even with the real spec} -body {
     spec::init $real_file [file join $cases rules_no_psd_i1.json]

@@ -352,6 +352,22 @@ test upset-read-hold-stranger {a hold file that names a node the netlist lacks s
     upset::read_hold $file {1} {N1 Q}
 } -returnCodes error -match glob -result {upset: *stranger.hold gives node N7, which the netlist does not have}
 
+test upset-read-hold-case {hold voltages of an upper-case netlist start a lower-case one, as Magic writes inner nets} -body {
+    set file [file join $scratch case.hold]
+    ngspice::write_file $file "q1 N1 3.3\nq1 Q 3.29\n"
+    upset::read_hold $file {1} {n1 Q}
+} -result {1 {n1 3.3 Q 3.29}}
+
+test upset-wrong-case {a storage node is judged whatever the case of its name in the run} -body {
+    ideal_bench wrongcase {storage {N1 1 N2 0}}
+    list [upset::wrong [upset::get wrongcase] 1 {n1 3.3 n2 0.0} 3.3] [upset::wrong [upset::get wrongcase] 1 {n1 0.0 n2 0.0} 3.3]
+} -result {{} N1}
+
+test upset-wrong-missing {a storage node with no voltage in any case stops the judgement} -body {
+    ideal_bench wrongmissing {storage {N1 1 N2 0}}
+    upset::wrong [upset::get wrongmissing] 1 {n1 3.3} 3.3
+} -returnCodes error -result {upset: no voltage of the storage node N2}
+
 # SIMULATIONS OF THE IDEAL LATCHES
 # The critical charge of a node of capacitance C that drives an ideal threshold latch is C
 # times the step from its level to half the supply: 165 fC for 100 fF and 82.5 fC for 50 fF at tt.
@@ -478,7 +494,7 @@ test upset-cli-no-signoff {the bench outside signoff stops and names the missing
 
 test upset-cli-usage {a command line with two benches stops with the usage} -body {
     upset_command {} upset_rhl upset_rhl_s2
-} -result {1 {usage: tclsh hardening/upset.tcl BENCH (under signoff), or hold BENCH CORNER}}
+} -result [list 1 {usage: tclsh hardening/upset.tcl BENCH (under signoff), or hold BENCH CORNER [NETLIST]}]
 
 test upset-cli-garbled-netlist {a garbled netlist from signoff stops the bench with a non-zero exit} -body {
     upset_command [list SIGNOFF_NETLIST [file join $cases netlist_garbled.cdl] SIGNOFF_CORNER tt \

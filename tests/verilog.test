@@ -151,14 +151,14 @@ proc written_models {dir} {
 test verilog-generate {the generator writes every cell of spec/cells.tcl equal to the committed model} -setup {
     set dir [scratch_copy $scratch {spec signoff char cdl verilog}]
 } -body {
-    lassign [run_generator $dir $typical [char::cells]] failed output
+    lassign [run_generator $dir $typical [char::timed_cells]] failed output
     set differ {}
-    foreach cell [char::cells] {
+    foreach cell [char::timed_cells] {
         if {[read_text [file join $dir build verilog $cell.v]] ne [read_text [file join $root verilog $cell.v]]} {
             lappend differ $cell
         }
     }
-    list $failed $differ [llength [char::cells]]
+    list $failed $differ [llength [char::timed_cells]]
 } -cleanup {
     file delete -force $scratch
 } -result {0 {} 5}
@@ -166,10 +166,10 @@ test verilog-generate {the generator writes every cell of spec/cells.tcl equal t
 test verilog-generated-specify {every generated specify delay is the second reading's entry at index (1,1)} -setup {
     set dir [scratch_copy $scratch {spec signoff char cdl verilog}]
 } -body {
-    lassign [run_generator $dir $typical [char::cells]] failed output
+    lassign [run_generator $dir $typical [char::timed_cells]] failed output
     set wrong {}
     set arcs 0
-    foreach cell [char::cells] {
+    foreach cell [char::timed_cells] {
         set text [read_text [file join $dir build verilog $cell.v]]
         foreach {-> input output rise fall} [regexp -all -inline {\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);} $text] {
             incr arcs

@@ -116,7 +116,7 @@ $(BLOCK).gds: $(BLOCK).odb flow/gds.tcl $(CELLS:%=build/mag/%.mag) | kit
 
 timing: $(BLOCK)_timing.rpt
 
-$(BLOCK)_timing.rpt: $(BLOCK).odb flow/timing.tcl
+$(BLOCK)_timing.rpt: $(BLOCK).odb flow/timing.tcl char/char.tcl spec/cells.tcl $(wildcard lib/*.lib)
 	@echo "# Written by make timing (sta -no_init -no_splash -exit flow/timing.tcl) on the routed block" > $@.tmp
 	@echo "# with the parasitics that OpenRCX extracted in flow/block.tcl." >> $@.tmp
 	$(STA) flow/timing.tcl >> $@.tmp 2>&1 || { cat $@.tmp >&2; rm -f $@.tmp; exit 1; }

@@ -1,4 +1,4 @@
-// Four-bit match detector with a gated clock, built from the step-1 cells.
+// Four-bit match detector with latched bits and a gated clock.
 module eghv_ctrl (clk, en, a, b, gclk, match, lo);
   input clk;
   input en;
@@ -7,7 +7,7 @@ module eghv_ctrl (clk, en, a, b, gclk, match, lo);
   output gclk;
   output match;
   output lo;
-  wire [3:0] n_ab, n_a, n_b, diff, same;
+  wire [3:0] n_ab, n_a, n_b, diff, same, held;
   wire p0, p1, q0, q1, r, g;
 
   // bitwise equality, one XNOR of four NAND2 and an inverter per bit
@@ -32,9 +32,15 @@ module eghv_ctrl (clk, en, a, b, gclk, match, lo);
   eg_nand2_1 u_x3 (.A(n_a[3]), .B(n_b[3]), .Y(diff[3]));
   eg_inv_1 u_s3 (.A(diff[3]), .Y(same[3]));
 
-  // AND of the four bits
-  eg_nand2_1 u_p0 (.A(same[0]), .B(same[1]), .Y(p0));
-  eg_nand2_1 u_p1 (.A(same[2]), .B(same[3]), .Y(p1));
+  // each bit's match held while clk is high
+  eg_rhllat_1 u_hold0 (.D(same[0]), .CLK(clk), .Q(held[0]));
+  eg_rhllat_1 u_hold1 (.D(same[1]), .CLK(clk), .Q(held[1]));
+  eg_rhllat_1 u_hold2 (.D(same[2]), .CLK(clk), .Q(held[2]));
+  eg_rhllat_1 u_hold3 (.D(same[3]), .CLK(clk), .Q(held[3]));
+
+  // AND of the four held bits
+  eg_nand2_1 u_p0 (.A(held[0]), .B(held[1]), .Y(p0));
+  eg_nand2_1 u_p1 (.A(held[2]), .B(held[3]), .Y(p1));
   eg_inv_1 u_q0 (.A(p0), .Y(q0));
   eg_inv_1 u_q1 (.A(p1), .Y(q1));
   eg_nand2_1 u_r (.A(q0), .B(q1), .Y(r));

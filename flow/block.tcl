@@ -77,10 +77,6 @@ set core_w [expr {$core_sites * $site}]
 set core_h [expr {$core_rows * $row}]
 set die_w [expr {$core_w + 2 * $core_x}]
 set die_h [expr {$core_h + 2 * $core_y}]
-initialize_floorplan -site eghv_sc -additional_sites eghv_dbl \
-    -die_area [list 0 0 $die_w $die_h] \
-    -core_area [list $core_x $core_y [expr {$core_x + $core_w}] [expr {$core_y + $core_h}]]
-
 set cell_area 0.0
 foreach inst [[ord::get_db_block] getInsts] {
     set master [$inst getMaster]
@@ -89,6 +85,18 @@ foreach inst [[ord::get_db_block] getInsts] {
 if {$cell_area > 0.7 * $core_w * $core_h} {
     fail [format "the core of %.1f um2 is too small for %.1f um2 of cells" [expr {$core_w * $core_h}] $cell_area]
 }
+foreach inst [[ord::get_db_block] getInsts] {
+    set master [$inst getMaster]
+    set width [ord::dbu_to_microns [$master getWidth]]
+    set height [ord::dbu_to_microns [$master getHeight]]
+    if {$width > $core_w + 1e-6 || $height > $core_h + 1e-6} {
+        fail [format "%s (%s, %.2f x %.2f um) does not fit in the %.2f x %.2f um core of blocks/%s.tcl; enlarge the core" \
+            [$inst getName] [$master getName] $width $height $core_w $core_h $design]
+    }
+}
+initialize_floorplan -site eghv_sc -additional_sites eghv_dbl \
+    -die_area [list 0 0 $die_w $die_h] \
+    -core_area [list $core_x $core_y [expr {$core_x + $core_w}] [expr {$core_y + $core_h}]]
 
 # TRACKS
 set m1_offset [spec::get m1_offset]
@@ -139,34 +147,92 @@ puts "block: placed $taps $tap_cell cells in [llength $single_rows] rows"
 # POWER GRID
 # pdngen takes a flipped row's bottom rail for VDD, which is wrong for a double-height row
 # (VSS on both edges), so those rows are taken out while the grid is built.
-set double_rows {}
-foreach db_row [$block getRows] {
-    if {[[$db_row getSite] getName] eq "eghv_dbl"} {
-        lappend double_rows [list [$db_row getName] [$db_row getSite] {*}[$db_row getOrigin] \
-            [$db_row getOrient] [$db_row getDirection] [$db_row getSiteCount] [$db_row getSpacing]]
-        odb::dbRow_destroy $db_row
+proc take_rows {block site {orient *}} {
+    set taken {}
+    foreach db_row [$block getRows] {
+        if {[[$db_row getSite] getName] eq $site && [string match $orient [$db_row getOrient]]} {
+            lappend taken [list [$db_row getName] [$db_row getSite] {*}[$db_row getOrigin] \
+                [$db_row getOrient] [$db_row getDirection] [$db_row getSiteCount] [$db_row getSpacing]]
+            odb::dbRow_destroy $db_row
+        }
+    }
+    return $taken
+}
+
+proc put_rows {block rows} {
+    foreach entry $rows {
+        lassign $entry name site x y orient direction count spacing
+        odb::dbRow_create $block $name $site $x $y $orient $direction $count $spacing
     }
 }
+
+set double_rows [take_rows $block eghv_dbl]
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -power VDD -ground VSS
 define_pdn_grid -name grid -voltage_domains CORE -pins Metal4
 add_pdn_stripe -grid grid -layer Metal1 -width [spec::get rail_width] -followpins
-add_pdn_stripe -grid grid -layer Metal4 -width 1.2 -pitch 18.0 -offset 4.0 -extend_to_boundary
+
+# A VDD and a VSS strap run over each tap column on the pitch, inside its width. A strap over a
+# latch would drop its via stacks on the latch's own Metal2 and Metal3 at the rails.
+set tap_width [expr {$tap_sites * $site}]
+set strap_width 0.36
+add_pdn_stripe -grid grid -layer Metal4 -width $strap_width -spacing [expr {$tap_width - 2 * $strap_width}] \
+    -pitch [spec::get tap_pitch] -offset [expr {$strap_width / 2.0}] -extend_to_boundary
 add_pdn_connect -grid grid -layers {Metal1 Metal4}
 pdngen
-foreach entry $double_rows {
-    lassign $entry name site x y orient direction count spacing
-    odb::dbRow_create $block $name $site $x $y $orient $direction $count $spacing
-}
+put_rows $block $double_rows
 
 # PLACEMENT
+# The latches go on the upright double-height rows alone. The router's pin access treats each
+# orientation of a cell as a cell of its own and spends about nine minutes on the latch, so the
+# flipped double-height rows are taken out while the cells are placed.
+set flipped_rows [take_rows $block eghv_dbl MX]
 place_pins -hor_layers Metal3 -ver_layers Metal2
-global_placement -density 0.5
+global_placement -density 0.7
 detailed_placement
+put_rows $block $flipped_rows
 filler_placement $fill_cell
 check_placement -verbose
+
+# DOUBLE-HEIGHT CELLS
+set rails {}
+set straps {}
+foreach net_name {VDD VSS} {
+    foreach swire [[$block findNet $net_name] getSWires] {
+        foreach box [$swire getWires] {
+            if {[$box isVia]} {
+                continue
+            }
+            set layer [[$box getTechLayer] getName]
+            lassign [lmap v [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]] {ord::dbu_to_microns $v}] x1 y1 x2 y2
+            if {$layer eq "Metal1" && [$box getWireShapeType] eq "FOLLOWPIN"} {
+                lappend rails [list $net_name [expr {($y1 + $y2) / 2.0}] $x1 $x2]
+            } elseif {$layer eq "Metal4" && [$box getWireShapeType] eq "STRIPE"} {
+                lappend straps [list $net_name $x1 $x2]
+            }
+        }
+    }
+}
+set latches {}
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getHeight] <= [ord::microns_to_dbu $row]} {
+        continue
+    }
+    set bbox [$inst getBBox]
+    set box [lmap v [list [$bbox xMin] [$bbox yMin] [$bbox xMax] [$bbox yMax]] {ord::dbu_to_microns $v}]
+    if {[catch {
+        taps::check_rails [$inst getName] $box $rails
+        taps::check_straps [$inst getName] $box $straps
+    } message]} {
+        fail $message
+    }
+    dict lappend latches [[$inst getMaster] getName] [$inst getName]
+}
+dict for {master names} $latches {
+    puts "block: placed [llength $names] $master on double-height rows with VSS on both edges and VDD in the middle"
+}
 
 # ROUTING
 set_routing_layers -signal Metal2-Metal4

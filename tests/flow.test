@@ -68,6 +68,61 @@ foreach {name site_width pitch message} $steps {
     } -returnCodes error -result $message
 }
 
+# DOUBLE-HEIGHT CELLS
+# A latch of 30.72 x 7.56 um at (8.16, 3.78), between the rails of two single rows
+set latch_box {8.16 3.78 38.88 11.34}
+set row_rails {{VSS 3.78 2.88 75.84} {VDD 7.56 2.88 75.84} {VSS 11.34 2.88 75.84}}
+
+test rails-upright {a double-height cell between two VSS rails with VDD in its middle is accepted} -body {
+    taps::check_rails u_hold0 $latch_box $row_rails
+} -result {}
+
+test rails-vdd-middle {VSS in the middle of a double-height cell is refused} -body {
+    taps::check_rails u_hold0 $latch_box [lreplace $row_rails 1 1 {VSS 7.56 2.88 75.84}]
+} -returnCodes error -result {taps: u_hold0 at (8.16, 3.78) has VSS on its middle rail at y = 7.56, where a double-height cell needs VDD alone; place it on a double-height row whose edges are VSS}
+
+test rails-vdd-bottom {VDD on the bottom edge of a double-height cell is refused} -body {
+    taps::check_rails u_hold0 $latch_box [lreplace $row_rails 0 0 {VDD 3.78 2.88 75.84}]
+} -returnCodes error -result {taps: u_hold0 at (8.16, 3.78) has VDD on its bottom rail at y = 3.78, where a double-height cell needs VSS alone; place it on a double-height row whose edges are VSS}
+
+# pdngen once gave a flipped double-height row a VDD rail on top of the single rows' VSS rail
+test rails-two-nets {a VDD rail beside the VSS rail on an edge is refused, in either order} -body {
+    list [catch {taps::check_rails u_hold0 $latch_box [concat $row_rails {{VDD 11.34 2.88 75.84}}]} first] $first \
+        [catch {taps::check_rails u_hold0 $latch_box [concat {{VDD 11.34 2.88 75.84}} $row_rails]} second] $second
+} -result [lrepeat 2 1 {taps: u_hold0 at (8.16, 3.78) has VDD on its top rail at y = 11.34, where a double-height cell needs VSS alone; place it on a double-height row whose edges are VSS}]
+
+test rails-short {a rail that stops 0.01 um short of either end of the cell is refused} -body {
+    list [catch {taps::check_rails u_hold0 $latch_box [lreplace $row_rails 2 2 {VSS 11.34 2.88 38.87}]} first] $first \
+        [catch {taps::check_rails u_hold0 $latch_box [lreplace $row_rails 2 2 {VSS 11.34 8.17 75.84}]} second] $second
+} -result [lrepeat 2 1 {taps: u_hold0 at (8.16, 3.78) has no VSS rail along its whole top at y = 11.34; place it on a double-height row whose edges are VSS}]
+
+test rails-exact {rails that end exactly at the cell's edges are accepted} -body {
+    taps::check_rails u_hold0 $latch_box [lmap rail $row_rails {lreplace $rail 2 3 8.16 38.88}]
+} -result {}
+
+test rails-missing {a double-height cell with no rails is refused at its bottom} -body {
+    taps::check_rails u_hold0 $latch_box {}
+} -returnCodes error -result {taps: u_hold0 at (8.16, 3.78) has no VSS rail along its whole bottom at y = 3.78; place it on a double-height row whose edges are VSS}
+
+test rails-garbled {a rail that is not four words of net and microns is refused} -body {
+    list [catch {taps::check_rails u_hold0 $latch_box [concat $row_rails {{VSS 11.34 2.88}}]} first] $first \
+        [catch {taps::check_rails u_hold0 $latch_box [concat $row_rails {{VSS 11.34 2.88 7.5um}}]} second] $second \
+        [catch {taps::check_rails u_hold0 {8.16 3.78 38.88} $row_rails} third] $third
+} -result {1 {taps: the rail 'VSS 11.34 2.88' is not 3 numbers in microns; the flow reads it from the database, so check the floorplan and the power grid} 1 {taps: the rail 'VSS 11.34 2.88 7.5um' is not 3 numbers in microns; the flow reads it from the database, so check the floorplan and the power grid} 1 {taps: the box of u_hold0 is not 4 numbers in microns; the flow reads it from the database, so check the floorplan and the power grid}}
+
+test straps-abut {straps that end at either edge of a double-height cell are accepted} -body {
+    taps::check_straps u_hold0 $latch_box {{VSS 38.88 39.24} {VDD 7.80 8.16}}
+} -result {}
+
+test straps-over {a strap 0.01 um over either edge of a double-height cell is refused} -body {
+    list [catch {taps::check_straps u_hold0 $latch_box {{VDD 7.80 8.16} {VSS 38.87 39.24}}} first] $first \
+        [catch {taps::check_straps u_hold0 $latch_box {{VDD 7.81 8.17} {VSS 38.88 39.24}}} second] $second
+} -result {1 {taps: the VSS strap at x = 38.87 to 39.24 crosses u_hold0 at (8.16, 3.78), whose own Metal2 and Metal3 meet the strap's vias at the rails; run the straps over the tap columns} 1 {taps: the VDD strap at x = 7.81 to 8.17 crosses u_hold0 at (8.16, 3.78), whose own Metal2 and Metal3 meet the strap's vias at the rails; run the straps over the tap columns}}
+
+test straps-garbled {a strap that is not a net and two numbers is refused} -body {
+    taps::check_straps u_hold0 $latch_box {{VSS 38.88}}
+} -returnCodes error -result {taps: the strap 'VSS 38.88' is not 2 numbers in microns; the flow reads it from the database, so check the floorplan and the power grid}
+
 # FLOW ON A SCRATCH COPY
 set scratch [scratch_dir flow]
 set folders {spec char flow blocks lef lib}
@@ -85,11 +140,14 @@ proc run_flow {dir args} {
     return [list $failed [join $lines \n] [file exists [file join $dir build block eghv_ctrl.odb]]]
 }
 
-proc edit_file {file from to} {
-    set text [read_text $file]
+proc write_text {file text} {
     set channel [open $file w]
-    puts -nonewline $channel [string map [list $from $to] $text]
+    puts -nonewline $channel $text
     close $channel
+}
+
+proc edit_file {file from to} {
+    write_text $file [string map [list $from $to] [read_text $file]]
 }
 
 test flow-unknown-cell {a netlist naming a cell the library lacks is refused} -body {
@@ -112,10 +170,22 @@ test flow-missing-liberty {a missing Liberty file is refused} -body {
 
 test flow-small-die {a core too small for the netlist is refused} -body {
     set dir [flow_copy]
-    edit_file [file join $dir blocks eghv_ctrl.tcl] {set core_sites 60} {set core_sites 24}
-    edit_file [file join $dir blocks eghv_ctrl.tcl] {set core_rows 6} {set core_rows 2}
+    set floorplan [file join $dir blocks eghv_ctrl.tcl]
+    write_text $floorplan [regsub {set core_rows \d+} [regsub {set core_sites \d+} [read_text $floorplan] {set core_sites 24}] {set core_rows 2}]
     run_flow $dir
 } -match glob -result {1 {block: the core of * um2 is too small for * um2 of cells} 0}
+
+# The latch is 64 sites wide and two rows high, and each core below is one site or one row short
+test flow-latch-outside-core {a core narrower or lower than the latch is refused before the floorplan} -body {
+    set results {}
+    foreach {sites rows} {63 40 1200 1} {
+        set dir [flow_copy]
+        set floorplan [file join $dir blocks eghv_ctrl.tcl]
+        write_text $floorplan [regsub {set core_rows \d+} [regsub {set core_sites \d+} [read_text $floorplan] "set core_sites $sites"] "set core_rows $rows"]
+        lappend results {*}[run_flow $dir]
+    }
+    set results
+} -match glob -result {1 {block: u_hold0 (eg_rhllat_1, 30.72 x 7.56 um) does not fit in the 30.24 x 151.20 um core of blocks/eghv_ctrl.tcl; enlarge the core} 0 1 {block: u_hold0 (eg_rhllat_1, 30.72 x 7.56 um) does not fit in the 576.00 x 3.78 um core of blocks/eghv_ctrl.tcl; enlarge the core} 0}
 
 test flow-no-flow-home {FLOW_HOME unset stops the flow in one line naming the fix} -body {
     set dir [flow_copy]
@@ -127,9 +197,13 @@ test flow-no-pdk-root {PDK_ROOT unset stops the flow in one line naming the fix}
     run_flow $dir -u PDK_ROOT
 } -result {1 {block: PDK_ROOT is not set; set it to the folder that holds the ihp-sg13g2 kit} 0}
 
-# The tap and filler are renamed in the copy, so the flow must take them from spec/cells.tcl
+# The tap and filler are renamed in the copy, so the flow must take them from spec/cells.tcl.
+# The latches are taken out of the copy's netlist, because the router's pin access spends
+# about nine minutes on eg_rhllat_1 and this test is about the tap and fill cells alone.
 test flow-role-cells {the flow places the cells that spec/cells.tcl gives the tap and fill roles} -body {
     set dir [flow_copy]
+    set netlist [file join $dir blocks eghv_ctrl.v]
+    write_text $netlist [regsub -all -line {^ *eg_rhllat_1 .*\n} [read_text $netlist] {}]
     foreach {old new} {eg_tap eg_welltie eg_fill_1 eg_spacer_1} {
         set lef [file join $dir lef $old.lef]
         set channel [open [file join $dir lef $new.lef] w]
@@ -139,8 +213,8 @@ test flow-role-cells {the flow places the cells that spec/cells.tcl gives the ta
         edit_file [file join $dir spec cells.tcl] "physical $old " "physical $new "
     }
     lassign [run_flow $dir] failed lines built
-    list $failed [regexp {block: placed 12 eg_welltie cells in 6 rows} $lines] \
-        [regexp {block: 250 instances \(209 of them eg_spacer_1\)} $lines] $built
+    list $failed [regexp {block: placed 24 eg_welltie cells in 8 rows} $lines] \
+        [regexp {block: 1094 instances \(1041 of them eg_spacer_1\)} $lines] $built
 } -result {0 1 1 1}
 
 test flow-tap-no-macro {a tap LEF that defines another macro is refused by name} -body {
@@ -148,6 +222,21 @@ test flow-tap-no-macro {a tap LEF that defines another macro is refused by name}
     edit_file [file join $dir lef eg_tap.lef] {eg_tap} {eg_tapx}
     run_flow $dir
 } -result {1 {block: no LEF macro for the tap cell eg_tap of spec/cells.tcl; lef/eg_tap.lef must define MACRO eg_tap} 0}
+
+# Both stop after placement, before the router's pin access, so they are fast
+test flow-grid-over-double-rows {a grid built with the double-height rows in place stops the flow at the first latch} -body {
+    set dir [flow_copy]
+    edit_file [file join $dir flow block.tcl] {set double_rows [take_rows $block eghv_dbl]} {set double_rows {}}
+    run_flow $dir
+} -match glob -result {1 {block: placed 24 eg_tap cells in 8 rows
+block: taps: u_hold* has VDD on its top rail at y = *, where a double-height cell needs VSS alone; place it on a double-height row whose edges are VSS} 0}
+
+test flow-strap-over-latch {straps off the tap columns stop the flow at the first latch they cross} -body {
+    set dir [flow_copy]
+    edit_file [file join $dir flow block.tcl] {-offset [expr {$strap_width / 2.0}]} {-offset 18.0}
+    run_flow $dir
+} -match glob -result {1 {block: placed 24 eg_tap cells in 8 rows
+block: taps: the * strap at x = * crosses u_hold*, whose own Metal2 and Metal3 meet the strap's vias at the rails; run the straps over the tap columns} 0}
 
 # BLOCK GDS
 proc run_gds {dir args} {
@@ -172,6 +261,156 @@ test gds-no-def {the block GDS needs the routed DEF} -body {
     set dir [flow_copy]
     run_gds $dir
 } -result {1 {gds: no routed block build/block/eghv_ctrl.def (run make block)} 0}
+
+# BUILT BLOCK
+# The routed block of make block, read from its DEF with the sizes of the committed LEF
+proc block_def {} {
+    global root
+    set file [file join $root build block eghv_ctrl.def]
+    if {![file readable $file]} {
+        error "flow.test: no routed block build/block/eghv_ctrl.def (run make block)"
+    }
+    set text [read_text $file]
+    if {![regexp {UNITS DISTANCE MICRONS (\d+)} $text -> units]
+            || ![regexp {\nCOMPONENTS \d+ ;(.*?)\nEND COMPONENTS} $text -> components]
+            || ![regexp {\nSPECIALNETS \d+ ;(.*?)\nEND SPECIALNETS} $text -> special]} {
+        error "flow.test: build/block/eghv_ctrl.def lacks its units, components or special nets (run make block)"
+    }
+    set sizes [dict create]
+    set boxes {}
+    foreach {- name master x y orient} [regexp -all -inline {\- (\S+) (\S+) \+ (?:PLACED|FIXED|FIRM) \( (-?\d+) (-?\d+) \) (\S+)} $components] {
+        if {![dict exists $sizes $master]} {
+            if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+)} [read_text [file join $root lef $master.lef]] -> width height]} {
+                error "flow.test: lef/$master.lef gives no SIZE"
+            }
+            dict set sizes $master [list $width $height]
+        }
+        lassign [dict get $sizes $master] width height
+        set x [expr {double($x) / $units}]
+        set y [expr {double($y) / $units}]
+        lappend boxes [list $name $master $orient $x $y [expr {$x + $width}] [expr {$y + $height}]]
+    }
+    set rails {}
+    foreach entry [lrange [split $special -] 1 end] {
+        set net [lindex $entry 0]
+        foreach {- y} [regexp -all -inline {Metal1 \d+ \+ SHAPE FOLLOWPIN \( -?\d+ (-?\d+) \)} $entry] {
+            lappend rails [list $net [expr {double($y) / $units}]]
+        }
+    }
+    return [list $boxes $rails]
+}
+
+# The nets of the Metal1 followpins at height Y
+proc rails_at {rails y} {
+    lsort -unique [lmap rail $rails {expr {abs([lindex $rail 1] - $y) < 1e-6 ? [lindex $rail 0] : [continue]}}]
+}
+
+test block-latch-rows {every latch of the routed block is upright with VSS rails on both edges and VDD in its middle} -body {
+    lassign [block_def] boxes rails
+    set found {}
+    foreach box [lsearch -all -inline -exact -index 1 $boxes eg_rhllat_1] {
+        lassign $box name master orient x1 y1 x2 y2
+        lappend found [list $name $orient [rails_at $rails $y1] [rails_at $rails [expr {($y1 + $y2) / 2.0}]] [rails_at $rails $y2]]
+    }
+    lsort $found
+} -result {{u_hold0 N VSS VDD VSS} {u_hold1 N VSS VDD VSS} {u_hold2 N VSS VDD VSS} {u_hold3 N VSS VDD VSS}}
+
+test block-taps-clear {no tap of the routed block overlaps a latch} -body {
+    lassign [block_def] boxes rails
+    set latches [lsearch -all -inline -exact -index 1 $boxes eg_rhllat_1]
+    set taps [lsearch -all -inline -exact -index 1 $boxes eg_tap]
+    set overlaps {}
+    foreach tap $taps {
+        lassign $tap tap_name - - tx1 ty1 tx2 ty2
+        foreach latch $latches {
+            lassign $latch latch_name - - lx1 ly1 lx2 ly2
+            if {$tx1 < $lx2 - 1e-6 && $lx1 < $tx2 - 1e-6 && $ty1 < $ly2 - 1e-6 && $ly1 < $ty2 - 1e-6} {
+                lappend overlaps [list $tap_name $latch_name]
+            }
+        }
+    }
+    list [llength $latches] [llength $taps] $overlaps
+} -result {4 24 {}}
+
+test block-tap-columns {the taps of the routed block stand in the same columns, 36 um apart, in each of the eight rows} -body {
+    lassign [block_def] boxes rails
+    set columns [dict create]
+    foreach tap [lsearch -all -inline -exact -index 1 $boxes eg_tap] {
+        dict lappend columns [lindex $tap 4] [format %.2f [lindex $tap 3]]
+    }
+    lsort -unique [lmap {y xs} $columns {lsort -real $xs}]
+} -result {{2.88 38.88 74.88}}
+
+test block-masters {the routed block holds as many instances of each cell as the netlist names} -body {
+    lassign [block_def] boxes rails
+    set wanted [dict create]
+    foreach {- master} [regexp -all -inline -line {^\s*(eg_\w+) \w+ \(} [read_text [file join $root blocks eghv_ctrl.v]]] {
+        dict incr wanted $master
+    }
+    set placed [dict create]
+    foreach box $boxes {
+        if {[dict exists $wanted [lindex $box 1]]} {
+            dict incr placed [lindex $box 1]
+        }
+    }
+    list [lsort -stride 2 $wanted] [lsort -stride 2 $placed]
+} -result [lrepeat 2 {eg_inv_1 8 eg_nand2_1 20 eg_rhllat_1 4 eg_tiel_1 1}]
+
+# BLOCK TIMING
+# A copy that holds the routed netlist and parasitics of make block
+proc timing_copy {} {
+    global root scratch
+    set dir [scratch_copy $scratch {spec char flow blocks lib signoff}]
+    file mkdir [file join $dir build block]
+    foreach name {eghv_ctrl.routed.v eghv_ctrl.spef} {
+        set file [file join $root build block $name]
+        if {![file readable $file]} {
+            error "flow.test: no build/block/$name (run make block)"
+        }
+        file copy $file [file join $dir build block $name]
+    }
+    return $dir
+}
+
+proc run_timing {dir} {
+    run_command sta -no_init -no_splash -exit [file join $dir flow timing.tcl]
+}
+
+test timing-latch-header {the report says in its header how OpenSTA treats the latches} -body {
+    lassign [run_timing [timing_copy]] failed output
+    set lines [split $output \n]
+    list $failed [join [lsearch -all -inline $lines {# *}] \n] [lsearch -all -inline $lines {timing: *black boxes*}]
+} -match glob -result {0 {# eg_rhllat_1 has no Liberty model yet, so OpenSTA links its 4 instances (u_hold0, u_hold1, u_hold2, u_hold3) as black boxes.
+# Their pins (D, CLK, Q) have no direction, no capacitance and no timing arc.
+# Data paths end at their D pins and the clock reaches their CLK pins, all unconstrained,
+# because no setup or hold check is defined there. No path starts at their Q pins. OpenSTA sees no
+# driver on the nets from Q, so it starts unclocked paths at the other pins on them (u_p0/A, u_p0/B, u_p1/A, u_p1/B).
+# So match has no constrained path, only the unconstrained paths from those pins.
+# The black-box pins add no capacitance to their nets, whose wires count from the parasitics alone.
+# The slacks below are those of the remaining paths.
+# OpenSTA warned while linking:
+#   Warning 198: build/block/eghv_ctrl.routed.v line *, module eg_rhllat_1 not found. Creating black box for u_hold0.} {{timing: 4 black boxes (eg_rhllat_1) with 4 unconstrained data ends, and match untimed}}}
+
+test timing-latch-sections {the report gives the latest arrival at the latch inputs and at match at both corners} -body {
+    lassign [run_timing [timing_copy]] failed output
+    list $failed [regexp -all -inline -line {^[A-Z][A-Z -]+ AT \S+.*$} $output]
+} -result {0 {{WORST SETUP PATH AT tt} {LATEST ARRIVAL AT A BLACK-BOX INPUT AT tt (unconstrained)} {LATEST ARRIVAL AT match AT tt (unconstrained, from behind the black boxes)} {WORST SETUP PATH AT ss} {LATEST ARRIVAL AT A BLACK-BOX INPUT AT ss (unconstrained)} {LATEST ARRIVAL AT match AT ss (unconstrained, from behind the black boxes)}}}
+
+# A logic cell missing from both Liberty files would be linked as a black box as well
+test timing-logic-black-box {a logic cell that no Liberty file models stops the timing} -body {
+    set dir [timing_copy]
+    foreach file [glob [file join $dir lib *.lib]] {
+        edit_file $file {cell (eg_nand2_1)} {cell (eg_nand2_x)}
+    }
+    lassign [run_timing $dir] failed output
+    list $failed [lsearch -all -inline [split $output \n] {timing: *}]
+} -match glob -result {1 {{timing: the eg_nand2_1 u_* has no model in lib/eghv_typ_3p30V_25C.lib or lib/eghv_slow_3p00V_125C.lib, so OpenSTA would leave it out of the timing; only the storage cells of spec/cells.tcl may be black boxes, so rebuild the Liberty files (make lib)}}}
+
+test timing-missing-spef {the timing needs the parasitics of make block} -body {
+    set dir [timing_copy]
+    file delete [file join $dir build block eghv_ctrl.spef]
+    run_timing $dir
+} -result {1 {timing: missing input build/block/eghv_ctrl.spef}}
 
 file delete -force $scratch
 cleanupTests

@@ -13,6 +13,7 @@ Each cell has a CDL schematic in `cdl/` and a Magic Tcl script in `layout/` that
 | eg_tiel_1 | 3 | 1.44 x 3.78 | 5.4432 | L_LO = 0 | NMOS 0.30/0.45 gated by HI, PMOS 0.30/0.45 gated by L_LO |
 | eg_tap | 2 | 0.96 x 3.78 | 3.6288 | NWell tie to VDD, substrate tie to VSS | none |
 | eg_fill_1 | 1 | 0.48 x 3.78 | 1.8144 | rails, wells and implants | none |
+| eg_rhllat_1 | 64, double height | 30.72 x 7.56 | 232.2432 | Q = D while CLK = 0, held while CLK = 1 (RHL latch) | 48, listed in `cdl/eg_rhllat_1.cdl`; no timing models yet |
 
 eg_inv_1 fits the footprint of the kit's sg13g2_inv_1 (5.4432 um2). eg_nand2_1 needs five sites where sg13g2_nand2_1 takes four (7.2576 um2), because its NMOS stack alone is 2.04 um wide: two contacts and two 0.45 um gates with Cnt.c, Cnt.f and the 0.25 um of Gat.b1 between the gates, plus half of Act.b on each side. eg_tiel_1 holds L_LO low through an NMOS whose gate HI is pulled up by a PMOS gated from L_LO, so neither gate is tied to a rail, and it takes three sites where sg13g2_tielo takes four.
 
@@ -52,17 +53,21 @@ Port order in every view is inputs, outputs, VDD, VSS. eg_tap carries its ntap o
 
 ## The RHL latch
 
-eg_rhllat_1, the radiation-hardened latch (RHL) of "Design of Robust Latch for Multiple-Node Upset (MNU) Mitigation in Nanoscale CMOS Technology", exists so far as its schematic `cdl/eg_rhllat_1.cdl`, transparent while CLK = 0 with ports D, CLK, Q, VDD and VSS. `doc/rhl_transcription.rst` gives how each device follows from the paper, every detail the paper leaves open with the choice made, and the one departure: NMOS writers beside the PMOS writers of S4 and S8, because the paper's PMOS writers cannot write a 1 against the NMOS stacks below those nodes. `tests/rhl.test` holds the schematic to its hold, write, recovery and sensitive-node tests at tt and ss. The shared pieces are in `hardening/`: a strict netlist reader that gives the diffusion types at each node and turns a CDL into an ngspice netlist with planned diffusion areas, the strike writer that adds a double-exponential current to a node in the direction its diffusion allows, and the latch benches.
+eg_rhllat_1, the radiation-hardened latch (RHL) of "Design of Robust Latch for Multiple-Node Upset (MNU) Mitigation in Nanoscale CMOS Technology", is transparent while CLK = 0, with ports D, CLK, Q, VDD and VSS. Its schematic `cdl/eg_rhllat_1.cdl` is transcribed in `doc/rhl_transcription.rst`, which gives how each device follows from the paper, every detail the paper leaves open with the choice made, and the one departure: NMOS writers beside the PMOS writers of S4 and S8, because the paper's PMOS writers cannot write a 1 against the NMOS stacks below those nodes. `tests/rhl.test` holds the schematic to its hold, write, recovery and sensitive-node tests at tt and ss.
 
-The upset engine `hardening/upset.tcl` runs as two signoff benches on the cell's netlist, at tt and ss side by side: upset_rhl strikes every storage node, Q, every floating node and the inner clock and data nets in both stored values, the paper's pairs and the close pairs of the floorplan, and upset_rhl_s2 strikes S2 alone from the intact cell's hold voltages, which `make hold` writes into build/. `doc/upset.rst` describes the engine and gives its results on the schematic. Until eg_rhllat_1 is drawn, signoff judges the locked upset rows on its schematic, and the close pairs come from the floorplan sketch in `hardening/floorplan.tcl`, which `doc/rhl_transcription.rst` (Floorplan) describes. The planted fault tp6_open (`tests/faults/tp6_open.patch`) cuts TP6 from S2, and signoff requires upset_rhl_s2 to catch it.
+The cell is drawn at double height with VSS on both outer rails and VDD in the middle, on site eghv_dbl. Its two modules lie side by side with a ptap column between them that crosses the NWell band, each module has a ptap column of its own between the drains of its storage nodes, and every NWell island has an ntap on the VDD rail, so the cell ties its own wells. `doc/rhl_layout.rst` describes the floorplan as drawn, the devices and the wiring, and gives its figures: 7.5 times the area of the kit's sg13g2_dlhq_1 (30.84 um2) and 9.2 times the paper's 25.35 um2 at 65 nm, and 84.6 fF of wiring in the netlist of `signoff extract`. It passes signoff's drc, lvs, pex, lef, abutment and original checks. It has no Liberty or Verilog model yet, so `spec/cells.tcl` lists it as a `storage` cell, which the build draws and extracts but leaves out of the timing models.
+
+The shared pieces are in `hardening/`: a strict netlist reader that gives the diffusion types at each node and turns a CDL into an ngspice netlist with planned diffusion areas, the strike writer that adds a double-exponential current to a node in the direction its diffusion allows, and the latch benches. The upset engine `hardening/upset.tcl` runs as two signoff benches on the netlist that `signoff extract` writes, at tt and ss side by side: upset_rhl strikes every storage node, Q, every floating node and the inner clock and data nets in both stored values, the paper's pairs and the close pairs of the floorplan sketch in `hardening/floorplan.tcl`, and upset_rhl_s2 strikes S2 alone from the intact cell's hold voltages, which `make hold` writes into build/ from the extracted netlist. `doc/upset.rst` describes the engine and gives its results on the schematic and on the drawn cell. The planted fault tp6_open (`tests/faults/tp6_open.patch`) cuts TP6 from S2 in the schematic and the layout alike, and signoff requires upset_rhl_s2 to catch it.
+
+`tclsh hardening/floorplan.tcl drawn` measures the drawn cell from the diffusion strips that the layout build records in `build/mag/eg_rhllat_1.strips`: the least distance between the drains of every guarded pair, whether a ptap column lies between them, and every node pair closer than 2.0 um. `hardening/strips_check.py` holds that record to the cell's GDS.
 
 ## Routed block
 
-`blocks/eghv_ctrl.v` is a four-bit match detector with a gated clock output and a constant-low output, written as structural Verilog so that eg_inv_1, eg_nand2_1 and eg_tiel_1 all appear and every instance reaches an output port. `flow/block.tcl` drives OpenROAD directly (no resizer and no clock tree, so the clock is routed as an ordinary net). It reads the kit's technology LEF, our site and cell LEFs and the typical Liberty, makes the tracks of the spec file, places eg_tap columns aligned in every row (one at each row start, one every 36 um, and one at the row end where a device would otherwise be more than 18 um from a tie), builds the power grid on the Metal1 rails with Metal4 straps, places, fills with eg_fill_1 and routes on Metal2 to Metal4. `flow/gds.tcl` has Magic read the DEF over the cells' own GDS and write the block's GDS. `flow/timing.tcl` times the routed netlist at tt and ss in OpenSTA with the OpenRCX parasitics, and `make views-commit` copies that report to `reports/eghv_ctrl_timing.rpt`.
+`blocks/eghv_ctrl.v` is a four-bit match detector with a gated clock output and a constant-low output, written as structural Verilog so that eg_inv_1, eg_nand2_1, eg_tiel_1 and eg_rhllat_1 all appear and every instance reaches an output port. Each bit's match is held in an eg_rhllat_1 clocked by clk (transparent while clk is low), and the AND of the four held bits gives match. `flow/block.tcl` drives OpenROAD directly (no resizer and no clock tree, so the clock is routed as an ordinary net). It reads the kit's technology LEF, our site and cell LEFs and the typical Liberty, makes the tracks of the spec file, places eg_tap columns aligned in every row (one at each row start, one every 36 um, and one at the row end where a device would otherwise be more than 18 um from a tie), builds the power grid on the Metal1 rails with a VDD and a VSS strap on Metal4 over each tap column of the 36 um pitch, places, fills with eg_fill_1 and routes on Metal2 to Metal4. `flow/gds.tcl` has Magic read the DEF over the cells' own GDS and write the block's GDS. `flow/timing.tcl` times the routed netlist at tt and ss in OpenSTA with the OpenRCX parasitics, and `make views-commit` copies that report to `reports/eghv_ctrl_timing.rpt`. Until eg_rhllat_1 has timing models, OpenSTA links the latches as black boxes with no arcs. The paths from a and b then end unconstrained at their D pins, and match has no constrained path, which the report states in its header. `flow/timing.tcl` stops if any other cell is linked as a black box.
 
-The block has 29 logic instances (20 eg_nand2_1, 8 eg_inv_1, 1 eg_tiel_1), 12 eg_tap in two columns of six rows and 209 eg_fill_1, in a die of 34.56 x 30.24 um. The taps and logic cover 273.98 um2 of the 28.80 x 22.68 um core (653.18 um2), a utilisation of 41.9 % that the flow prints and the cell count gives by hand as well. These figures and the slacks in the report come from `make block` and `make timing`.
+The block has 29 logic instances (20 eg_nand2_1, 8 eg_inv_1, 1 eg_tiel_1), 4 eg_rhllat_1, 24 eg_tap in three columns of eight rows and 529 eg_fill_1, in a die of 78.72 x 37.80 um. The taps, logic and latches cover 1246.49 um2 of the 72.96 x 30.24 um core (2206.31 um2), a utilisation of 56.5 % that the flow prints and the cell count gives by hand as well. These figures and the slacks in the report come from `make block` and `make timing`.
 
-The double-height rows that `initialize_floorplan -additional_sites eghv_dbl` adds are taken out while pdngen builds the rails and put back afterwards. pdngen gives a flipped row VDD on its bottom edge, which is wrong for a double-height row with VSS on both edges, and the first grid shorted VDD to VSS that way.
+The double-height rows that `initialize_floorplan -additional_sites eghv_dbl` adds are taken out while pdngen builds the rails and put back afterwards. pdngen gives a flipped row VDD on its bottom edge, which is wrong for a double-height row with VSS on both edges, and the first grid shorted VDD to VSS that way. Every double-height row starts on an upright single row, so the single rows' Metal1 rails run along the latch's own three rails (VSS at 0 and 7.56 um, VDD at 3.78 um). OpenROAD's global and detailed placement place the latches, with the flipped double-height rows taken out meanwhile, so every latch is upright between two tap columns. The router's pin access treats each orientation of a cell as a cell of its own and spends about nine minutes on the latch, so a second orientation would double the run time. The flow stops with a message if a latch lacks a VSS rail on either edge or a VDD rail in its middle, or if a Metal4 strap crosses it, because the strap's via stacks would meet the latch's own Metal2 and Metal3.
 
 ## Building and checking
 
@@ -97,7 +102,7 @@ The project's sign-off is the command `signoff`, a tool the project needs but do
 |---|---|
 | spec/ | template and bench values, the cell list, their checks and the query the Makefile reads |
 | cdl/ | schematics, written apart from the layout |
-| layout/ | template.tcl, one script for each cell, and build.tcl, the Magic driver |
+| layout/ | template.tcl, one script for each cell, devices.tcl and router.tcl for the transistor islands and wires of the larger cells, and build.tcl, the Magic driver |
 | lef/ | committed LEF abstracts, and the two scripts that write them |
 | char/ | ngspice driver, characteriser, Liberty parser and merge, and the FO4 and power readers |
 | lib/ | committed Liberty at tt and ss |
@@ -108,5 +113,5 @@ The project's sign-off is the command `signoff`, a tool the project needs but do
 | reports/ | committed block timing report |
 | signoff/ | configuration, locked specification and the pending list |
 | tests/ | the tcltest suite (tests/all.tcl), with its inputs in tests/cases/ and the planted faults in tests/faults/ |
-| hardening/ | netlist reader, strike writer, latch benches, the upset engine with its bench definitions, and the floorplan sketch of eg_rhllat_1 |
-| doc/ | design notes, among them the design review table, the transcription of the RHL latch and the upset engine |
+| hardening/ | netlist reader, strike writer, latch benches, the upset engine with its bench definitions, the floorplan sketch of eg_rhllat_1 with the measurement of the drawn cell, and the check of its strip record against the GDS |
+| doc/ | design notes, among them the design review table, the transcription of the RHL latch, its layout and the upset engine |

@@ -73,19 +73,12 @@ proc floorplan::schematic {} {
 # fingers and finger width in um
 proc floorplan::devices {} {
     variable cell
-    set schematic [floorplan::schematic]
     set devices [dict create]
-    foreach element [netlist::devices $schematic $cell] {
-        set device [netlist::device $schematic $cell $element]
-        if {[dict get $device kind] ne "mos"} {
-            continue
-        }
-        lassign [dict get $device nodes] drain - source
-        set values [dict get $device values]
-        set fingers [expr {[dict exists $values ng] ? int(round([dict get $values ng])) : 1}]
-        dict set devices [regsub {^[Mm]} $element {}] [dict create type [dict get $device type] \
-            drain $drain source $source fingers $fingers \
-            width [floorplan::um [expr {[dict get $values w] * 1e6 / $fingers}]]]
+    dict for {name device} [netlist::transistors [floorplan::schematic] $cell] {
+        set fingers [dict get $device fingers]
+        dict set devices $name [dict create type [dict get $device type] \
+            drain [dict get $device drain] source [dict get $device source] fingers $fingers \
+            width [floorplan::um [expr {[dict get $device width] / $fingers}]]]
     }
     return $devices
 }

@@ -373,6 +373,27 @@ proc netlist::nodes {netlist cell} {
     return [netlist::_nodes [netlist::cell $netlist $cell]]
 }
 
+# The MOS devices of CELL by name without the leading M: element, type, gate, drain, source,
+# fingers (ng), multiplier (m) and total width in um
+proc netlist::transistors {netlist cell} {
+    set found [dict create]
+    foreach element [netlist::devices $netlist $cell] {
+        set device [netlist::device $netlist $cell $element]
+        if {[dict get $device kind] ne "mos"} {
+            continue
+        }
+        lassign [dict get $device nodes] drain gate source
+        set values [dict get $device values]
+        set m [expr {[dict exists $values m] ? [dict get $values m] : 1}]
+        dict set found [regsub {^[Mm]} $element {}] [dict create element $element \
+            type [dict get $device type] gate $gate drain $drain source $source \
+            fingers [expr {[dict exists $values ng] ? int(round([dict get $values ng])) : 1}] \
+            m [expr {$m == round($m) ? int(round($m)) : $m}] \
+            width [expr {[dict get $values w] * 1e6}]]
+    }
+    return $found
+}
+
 # Diffusion types at a node
 proc netlist::diffusion {netlist cell node} {
     set data [netlist::cell $netlist $cell]

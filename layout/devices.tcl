@@ -86,25 +86,18 @@ proc devices::track_row {y} {
 # Every MOS device of CELL in FILE by its name without the leading M: type, gate, drain,
 # source, fingers and the width of each finger on the grid (the last takes what is left)
 proc devices::schematic {file cell} {
-    set netlist [netlist::read $file]
     set devices [dict create]
-    foreach element [netlist::devices $netlist $cell] {
-        set device [netlist::device $netlist $cell $element]
-        if {[dict get $device kind] ne "mos"} {
-            continue
+    dict for {name device} [netlist::transistors [netlist::read $file] $cell] {
+        if {[dict get $device m] != 1} {
+            error "devices: [dict get $device element] of $cell in $file has m=[dict get $device m], which the island planner cannot draw; give its fingers with ng and m=1"
         }
-        lassign [dict get $device nodes] drain gate source
-        set values [dict get $device values]
-        if {[dict exists $values m] && [dict get $values m] != 1} {
-            error "devices: $element of $cell in $file has m=[dict get $device parameters m], which the island planner cannot draw; give its fingers with ng and m=1"
-        }
-        set fingers [expr {[dict exists $values ng] ? int(round([dict get $values ng])) : 1}]
-        set total [expr {[dict get $values w] * 1e6}]
+        set fingers [dict get $device fingers]
+        set total [dict get $device width]
         set each [devices::grid [expr {$total / $fingers}]]
         set widths [lrepeat [expr {$fingers - 1}] $each]
         lappend widths [devices::grid [expr {$total - $each * ($fingers - 1)}]]
-        dict set devices [regsub {^[Mm]} $element {}] [dict create type [dict get $device type] \
-            gate $gate drain $drain source $source widths $widths]
+        dict set devices $name [dict create type [dict get $device type] gate [dict get $device gate] \
+            drain [dict get $device drain] source [dict get $device source] widths $widths]
     }
     return $devices
 }

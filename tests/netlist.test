@@ -306,5 +306,12 @@ test netlist-simulation-ngspice {the simulation netlists of eg_inv_1 and of a tw
     file delete -force $dir
 } -result {}
 
+test netlist-transistors {the MOS devices come by name with their nodes, fingers, multiplier and width} -body {
+    dict map {name device} [netlist::transistors [case netlist_fingers.cdl] netlist_fingers] {
+        list [dict get $device type] [dict get $device gate] [dict get $device drain] [dict get $device source] \
+            [dict get $device fingers] [dict get $device m] [format %.4f [dict get $device width]]
+    }
+} -result {N0 {n A Y VSS 1 1 0.3000} P0 {p A Y VDD 2 1 1.1250}}
+
 cleanupTests
 file delete -force $scratch

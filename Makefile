@@ -31,10 +31,10 @@ BLOCK    := build/block/eghv_ctrl
 OPENROAD := openroad -no_init -no_splash -exit
 STA      := sta -no_init -no_splash -exit
 
-.PHONY: all cells lef lib verilog block timing hold views-commit check test signoff kit clean
+.PHONY: all cells lef lib verilog block timing hold pairs upset views-commit check test signoff kit clean
 .DELETE_ON_ERROR:
 
-all: cells lef lib verilog block timing hold
+all: cells lef lib verilog block timing hold pairs
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
@@ -98,6 +98,34 @@ hold: $(HOLD)
 
 build/hardening/eg_rhllat_1_%.hold: build/extracted/eg_rhllat_1.spice $(UPSET_SRC)
 	$(TCLSH) hardening/upset.tcl hold upset_rhl_s2 $* build/extracted/eg_rhllat_1.spice
+
+# REDUNDANT PAIRS
+# The drain spacing of the guarded pairs and the distance table of every node pair of the drawn
+# latch, which upset_rhl reads for its close pairs
+pairs: build/hardening/eg_rhllat_1.pairs
+
+build/hardening/eg_rhllat_1.pairs: build/mag/eg_rhllat_1.mag cdl/eg_rhllat_1.cdl hardening/pairs_qa.tcl \
+		hardening/netlist.tcl $(SPEC_SRC) | kit
+	@mkdir -p build/logs
+	$(TCLSH) hardening/pairs_qa.tcl -table $@ > build/logs/pairs_qa.log 2>&1 || { cat build/logs/pairs_qa.log >&2; exit 1; }
+	@grep ' = ' $@
+
+# DENSE UPSET STUDY
+# Outside CI and outside all: the dense grid of upset_rhl at every corner side by side, each on
+# UPSET_WORKERS ngspice sessions at a time, and its plots
+UPSET_WORKERS ?= 3
+UPSET_CAP     ?= 8000
+
+upset: build/extracted/eg_rhllat_1.spice build/hardening/eg_rhllat_1.pairs
+	@mkdir -p build/upset
+	@start=$$(date +%s); pids=""; \
+	for corner in $(CORNERS); do \
+		$(TCLSH) hardening/dense.tcl $$corner -cap $(UPSET_CAP) -workers $(UPSET_WORKERS) & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	test $$status -eq 0 || exit 1; \
+	$(TCLSH) hardening/svg.tcl $(CORNERS:%=build/upset/dense_%.txt) || exit 1; \
+	echo "make: upset took $$(( $$(date +%s) - start )) s"
 
 # ROUTED BLOCK
 # The block is built from the committed LEF and Liberty, which signoff holds equal to the rebuilt ones.

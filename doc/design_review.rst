@@ -61,7 +61,7 @@ First review
      - S4 and F4 are the drain and source of one transistor, so no ptap can lie between them.
      - high
      - Drains are taken from the CDL's drain terminal, and one device's own channel is outside the rule. TN2 is a separate island.
-     - eg_rhllat_1 draws TN2 as an island of its own across a ptap column from every S4 diffusion, joined to TN6's source in metal, and TN10 likewise from S8. ``tclsh hardening/floorplan.tcl drawn`` measures the drawn drains of (S4,F4) 2.652 um apart and those of (S8,F10) 2.649 um apart, each pair with a column between, counting only drain strips (``floorplan-drawn-facing-source`` in ``tests/floorplan.test`` refuses a source facing across one device). The pairs_qa rows and the s4_f4_close fault stay pending until the QA script of step 2 exists.
+     - eg_rhllat_1 draws TN2 as an island of its own across a ptap column from every S4 diffusion, joined to TN6's source in metal, and TN10 likewise from S8. ``hardening/pairs_qa.tcl`` reads the built layout in Magic and measures the drains of (S4,F4) 2.652 um apart and those of (S8,F10) 2.649 um apart, each pair with a ptap column between, counting only islands that some device drains (``doc/pairs_qa.rst``). ``pairs-qa-facing-apart`` in ``tests/pairs_qa.test`` keeps a source that faces its drain across the device's own channel outside the rule, and ``pairs-qa-facing-shared`` fails an F4 drain on that source strip at 0.45 um. The planted fault s4_f4_close moves TN2 onto the F4 strip of TN6 in a copy, and signoff's faults check requires both rhl_pairs_untapped and rhl_pairs_spacing to fail on it.
    * - 10
      - upset_rhl needs at least 620 runs a corner against the first cap of 400.
      - high
@@ -81,7 +81,7 @@ First review
      - The locked counts sat below the lists they guard, so a bench that drops nodes still passed.
      - medium
      - cases >= 36, pairs >= 6 and missing = 0 are locked.
-     - upset_rhl counts and names every listed node or pair that the netlist lacks or that touches no diffusion (``upset-plan-missing-*``, ``upset-plan-no-diffusion`` and ``upset-missing-run``, where one missing name gives missing = 1). The rhl_cases and rhl_missing rows are judged on the schematic. The pairs rows wait for pairs_qa.
+     - upset_rhl counts and names every listed node or pair that the netlist lacks or that touches no diffusion (``upset-plan-missing-*``, ``upset-plan-no-diffusion`` and ``upset-missing-run``, where one missing name gives missing = 1). The rhl_cases and rhl_missing rows are judged on the schematic. pairs_qa counts the guarded pairs it measures for the pairs >= 6 row and names every listed pair whose drains it cannot find (``pairs-qa-missing`` gives missing = 1 for one absent node, and ``pairs-qa-all-missing`` stops the QA when no pair is left to measure).
    * - 14
      - Taps placed every 20 um put a row's taps 40 um apart.
      - low
@@ -95,7 +95,7 @@ The routed block showed one more fault, which the first review did not list. ``i
 Second review
 -------------
 
-The four cases of the second reading concerned parts that were not built then. Each held for the plan as written, by reasoning on the plan and the specification (no simulation was possible without the cells). Each stands on the pending list under the key given until its part is built, and the rule below belongs to the part. Case 4 is now covered by the upset engine.
+The four cases of the second reading concerned parts that were not built then. Each held for the plan as written, by reasoning on the plan and the specification (no simulation was possible without the cells). Each stands on the pending list under the key given until its part is built, and the rule below belongs to the part. Case 4 is now covered by the upset engine and case 3 by the pairs QA.
 
 .. list-table::
    :header-rows: 1
@@ -119,13 +119,13 @@ The four cases of the second reading concerned parts that were not built then. E
    * - 3
      - The writers TP16 to TP19 conduct both ways, so whether their S4 or S8 diffusion counts as a drain in pairs_qa depends only on the CDL's terminal order.
      - pairs_qa counts both ends of every writer and transmission-gate transistor as drains.
-     - library:case:writer_ends
-     - not built yet
+     - (was library:case:writer_ends)
+     - ``hardening/pairs_qa.tcl`` counts both ends of every transistor gated by a clock as drains where neither end is a supply, the clocks being CLK and the nets that inverters drive from it. ``pairs-qa-writer`` and ``pairs-qa-writer-swapped`` in ``tests/pairs_qa.test`` give the same result for a writer listed in both CDL orders, and ``pairs-qa-drain-order`` and ``pairs-qa-drain-clocked`` show the rule at work on one device.
    * - 4
      - After 230 single-node runs and 36 named-pair runs, the 800-run cap leaves room for about 29 close pairs, fewer than a compact double-height latch is likely to have within 2.0 um.
      - The run count of upset_rhl is worked out from the floorplan of eg_rhllat_1 before the cell is drawn. Pair strikes that push either node towards the rail it already holds may be left out, because the single-node sweep covers them.
      - (was library:case:pair_budget)
-     - ``hardening/floorplan.tcl`` gives the close pairs of the sketch in ``doc/rhl_transcription.rst`` (Floorplan), and ``upset::count`` counts upset_rhl from them before it starts. ``doc/upset.rst`` gives the count against 800 and the runs that the pruning saves. ``upset-rhl-count`` holds the count of the real bench.
+     - ``hardening/floorplan.tcl`` gave the close pairs of the sketch in ``doc/rhl_transcription.rst`` (Floorplan) before the cell was drawn. upset_rhl now takes them from the pairs table that ``hardening/pairs_qa.tcl`` measures on the drawn cell (55 pairs against the sketch's 52), and ``upset::count`` counts the bench from them before it starts. ``doc/upset.rst`` gives the count against 800 and the runs that the pruning saves. ``upset-rhl-count-tt`` and ``-ss`` hold the count of the real bench.
 
 Review of the step 2 plan
 -------------------------
@@ -145,7 +145,7 @@ A reading of the step 2 plan against its work items found five faults between th
      - S4 is also the drain of the holder TP4 in the PMOS band, 1.24 um from F4's drain (TN2) across the band gap, where no ptap can lie, so (S4,F4) and (S8,F10) fail the layout rule on the intact cell.
      - high
      - TN2 is drawn across the central ptap column from every S4 diffusion and joined in metal (TN14 likewise from S8), and the QA counts a node's drains in both bands.
-     - The drawn eg_rhllat_1 (``layout/eg_rhllat_1.tcl``, ``doc/rhl_layout.rst``) puts TN2 on track 18 across cell-1's ptap column from every S4 diffusion and TN10 on track 45 across cell-2's from every S8 diffusion. ``tclsh hardening/floorplan.tcl drawn`` on the strips that the layout build records gives (S4,F4) 2.652 um and (S8,F10) 2.649 um between drains, with a column between each, and counts a node's drains in both bands (``floorplan-drawn-latch`` and ``floorplan-drawn-hand-s4-f4`` in ``tests/floorplan.test``). ``hardening/strips_check.py`` holds the recorded strips to the cell's GDS (``strips-check-built``). The pairs_qa rows stay pending (``eghv:spec:rhl_pairs_*``) until the QA script that reads the layout in Magic exists.
+     - The drawn eg_rhllat_1 (``layout/eg_rhllat_1.tcl``, ``doc/rhl_layout.rst``) puts TN2 on track 18 across cell-1's ptap column from every S4 diffusion and TN10 on track 45 across cell-2's from every S8 diffusion. ``tclsh hardening/floorplan.tcl drawn`` on the strips that the layout build records gives (S4,F4) 2.652 um and (S8,F10) 2.649 um between drains, with a column between each, and counts a node's drains in both bands (``floorplan-drawn-latch`` and ``floorplan-drawn-hand-s4-f4`` in ``tests/floorplan.test``). ``hardening/strips_check.py`` holds the recorded strips to the cell's GDS (``strips-check-built``). ``hardening/pairs_qa.tcl`` reads the layout itself in Magic, counts a node's drains in both bands (``pairs-qa-bands`` fails a node whose PMOS drain lies 1.24 um above its partner across the band gap) and passes every pairs_qa row on the drawn cell (``pairs-qa-latch``). ``pairs-qa-latch-second-measure`` finds the same guarded distances and close pairs in the recorded strips.
    * - S2
      - Single nodes alone fill most of the 800 runs of upset_rhl, and the close pairs that the band gaps create add hundreds more.
      - high

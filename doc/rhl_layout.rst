@@ -108,7 +108,7 @@ The area, the wiring capacitance and the check times come from ``signoff run sig
 
 The area follows from the thick-oxide rules more than from the circuit. Every device is 0.45 um long, a device and its strip take two tracks (0.96 um), every PMOS island keeps 1.24 um from a ptap column (NW.c1 and NW.f1), and the device bands of a row lie 1.24 um apart.
 
-The drawn spacing of each guarded pair comes from ``tclsh hardening/floorplan.tcl drawn`` on the strips that the build records, which ``hardening/strips_check.py`` holds to the cell's GDS. Every pair has a ptap column between its drains.
+The drawn spacing of each guarded pair comes from ``tclsh hardening/floorplan.tcl drawn`` on the strips that the build records, which ``hardening/strips_check.py`` holds to the cell's GDS. ``hardening/pairs_qa.tcl``, which reads the layout itself in Magic, gives the same figures (``doc/pairs_qa.rst``). Every pair has a ptap column between its drains.
 
 .. list-table::
    :header-rows: 1
@@ -147,4 +147,4 @@ The drawn spacing of each guarded pair comes from ``tclsh hardening/floorplan.tc
      - 4.207
      - 3.931
 
-(S4,F4) is measured from the S4 strip of TP4 on track 13 of row 1 to the drain of TN2 on track 18, 2.10 um apart in x and 1.62 um in y. ``floorplan-drawn-hand-s4-f4`` in ``tests/floorplan.test`` works this figure out by hand from the track numbers. The drawn cell has 55 pairs of signal nodes closer than 2.0 um against the sketch's 52. Among the new ones are (S1,DN) at 1.515 um, the S1 strip of TP16 and the DN strip of I2 in the PMOS band of row 0, and (S3,F5) and (S7,F11) at 1.657 um, between the PMOS bands of the two rows across the VDD rail. upset_rhl still strikes the close pairs of the sketch. The pair QA script, which measures the layout in Magic, will give the close pairs that the engine strikes.
+(S4,F4) is measured from the S4 strip of TP4 on track 13 of row 1 to the drain of TN2 on track 18, 2.10 um apart in x and 1.62 um in y. ``floorplan-drawn-hand-s4-f4`` in ``tests/floorplan.test`` works this figure out by hand from the track numbers. The drawn cell has 55 pairs of signal nodes closer than 2.0 um against the sketch's 52. Among the new ones are (S1,DN) at 1.515 um, the S1 strip of TP16 and the DN strip of I2 in the PMOS band of row 0, and (S3,F5) and (S7,F11) at 1.657 um, between the PMOS bands of the two rows across the VDD rail. upset_rhl now strikes the close pairs that the pairs QA measures on the layout in Magic, which are the same 55.

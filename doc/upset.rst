@@ -367,7 +367,7 @@ In each flip the PMOS-only pair of one module changes over while the rest of the
 The first floorplan sketch put S3 within 1.56 um of S4, S7 of S8, and S2 and S6 within 1.41 um of S4 and S8. Struck together, (S3,S4) flipped the latch from 300 + 100 fC at tt and from 100 + 300 fC at ss, (S7,S8) likewise, and (S6,S8) at 1000 + 100 fC at ss. These four pairs are now guarded pairs of ``spec/eghv.tcl``, and the sketch places a ptap column of each module between them, which parts every diffusion of each pair by at least 2.0 um, so they are no longer close pairs. (S2,S4) is still struck as a pair of the paper.
 
 Results on the drawn cell
-------------------------
+-------------------------
 
 Once eg_rhllat_1 was drawn, signoff ran both benches on the netlist of ``signoff extract``, with the devices' drawn diffusion areas and 84.6 fF of wiring capacitance. These figures come from ``signoff run signoff/eghv.toml`` on the drawn cell (the run that ``doc/rhl_layout.rst`` names). The close pairs are still the 52 of the floorplan sketch.
 
@@ -421,6 +421,46 @@ The weak zeros of the drawn cell in its start state, 4.8 ns after the closing ed
 
 Two earlier wirings of the cell passed every drawn check and failed here. In the first, S2 and S6 ran beside S4, S5, S8 and DBUF, and the latch could not be written to 0 at tt or ss, so every case of Q = 0 counted as unwritten. In the second, S2 and S6 ran beside S7, and single strikes flipped the latch: S7 from 970 fC at tt, S7 from 627 fC and S3 from 829 fC at ss, all at Q = 0. The same netlist without its coupling capacitances held at 1000 fC. ``doc/rhl_layout.rst`` (Wiring) gives the rules that the wiring now follows.
 
+Close pairs from the pairs QA
+-----------------------------
+
+upset_rhl now takes its close pairs from the table that ``make pairs`` writes from the drawn cell (``doc/pairs_qa.rst``), every pair of signal nodes whose diffusions lie closer than 2.0 um, in place of the floorplan sketch. The table has 55 such pairs against the sketch's 52, the same 55 that the strips of the layout build give.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change against the sketch
+     - pairs
+     - pair cases struck
+   * - new close pairs
+     - (S1,DN), (S3,F5), (S7,F11), (F2,F3), (F4,F6), (F8,F9), (F10,F12)
+     - (S1,DN) at Q = 0, (S3,F5) and (S7,F11) at Q = 1 and Q = 0
+   * - no longer close
+     - (S1,S2), (S5,S6), (F1,F5), (F7,F11)
+     - (F1,F5) and (F7,F11) at Q = 1 and Q = 0 are no longer struck
+
+The other new pairs and the two pairs of storage nodes are not struck in either value, because one of their nodes can only be pushed towards the rail it holds. The pair cases thus go from 38 to 39 and the count from 546 to 555 runs at each corner, within the cap of 800 (``upset-rhl-count-tt`` and ``-ss`` count it again from the lists).
+
+These results come from ``signoff run signoff/eghv.toml`` on the commit that brought the pairs QA. Every single node holds to 1000 fC as before, and of the 39 pair cases at each corner all hold at every point of the 3 x 3 grid except these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - stored value
+     - tt, flipping grid points (fC)
+     - ss, flipping grid points (fC)
+   * - (F11,S6), both in
+     - Q = 1
+     - none
+     - 1000 + 1000
+   * - (F11,S7), both out
+     - Q = 0
+     - 100 + 1000, 300 + 1000, 1000 + 1000
+     - 100 + 1000, 300 + 1000, 1000 + 300, 1000 + 1000
+
+rhl_flips is thus 1 at tt and 2 at ss. (S7,F11) is new to the bench, and its image in cell-1, (S3,F5), holds at both corners. Note how the bench strikes it. The engine pushes each node of a pair away from its level through whichever diffusion can, so at Q = 0 it pulls S7 (at 1) down through its NMOS diffusion and F11 likewise. The diffusions that lie 1.657 um apart are PMOS on both nodes, the S7 drain of TP9 and the F11 source of TP12 on the two sides of the VDD rail, while the NMOS diffusions of S7 and F11 are 6.066 um apart (measured on the strips of the layout build). A PMOS strike can only push S7 towards the rail it holds at Q = 0. The flip therefore comes from a pair of polarities that the close diffusions do not give. The bench keeps striking the pair as it does every close pair, and the flip stands on the pending list for the remedy study of the last flipping pairs, since a rule that strikes a close pair only through its close diffusions would strike fewer cases.
+
 Runs and time
 -------------
 
@@ -434,14 +474,14 @@ Runs and time
      - time
    * - upset_rhl
      - tt
-     - 118
-     - 546
-     - 433 s
+     - 119
+     - 555
+     - 337 s
    * - upset_rhl
      - ss
-     - 118
-     - 547 (one retry)
-     - 457 s
+     - 119
+     - 555
+     - 349 s
    * - upset_rhl_s2
      - tt
      - 2
@@ -453,9 +493,9 @@ Runs and time
      - 8
      - 9 s
 
-Both corners ran side by side, and the spec check of signoff took 457 s in all. In a clean-clone run of ``.ci/run`` pinned to two cores, upset_rhl took 416 s at tt and 421 s at ss, and signoff as a whole 490 s. The count before the strikes is 546 at each corner against the cap of 800: 4 settle runs and controls, 30 ladders of 5 runs, 50 top runs and 38 pairs of 9 runs (the two pairs of the paper in both values and 34 close pairs in the values where both nodes are pushed away). No single node flipped, so no bisection ran. ``upset-rhl-count-tt`` and ``-ss`` in ``tests/upset.test`` count the bench again from the lists, apart from the engine's plan, and get 546.
+These times come from the ``signoff run`` with the close pairs of the pairs QA (the section above), on a machine of eight cores with both corners side by side, where the spec check took 356 s in all. With the sketch's close pairs, upset_rhl took 416 s at tt and 421 s at ss in a clean-clone run of ``.ci/run`` pinned to two cores, and signoff as a whole 490 s. The count before the strikes is 555 at each corner against the cap of 800: 4 settle runs and controls, 30 ladders of 5 runs, 50 top runs and 39 pairs of 9 runs (the two pairs of the paper in both values and 35 close pairs in the values where both nodes are pushed away). No single node flipped, so no bisection ran. ``upset-rhl-count-tt`` and ``-ss`` in ``tests/upset.test`` count the bench again from the lists, apart from the engine's plan, and get 555.
 
-The pruning saves 928 runs against a bench that runs the whole ladder for every single case, gives every case its own control and strikes every close pair in both values: 50 top runs save 4 runs each, 116 controls are saved, and 68 close pairs in one stored value each are left out, which saves 612 runs.
+The pruning saves 974 runs against a bench that runs the whole ladder for every single case, gives every case its own control and strikes every close pair in both values: 50 top runs save 4 runs each, 117 controls are saved, and 73 close pairs in one stored value each are left out, which saves 657 runs.
 
 One strike of eg_rhllat_1 took 1.07 s to 1.35 s as an ngspice process of its own (three runs of the same deck with signoff's header on one free core), and 0.57 s a strike within a session (the session of upset_rhl at tt with Q = 1 on the first floorplan sketch, 262 strikes in 148 s, run again alone on one free core). The session therefore halves the time, because the models are loaded once for all the strikes of a stored value.
 
@@ -463,3 +503,97 @@ The fault tp6_open
 ------------------
 
 ``tests/faults/tp6_open.patch`` moves the drain of TP6 from S2 to a net of its own, S2_OPEN, in the schematic and in the layout, where TP6 becomes an island of its own and TP2 keeps the strip of S2, so that the two still match. signoff applies it to a copy, remakes the layouts there (``make cells``), extracts the copy and runs upset_rhl_s2, which starts from the intact cell's hold voltages in build/. The control holds, because S2 keeps its weak zero for the 10 ns of the run with nothing to move it. S2 struck at Q = 1 then flips the latch from 9 fC at tt and at ss on the drawn cell (4 fC and 2 fC on the schematic), where the intact cell holds past 1000 fC. signoff's faults check passes on it, because rhl_s2_flips passes on the intact cell and fails on the copy.
+
+Dense grid and plots
+--------------------
+
+``make upset`` maps how much charge the latch takes in pairs in the form of Fig. 11 of "Design of Robust Latch for Multiple-Node Upset (MNU) Mitigation in Nanoscale CMOS Technology" (Section III.C, Robust Comparison). The primary charge is on the x axis, and the least secondary charge that flips the latch at that primary charge is on the y axis. It is not part of ``all``, ``check`` or CI. For each corner, tt and ss side by side, ``hardening/dense.tcl`` runs the plan of upset_rhl on ``build/extracted/eg_rhllat_1.spice``. The start states come from the same settle runs as the gate, one control serves each stored value, and a failed control leaves the cases of its value unwritten and the command fails. The close pairs are those of the pairs table ``build/hardening/eg_rhllat_1.pairs``, so the target depends on it and on the extracted netlist.
+
+- Every pair case runs the 10 x 10 grid of ``dense_grid_fc`` (10, 17, 28, 46, 77, 129, 215, 359, 599 and 1000 fC, log-spaced) on its primary and secondary node. At each primary charge where a grid point flips, the secondary charge is then bisected to 1 fC between the last grid point below it that holds and the first that flips. The first node of a pair is the primary node.
+- Every single case runs the gate's ladder and bisection, so each node gets its critical charge in each stored value.
+
+The ngspice session prints the least flipping secondary charge it steered to, and the reader stops when that charge differs from the one its run lines give, or when a run line is missing, truncated or garbled.
+
+Run count
+~~~~~~~~~
+
+The count comes after the two settle runs, because the levels they leave on the floating nodes decide which searches and close pairs the plan keeps, and before any control or strike. It takes the worst bisection at every primary charge, which is the step from 599 to 1000 fC (9 runs), and the worst ladder bisection (10 runs). ``dense.tcl`` stops with an error when the count passes the cap given with ``-cap`` (``UPSET_CAP``, 8000 by default). The count below is worked out for upset_rhl from the pairs table that ``make pairs`` writes from the drawn cell, whose 55 close pairs give 35 close pair cases. It is the same at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - cases
+     - runs at worst
+   * - settle runs and controls
+     - 2 stored values
+     - 4
+   * - grid
+     - 39 pair cases (the two pairs of the paper in both values and 35 close pairs) of 100 runs
+     - 3900
+   * - bisections of the secondary charge
+     - 39 pair cases, 10 primary charges of 9 runs
+     - 3510
+   * - ladders and their bisections
+     - 30 of 15 runs
+     - 450
+   * - top runs
+     - 50
+     - 50
+   * - total
+     -
+     - 7914
+
+When no single node flips, a corner needs 4104 runs and the bisections at the primary charges where a pair flips.
+
+Workers and files
+~~~~~~~~~~~~~~~~~
+
+The cases of each corner and stored value are split into ``UPSET_WORKERS`` sessions (3 by default) of about equal worst count, and each corner runs at most that many ngspice processes at once, each with ``num_threads=1``. ``make upset`` thus keeps six cores busy. Each session has a run folder of its own under ``build/upset/run_CORNER/`` (``q1_w1`` and so on). ``dense.tcl`` prints its count, each session as it ends and the runs made with the time taken. ``-only``, ``-values`` and ``-grid`` restrict a run to some nodes or pairs, to one stored value or to a coarser grid.
+
+The data file ``build/upset/dense_CORNER.txt`` names the command that wrote it on its first line, and then the cell, corner, netlist, stored values, grid, ladder and bisection step. Its other lines are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - fields
+   * - case
+     - case number, stored value, search (ladder, top or grid), and each struck node with its direction
+   * - run
+     - case, stored value, primary charge, secondary charge (0 for a single node) and the storage nodes that flipped, or ``-``
+   * - least
+     - case, stored value, primary charge and the least flipping secondary charge, or ``none`` where the pair holds to the top of the grid
+   * - qcrit
+     - node, stored value and critical charge, or ``>1000`` where the node holds to the top of the ladder
+   * - unwritten
+     - stored value and the storage nodes that did not hold it in the control
+   * - missing
+     - a listed node or pair that the netlist lacks
+   * - runs
+     - the count, the runs made and the runs made again at a smaller step
+
+``hardening/svg.tcl`` writes the plots beside the data file in plain Tcl. ``fig11_CORNER_qV.svg`` has log axes from 10 to 1000 fC and one curve for each pair that flips somewhere in stored value V. A pair that holds over the whole grid is named in a note as holding to the top of the range and is not drawn. A gap in a curve is a primary charge at which the pair holds, and a point on the lower axis flips with less than 10 fC on the secondary node. ``qcrit_CORNER.svg`` has a bar for each node and stored value on a log axis from 1 to 1000 fC, and a node that holds to 1000 fC has a bar to the top with a mark for above 1000 fC. Each plot names the command and the data file that made it. ``tests/dense.test`` runs the study on the ideal pair latch of ``tests/cases/dense_pair.cdl``, whose least flipping charge on B is 165 - 2 Q_A fC at tt by construction, and maps a marker of the plot back to the run line that made it (about 3 s).
+
+Time
+~~~~
+
+We have not yet run the whole study. Two slices of it ran on ``build/extracted/eg_rhllat_1.spice`` alone on a free core, each one pair in one stored value on a coarse grid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - runs
+     - time
+     - strike
+   * - ``tclsh hardening/dense.tcl tt -only S2+S4 -values 1 -grid "10 100 1000" -workers 1 -cap 41``
+     - 11
+     - 8.7 s
+     - 0.69 s
+   * - ``tclsh hardening/dense.tcl ss -only S6+F11 -values 1 -grid "100 300 1000" -workers 1 -cap 41``
+     - 21
+     - 18.1 s
+     - 0.83 s
+
+The strike time is the session's time over its strikes. At these times a corner of about 4200 runs on three workers takes about 16 min at tt and 20 min at ss, and the worst count of 7914 runs about 37 min at ss, so ``make upset`` should end within 40 min on six cores. The estimate takes the strike time of a session alone, and six sessions at once may run slower. (S2,S4) held at all nine points at tt. (F11,S6) at ss with Q = 1 held with 100 and 300 fC on F11 up to 1000 fC on S6, and with 1000 fC on F11 it flipped from 864 fC on S6, which agrees with the one flip of the gate on the drawn cell.

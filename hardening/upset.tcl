@@ -40,7 +40,7 @@ proc upset::bench {name settings} {
     }
     foreach key {pairs close} {
         set value [dict get $settings $key]
-        if {$key eq "close" && $value eq "floorplan"} {
+        if {$key eq "close" && ($value eq "floorplan" || [string match *.pairs $value])} {
             continue
         }
         foreach pair $value {
@@ -71,6 +71,61 @@ proc upset::get {name} {
 
 namespace eval upset {
     source [file join $upset::root hardening benches.tcl]
+}
+
+# CLOSE PAIRS
+# The pairs table that hardening/pairs_qa.tcl writes: 'distance A B UM' for every node pair of
+# the cell, and the figures and guarded pairs before them
+proc upset::read_table {file} {
+    if {![file isfile $file] || ![file readable $file]} {
+        error "upset: cannot read the pairs table $file; build it with make pairs"
+    }
+    set entries {}
+    set number 0
+    foreach line [split [spec::text $file "pairs table"] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} {
+            continue
+        }
+        set garbled "upset: $file line $number is garbled: '[string trim $line]'; write the table again with make pairs"
+        if {[lindex $words 0] eq "guarded"} {
+            continue
+        }
+        if {[lindex $words 0] ne "distance"} {
+            if {[llength $words] != 3 || [lindex $words 1] ne "=" || ![spec::is_number [lindex $words 2]]} {
+                error $garbled
+            }
+            continue
+        }
+        lassign $words - a b distance
+        if {[llength $words] != 4 || ![netlist::is_name $a] || ![netlist::is_name $b]
+                || [string equal -nocase $a $b] || ![spec::is_number $distance] || $distance < 0} {
+            error $garbled
+        }
+        lappend entries [list $a $b $distance]
+    }
+    if {![llength $entries]} {
+        error "upset: $file holds no node distances; write the table again with make pairs"
+    }
+    return $entries
+}
+
+# The close pairs of BENCH: those of its pairs table nearer than pair_spacing, those of the
+# floorplan sketch, or the pairs it lists
+proc upset::close_of {bench} {
+    variable root
+    set close [dict get $bench close]
+    if {$close eq "floorplan"} {
+        return [floorplan::close_pairs]
+    }
+    if {[string match *.pairs $close]} {
+        set spacing [spec::get pair_spacing]
+        return [lmap entry [upset::read_table [file join $root $close]] {
+            expr {[lindex $entry 2] < $spacing - 1e-9 ? [lrange $entry 0 1] : [continue]}
+        }]
+    }
+    return $close
 }
 
 # LEVELS
@@ -373,8 +428,9 @@ proc upset::control_deck {bench corner body nodes value start vdd} {
 
 # Every strike case of VALUE in one session. OFFSET runs were made before it, and LATER maps
 # each case to the runs that the cases after it still reserve, so that a bisection starts only
-# where it cannot push the bench past its cap.
-proc upset::strike_deck {bench corner body nodes value start cases offset later vdd} {
+# where it cannot push the bench past its cap. SEARCHES maps a search of another kind to the
+# command that writes its lines for a case.
+proc upset::strike_deck {bench corner body nodes value start cases offset later vdd {searches {}}} {
     variable lead_ns
     set data [expr {$value ? 0 : $vdd}]
     set cap [dict get $bench cap]
@@ -432,6 +488,12 @@ proc upset::strike_deck {bench corner body nodes value start cases offset later 
                     {*}[upset::alter $strike {$q}] {*}[upset::run_lines $bench $value $nodes $id {$q} 0 $strikes $vdd] \
                     "if \$flipped > 0" "set hi = \$q" "else" "set lo = \$q" "end" "let span = \$hi - \$lo" "end" \
                     "else" "echo \"unbisected $id \$lo \$hi \$&need\"" "end" "end"
+            }
+            default {
+                if {![dict exists $searches [dict get $case search]]} {
+                    error "upset: case $id has the search '[dict get $case search]', which no deck writer knows"
+                }
+                lappend lines {*}[{*}[dict get $searches [dict get $case search]] $case]
             }
         }
         foreach strike $strikes {
@@ -674,10 +736,7 @@ proc upset::run {name netlist_file corner dir} {
     }
 
     # CASES AND COUNT
-    set close [dict get $bench close]
-    if {$close eq "floorplan"} {
-        set close [floorplan::close_pairs]
-    }
+    set close [upset::close_of $bench]
     set plan [upset::plan $bench $netlist $levels $close]
     set cases [dict get $plan cases]
     upset::count $cases [dict get $bench cap] [expr {[dict get $bench start] eq "run"}]

@@ -61,6 +61,7 @@ value observe_ns        10
 value strike_delay_ns   5      ;# after the closing clock edge
 value charge_ladder_fc  {10 30 100 300 1000}
 value pair_grid_fc      {100 300 1000}
+value dense_grid_fc     {10 17 28 46 77 129 215 359 599 1000}   ;# 10 x 100^(k/9) fC, for make upset only
 value bisect_fc         1
 
 # LATCH SCHEMATIC TESTS
@@ -74,3 +75,6 @@ value pair_spacing      2.0
 # The module counterparts, the close pairs of the paper, and the pairs that flipped the
 # schematic in the upset bench while they stood close in the floorplan
 value guarded_pairs     {{S1 S5} {S2 S6} {S3 S7} {S4 S8} {S4 F4} {S8 F10} {S2 S4} {S3 S4} {S6 S8} {S7 S8}}
+# Writers and transmission gates conduct both ways, so both ends of a device gated by a clock
+# pin, or by a net that an inverter drives from one, are drains of their nodes
+value clock_pins        {CLK}

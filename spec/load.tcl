@@ -17,7 +17,8 @@ namespace eval spec {
         nwell_side number  nwell_over_vdd number  tgo_grow_x number  tgo_grow_y number
         tau_rise_ps number  tau_fall_ps number  step_max_ps number  observe_ns number
         strike_delay_ns number  charge_ladder_fc numbers  pair_grid_fc numbers  bisect_fc number
-        pair_spacing number  guarded_pairs pairs
+        dense_grid_fc numbers
+        pair_spacing number  guarded_pairs pairs  clock_pins names
         slew_index_ns numbers  load_index_pf numbers
     }
     variable corner_keys {models vdd temp lib}
@@ -106,6 +107,7 @@ spec::bound observe_ns       1       1000    ns
 spec::bound strike_delay_ns  0.1     100     ns   ;# within five periods of the 20 ns clock
 spec::bound charge_ladder_fc 0.1     10000   fC   ;# up to ten times the 1000 fC of the locked specification
 spec::bound pair_grid_fc     0.1     10000   fC
+spec::bound dense_grid_fc    0.1     10000   fC
 spec::bound bisect_fc        0.01    100     fC   ;# no coarser than the lowest charge of the pair grid
 
 # LATCH SCHEMATIC TESTS
@@ -115,7 +117,7 @@ spec::bound weak_zero_max_v  0.1     1.5     V    ;# below half the lowest suppl
 spec::bound hold_supply_max_a 1e-15  1e-6    A
 
 # REDUNDANT NODE SEPARATION
-# guarded_pairs names nodes, so it has a form but no bounds.
+# guarded_pairs and clock_pins name nodes, so they have a form but no bounds.
 spec::bound pair_spacing     0.005   15.12   um   ;# two drains of one cell, within the tallest double row
 
 proc spec::is_number {text} {
@@ -275,6 +277,16 @@ proc spec::_check_form {file key form value} {
                     error "spec: $file: value $key must rise, but $item follows $last"
                 }
                 set last $item
+            }
+        }
+        names {
+            if {[catch {llength $value}] || [llength $value] == 0} {
+                error "spec: $file: value $key is garbled: '$value' is not a list of node names"
+            }
+            foreach name $value {
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+                    error "spec: $file: value $key is garbled: '$name' is not a node name"
+                }
             }
         }
         pairs {

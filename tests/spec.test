@@ -182,8 +182,11 @@ set garbled {
     given-twice      {appended {value gate_length 0.45}}                {value gate_length is given twice}
     unknown-key      {appended {value gate_width 0.45}}                 {value gate_width is not a known key}
     flat-ladder      {with_value charge_ladder_fc {{10 30 30 100}}}     {value charge_ladder_fc must rise, but 30 follows 30}
+    falling-dense    {with_value dense_grid_fc {{10 28 17 1000}}}      {value dense_grid_fc must rise, but 17 follows 28}
     one-node         {with_value guarded_pairs {{{S1 S5} {S2}}}}        {value guarded_pairs is garbled: 'S2' is not a pair of two nodes}
     same-node        {with_value guarded_pairs {{{S1 S5} {S3 S3}}}}     {value guarded_pairs is garbled: 'S3 S3' is not a pair of two nodes}
+    no-clock         {with_value clock_pins {{}}}                       {value clock_pins is garbled: '' is not a list of node names}
+    clock-not-name   {with_value clock_pins {{CLK 2x}}}                 {value clock_pins is garbled: '2x' is not a node name}
     missing-corner   {edited {^corner\s+ss\s.*$} {}}                    {corner ss is missing}
     garbled-vdd      {edited {vdd 3.3 } {vdd 3.3V }}                    {corner tt has a garbled vdd '3.3V'}
     corner-twice     {edited {^corner\s+tt\s.*$} "&\n&"}                {corner tt is given twice}
@@ -296,6 +299,7 @@ set value_bounds {
     strike_delay_ns  ns    0.1      0.099        100       100.001
     charge_ladder_fc fC    0.1      0.099        10000     10000.001
     pair_grid_fc     fC    0.1      0.099        10000     10000.001
+    dense_grid_fc    fC    0.1      0.099        10000     10000.001
     bisect_fc        fC    0.01     0.0099       100       100.001
     pair_spacing     um    0.005    0            15.12     15.125
     write_phase_ns   ns    1        0.999        100       100.001
@@ -303,7 +307,7 @@ set value_bounds {
     weak_zero_max_v  V     0.1      0.0999       1.5       1.501
     hold_supply_max_a A    1e-15    0.99e-15     1e-6      1.01e-6
 }
-set list_keys {slew_index_ns load_index_pf charge_ladder_fc pair_grid_fc}
+set list_keys {slew_index_ns load_index_pf charge_ladder_fc pair_grid_fc dense_grid_fc}
 
 # The spec text with VALUE as KEY, or as the first or last entry of a list KEY
 proc with_bound_value {key value end} {
@@ -341,10 +345,10 @@ foreach {key unit least below greatest above} $value_bounds {
 
 set bound_keys [lsort [lmap {key - - - - -} $value_bounds {set key}]]
 
-test spec-bounds-every-key {every value but the node names of guarded_pairs has bounds, as in the rows above} -body {
+test spec-bounds-every-key {every value but the node names of guarded_pairs and clock_pins has bounds, as in the rows above} -body {
     list [lsort [dict keys $spec::bounds]] \
         [lsort [lmap key [dict keys $spec::forms] {if {$key in $::bound_keys} continue else {set key}}]]
-} -result [list $bound_keys guarded_pairs]
+} -result [list $bound_keys {clock_pins guarded_pairs}]
 
 # Values that hung a loop or raised a raw error before the bounds, through the whole check
 #   name                 key          value    refused by

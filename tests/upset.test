@@ -193,10 +193,11 @@ proc rhl_levels {corner} {
 }
 
 foreach corner {tt ss} {
-    test upset-rhl-count-$corner "upset_rhl needs 546 runs at $corner before any bisection, within its cap of 800" -body {
+    test upset-rhl-count-$corner "upset_rhl needs 555 runs at $corner before any bisection, within its cap of 800" -body {
         lassign [rhl_levels $corner] netlist levels
         set bench [upset::get upset_rhl]
-        set plan [upset::plan $bench $netlist $levels [floorplan::close_pairs]]
+        set close [upset::close_of $bench]
+        set plan [upset::plan $bench $netlist $levels $close]
         set count [upset::count [dict get $plan cases] [dict get $bench cap] 1]
 
         # the same count from the lists
@@ -213,7 +214,7 @@ foreach corner {tt ss} {
             }
         }
         incr second [expr {[llength [dict get $bench pairs]] * 2 * $grid}]
-        foreach pair [floorplan::close_pairs] {
+        foreach pair $close {
             if {[lsort $pair] in [lmap named [dict get $bench pairs] {lsort $named}]} {
                 continue
             }
@@ -232,9 +233,52 @@ foreach corner {tt ss} {
                 incr second [expr {$both ? $grid : 0}]
             }
         }
-        list $count $second [llength [dict get $plan cases]] [dict get $plan missing]
-    } -result {546 546 118 {}}
+        list $count $second [llength [dict get $plan cases]] [dict get $plan missing] [llength $close]
+    } -result {555 555 119 {} 55}
 }
+
+# CLOSE PAIRS FROM THE PAIRS TABLE
+proc table_file {name text} {
+    set file [file join $::scratch $name.pairs]
+    set channel [open $file w]
+    puts $channel $text
+    close $channel
+    return $file
+}
+
+test upset-table-read {the distance lines of a pairs table are read, its other lines checked} -body {
+    upset::read_table [table_file read "# header\nuntapped = 0\nguarded S1 S5 5.047 tapped\nguarded C Z missing, no drain of Z\ndistance S1 S2 1.999\ndistance S1 S3 2.000"]
+} -result {{S1 S2 1.999} {S1 S3 2.000}}
+
+test upset-table-close {a pair 1.999 um apart is close and one 2.000 um apart is not} -body {
+    set file [table_file close "distance S2 S1 2.000\ndistance S1 S3 1.999\ndistance S4 S5 0.450"]
+    upset::close_of [dict create close [string map [list $root/ {}] $file]]
+} -result {{S1 S3} {S4 S5}}
+
+test upset-table-close-orders {the close pairs do not depend on the order of the table} -body {
+    set file [table_file orders "distance S4 S5 0.450\ndistance S2 S1 2.000\ndistance S1 S3 1.999"]
+    lsort [upset::close_of [dict create close [string map [list $root/ {}] $file]]]
+} -result {{S1 S3} {S4 S5}}
+
+#   name           text                                    message
+set bad_tables {
+    short          "distance S1 S2"                        {line 1 is garbled: 'distance S1 S2'}
+    number         "distance S1 S2 1.2x"                   {line 1 is garbled: 'distance S1 S2 1.2x'}
+    negative       "distance S1 S2 -1"                     {line 1 is garbled: 'distance S1 S2 -1'}
+    same-node      "distance S1 s1 0.5"                    {line 1 is garbled: 'distance S1 s1 0.5'}
+    figure         "untapped = none\ndistance S1 S2 1"     {line 1 is garbled: 'untapped = none'}
+    stray          "distance S1 S2 1\nS3 S4 1"             {line 2 is garbled: 'S3 S4 1'}
+    no-distance    "untapped = 0\npairs = 10"              {holds no node distances; write the table again with make pairs}
+}
+foreach {name text message} $bad_tables {
+    test upset-table-$name "a pairs table that is $name stops the bench" -body {
+        upset::read_table [table_file $name $text]
+    } -returnCodes error -match glob -result "upset: *$message*"
+}
+
+test upset-table-missing {a missing pairs table stops the bench} -body {
+    upset::read_table [file join $scratch nowhere.pairs]
+} -returnCodes error -match glob -result {upset: cannot read the pairs table *; build it with make pairs}
 
 # LEAST CHARGE
 test upset-least-orders {the least of two unequal charges is found in both orders} -body {
@@ -510,4 +554,16 @@ test upset-cli-hold-own-start {the hold command refuses a bench that makes its o
 } -result {1 {upset: bench upset_rhl makes its own start state, so it reads no hold voltages}}
 
 file delete -force $scratch
+# DECK WRITERS
+test upset-deck-unknown-search {a case whose search no deck writer knows stops the deck} -body {
+    upset::strike_deck $reader_bench tt {} {N1 Q} 1 {N1 3.3 Q 3.3} [list [dict create id 1 value 1 search spiral strikes {{N1 out}}]] \
+        0 {1 0} 3.3
+} -returnCodes error -result {upset: case 1 has the search 'spiral', which no deck writer knows}
+
+test upset-deck-own-search {a search of another kind is written by the command given for it} -body {
+    set deck [upset::strike_deck $reader_bench tt {} {N1 Q} 1 {N1 3.3 Q 3.3} [list [dict create id 1 value 1 search spiral strikes {{N1 out}}]] \
+        0 {1 0} 3.3 {spiral {apply {{case} {list "echo spiral [dict get $case id]"}}}}]
+    lsearch -inline -glob [split $deck \n] {echo spiral*}
+} -result {echo spiral 1}
+
 cleanupTests

@@ -57,9 +57,9 @@ eg_rhllat_1, the radiation-hardened latch (RHL) of "Design of Robust Latch for M
 
 The cell is drawn at double height with VSS on both outer rails and VDD in the middle, on site eghv_dbl. Its two modules lie side by side with a ptap column between them that crosses the NWell band, each module has a ptap column of its own between the drains of its storage nodes, and every NWell island has an ntap on the VDD rail, so the cell ties its own wells. `doc/rhl_layout.rst` describes the floorplan as drawn, the devices and the wiring, and gives its figures: 7.5 times the area of the kit's sg13g2_dlhq_1 (30.84 um2) and 9.2 times the paper's 25.35 um2 at 65 nm, and 84.6 fF of wiring in the netlist of `signoff extract`. It passes signoff's drc, lvs, pex, lef, abutment and original checks. It has no Liberty or Verilog model yet, so `spec/cells.tcl` lists it as a `storage` cell, which the build draws and extracts but leaves out of the timing models.
 
-The shared pieces are in `hardening/`: a strict netlist reader that gives the diffusion types at each node and turns a CDL into an ngspice netlist with planned diffusion areas, the strike writer that adds a double-exponential current to a node in the direction its diffusion allows, and the latch benches. The upset engine `hardening/upset.tcl` runs as two signoff benches on the netlist that `signoff extract` writes, at tt and ss side by side: upset_rhl strikes every storage node, Q, every floating node and the inner clock and data nets in both stored values, the paper's pairs and the close pairs of the floorplan sketch in `hardening/floorplan.tcl`, and upset_rhl_s2 strikes S2 alone from the intact cell's hold voltages, which `make hold` writes into build/ from the extracted netlist. `doc/upset.rst` describes the engine and gives its results on the schematic and on the drawn cell. The planted fault tp6_open (`tests/faults/tp6_open.patch`) cuts TP6 from S2 in the schematic and the layout alike, and signoff requires upset_rhl_s2 to catch it.
+The shared pieces are in `hardening/`: a strict netlist reader that gives the diffusion types at each node and turns a CDL into an ngspice netlist with planned diffusion areas, the strike writer that adds a double-exponential current to a node in the direction its diffusion allows, and the latch benches. The upset engine `hardening/upset.tcl` runs as two signoff benches on the netlist that `signoff extract` writes, at tt and ss side by side: upset_rhl strikes every storage node, Q, every floating node and the inner clock and data nets in both stored values, the paper's pairs and the close pairs that the pairs QA measures on the drawn cell, and upset_rhl_s2 strikes S2 alone from the intact cell's hold voltages, which `make hold` writes into build/ from the extracted netlist. `doc/upset.rst` describes the engine and gives its results on the schematic and on the drawn cell. The planted fault tp6_open (`tests/faults/tp6_open.patch`) cuts TP6 from S2 in the schematic and the layout alike, and signoff requires upset_rhl_s2 to catch it.
 
-`tclsh hardening/floorplan.tcl drawn` measures the drawn cell from the diffusion strips that the layout build records in `build/mag/eg_rhllat_1.strips`: the least distance between the drains of every guarded pair, whether a ptap column lies between them, and every node pair closer than 2.0 um. `hardening/strips_check.py` holds that record to the cell's GDS.
+The library's own layout rule puts a ptap strip between the drains of each guarded node pair of `spec/eghv.tcl` and keeps those drains at least 2.0 um apart. `hardening/pairs_qa.tcl` checks it in Magic on the built layout, as signoff's bench pairs_qa: it finds each node's drain islands from Magic's nets and the CDL's drain terminals (both ends of every clocked writer and transmission-gate device), measures the least drain distance of every guarded pair and whether a ptap strip crosses every straight path between them, and prints the distance between the diffusions of every node pair. `make pairs` keeps that table as `build/hardening/eg_rhllat_1.pairs`, from which upset_rhl takes the pairs closer than 2.0 um. `doc/pairs_qa.rst` describes the QA and gives its figures for the drawn cell, and the planted fault s4_f4_close (`tests/faults/s4_f4_close.patch`) moves the drains of S4 and F4 together, which signoff requires pairs_qa to catch. `tclsh hardening/floorplan.tcl drawn` measures the same from the diffusion strips that the layout build records in `build/mag/eg_rhllat_1.strips`, and `hardening/strips_check.py` holds that record to the cell's GDS.
 
 ## Routed block
 
@@ -74,7 +74,7 @@ The double-height rows that `initialize_floorplan -additional_sites eghv_dbl` ad
 The two commands are:
 
 ```
-make          # every view into build/: layouts, GDS, LEF, Liberty, Verilog, the routed block, the latch hold voltages
+make          # every view into build/: layouts, GDS, LEF, Liberty, Verilog, the routed block, the latch hold voltages and pairs table
 make check    # builds what is missing, then the tcltest suite, then signoff run signoff/eghv.toml
 ```
 
@@ -113,5 +113,5 @@ The project's sign-off is the command `signoff`, a tool the project needs but do
 | reports/ | committed block timing report |
 | signoff/ | configuration, locked specification and the pending list |
 | tests/ | the tcltest suite (tests/all.tcl), with its inputs in tests/cases/ and the planted faults in tests/faults/ |
-| hardening/ | netlist reader, strike writer, latch benches, the upset engine with its bench definitions, the floorplan sketch of eg_rhllat_1 with the measurement of the drawn cell, and the check of its strip record against the GDS |
-| doc/ | design notes, among them the design review table, the transcription of the RHL latch, its layout and the upset engine |
+| hardening/ | netlist reader, strike writer, latch benches, the upset engine with its bench definitions, the pairs QA of the layout rule, the floorplan sketch of eg_rhllat_1 with the measurement of the drawn cell, and the check of its strip record against the GDS |
+| doc/ | design notes, among them the design review table, the transcription of the RHL latch, its layout, the pairs QA and the upset engine |

@@ -202,8 +202,11 @@ proc dense::least_secondary {runs ids grid} {
 # The runs of one session, read by upset::read_strikes, and the least flipping secondary
 # charge of each pair case and primary charge. The charge the session steered to must agree
 # with the one read from its runs, and every pair case must print it at every primary charge.
+# A bisection can end on a run that leaves a storage node at half the supply, which ngspice
+# steered by as a flip or a hold while the runs decide nothing. Where the session steered to
+# such a run, that charge is kept as the least and listed in 'undecided'.
 proc dense::read_session {bench value text cases grid vdd} {
-    set result [upset::read_strikes $bench $value $text $cases $vdd]
+    set result [upset::read_strikes $bench $value $text $cases $vdd keep]
     if {[dict size [dict get $result unbisected]]} {
         error "dense: the session left case [lindex [dict keys [dict get $result unbisected]] 0] unbisected, so its cap was below its worst count"
     }
@@ -220,6 +223,13 @@ proc dense::read_session {bench value text cases grid vdd} {
         dict set steered [list $id [dense::on_grid $first $grid]] $second
     }
     set least [dense::least_secondary [dict get $result runs] $ids $grid]
+    set unsure {}
+    foreach run [dict get $result runs] {
+        if {[llength [dict get $run undecided]] && [dict get $run case] in $ids} {
+            lappend unsure [list [dict get $run case] [dense::on_grid [dict get $run first] $grid] [dict get $run second]]
+        }
+    }
+    set undecided {}
     foreach id $ids {
         foreach first $grid {
             set key [list $id $first]
@@ -227,12 +237,22 @@ proc dense::read_session {bench value text cases grid vdd} {
                 error "dense: the session printed no least secondary charge of case $id at $first fC; the output is truncated"
             }
             set found [expr {[dict exists $least $key] ? [dict get $least $key] : 0}]
-            if {abs([dict get $steered $key] - $found) > 1e-6} {
-                error "dense: case $id at $first fC: the session steered to [dict get $steered $key] fC, but its runs give $found fC"
+            set to [dict get $steered $key]
+            if {abs($to - $found) <= 1e-6} {
+                continue
             }
+            set matches [lmap entry $unsure {
+                expr {[lrange $entry 0 1] eq $key && abs([lindex $entry 2] - $to) <= 1e-6 ? $entry : [continue]}
+            }]
+            if {![llength $matches]} {
+                error "dense: case $id at $first fC: the session steered to $to fC, but its runs give $found fC"
+            }
+            dict set least $key $to
+            lappend undecided $key
         }
     }
     dict set result least $least
+    dict set result undecided $undecided
     return $result
 }
 
@@ -343,6 +363,7 @@ proc dense::run {bench corner netlist_file dir grid workers cap {only {}}} {
     set sessions [llength $decks]
     set runs {}
     set least [dict create]
+    set undecided {}
     set retries 0
     if {$sessions} {
         dense::say "$sessions sessions on $workers workers after [dense::elapsed] s"
@@ -361,6 +382,7 @@ proc dense::run {bench corner netlist_file dir grid workers cap {only {}}} {
                 lappend runs [dict set run value $value]
             }
             set least [dict merge $least [dict get $result least]]
+            lappend undecided {*}[dict get $result undecided]
         }
     }
 
@@ -375,7 +397,7 @@ proc dense::run {bench corner netlist_file dir grid workers cap {only {}}} {
     set runs [concat {*}[dict values $order]]
 
     return [dict create cell [dict get $bench cell] corner $corner netlist $netlist_file grid $grid \
-        values [dict keys $starts] cases $cases runs $runs least $least \
+        values [dict keys $starts] cases $cases runs $runs least $least undecided $undecided \
         qcrit [dense::qcrit $cases $runs [dict keys $unwritten]] unwritten $unwritten \
         missing [dict get $plan missing] count [dict get $count total] made $made retries $retries \
         seconds [dense::elapsed]]
@@ -415,8 +437,14 @@ proc dense::write_data {file command result} {
     }
 
     # RUNS
+    # A run that left a storage node at half the supply shows it as undecided:NODE
+    set unsure 0
     foreach run [dict get $result runs] {
         set flipped [expr {[llength [dict get $run flipped]] ? [join [dict get $run flipped] ,] : "-"}]
+        if {[dict exists $run undecided] && [llength [dict get $run undecided]]} {
+            set flipped undecided:[join [dict get $run undecided] ,]
+            incr unsure
+        }
         lappend lines "run [dict get $run case] [dict get $run value] [dict get $run first] [dict get $run second] $flipped"
     }
 
@@ -429,7 +457,8 @@ proc dense::write_data {file command result} {
         foreach first [dict get $result grid] {
             set key [list [dict get $case id] $first]
             set second [expr {[dict exists $result least $key] ? [dict get $result least $key] : "none"}]
-            lappend lines "least [dict get $case id] $value $first $second"
+            set note [expr {$key in [dict get $result undecided] ? " undecided" : ""}]
+            lappend lines "least [dict get $case id] $value $first $second$note"
         }
     }
 
@@ -445,7 +474,7 @@ proc dense::write_data {file command result} {
     foreach item [dict get $result missing] {
         lappend lines "missing $item"
     }
-    lappend lines "runs counted [dict get $result count] made [dict get $result made] retried [dict get $result retries]" \
+    lappend lines "runs counted [dict get $result count] made [dict get $result made] retried [dict get $result retries] undecided $unsure" \
         "seconds [dict get $result seconds]"
     file mkdir [file dirname $file]
     ngspice::write_file $file "[join $lines \n]\n"

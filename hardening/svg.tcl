@@ -184,7 +184,7 @@ proc svg::read_data {file} {
         error "svg: $file does not say on its first line which command wrote it"
     }
     set data [dict create command $command file $file cases [dict create] runs {} least [dict create] \
-        qcrit [dict create] unwritten [dict create] missing {}]
+        undecided {} qcrit [dict create] unwritten [dict create] missing {}]
     set number 0
     foreach line $lines {
         incr number
@@ -226,12 +226,16 @@ proc svg::read_data {file} {
                 dict lappend data runs [dict create case $id value $value first $first second $second flipped $flipped]
             }
             least {
-                lassign $words id value first second
-                if {$count != 5 || ![dict exists $data cases $id] || [dict get $data cases $id search] ne "grid"
-                        || ![string is double -strict $first] || !([string is double -strict $second] || $second eq "none")} {
+                lassign $words id value first second note
+                if {$count ni {5 6} || ![dict exists $data cases $id] || [dict get $data cases $id search] ne "grid"
+                        || ![string is double -strict $first] || !([string is double -strict $second] || $second eq "none")
+                        || ($count == 6 && ($note ne "undecided" || $second eq "none"))} {
                     error $garbled
                 }
                 dict set data least [list $id $first] $second
+                if {$count == 6} {
+                    dict lappend data undecided [list $id $first]
+                }
             }
             qcrit {
                 lassign $words node value charge
@@ -396,6 +400,14 @@ proc svg::fig11 {data value command} {
     if {$below} {
         lappend notes "A point on the lower axis flips with less than $low fC on the secondary node, down to the\
             [lindex [dict get $data bisect] 0] fC step of the bisection."
+    }
+    set unsure [lmap key [dict get $data undecided] {
+        expr {[dict get $data cases [lindex $key 0] value] == $value ? $key : [continue]}
+    }]
+    if {[llength $unsure]} {
+        lappend notes "[llength $unsure] [expr {[llength $unsure] == 1 ? "point rests" : "points rest"}] on a run that left\
+            a storage node at half the supply at the observation time, which decides nothing; the bisection took it as\
+            ngspice read it (case and primary charge: [join [lmap key $unsure {join $key { at }}] {, }] fC)."
     }
     set y 570
     foreach note $notes {

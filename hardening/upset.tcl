@@ -517,6 +517,19 @@ proc upset::read_nodes {text nodes} {
     return $voltages
 }
 
+# Storage nodes within undecided_v of half the supply, from a dict of voltages
+proc upset::undecided {bench voltages vdd} {
+    variable undecided_v
+    set unsure {}
+    dict for {node level} [dict get $bench storage] {
+        set key [lsearch -exact -nocase -inline [dict keys $voltages] $node]
+        if {$key ne "" && abs([dict get $voltages $key] - $vdd / 2.0) < $undecided_v} {
+            lappend unsure $node
+        }
+    }
+    return $unsure
+}
+
 # Storage nodes on the wrong side of half the supply for VALUE, from a dict of voltages
 proc upset::wrong {bench value voltages vdd} {
     variable undecided_v
@@ -559,8 +572,11 @@ proc upset::read_control {bench value text vdd} {
 
 # Each run of a strike session as a dict (case first second flipped high low extremes), checked
 # against the cases it was given: every case closes, every run carries every storage node, and
-# the flip the session steered by agrees with the one read from the voltages.
-proc upset::read_strikes {bench value text cases vdd} {
+# the flip the session steered by agrees with the one read from the voltages. A run that ends
+# with a storage node at half the supply decides nothing and stops the reader, unless UNDECIDED
+# is keep. Then the run is kept with the node in 'undecided' and no flip, for a study whose
+# bisection can land on the edge between holding and flipping.
+proc upset::read_strikes {bench value text cases vdd {undecided stop}} {
     set runs {}
     set after [dict create]
     set closed {}
@@ -600,13 +616,20 @@ proc upset::read_strikes {bench value text cases vdd} {
                 if {![dict exists $after $key] || [dict size [dict get $after $key]] != [llength $storage]} {
                     error "upset: run '$line' lacks the voltage of a storage node"
                 }
+                set unsure [upset::undecided $bench [dict get $after $key] $vdd]
+                if {[llength $unsure] && $undecided eq "keep"} {
+                    dict unset after $key
+                    lappend runs [dict create case $id first $first second $second flipped {} \
+                        high $high low $low extremes [list $extreme1 $extreme2] undecided $unsure]
+                    continue
+                }
                 set wrong [upset::wrong $bench $value [dict get $after $key] $vdd]
                 if {[llength $wrong] != round($flip)} {
                     error "upset: run '$line' counted $flip nodes flipped, but the voltages give [llength $wrong]"
                 }
                 dict unset after $key
                 lappend runs [dict create case $id first $first second $second flipped $wrong \
-                    high $high low $low extremes [list $extreme1 $extreme2]]
+                    high $high low $low extremes [list $extreme1 $extreme2] undecided {}]
             }
             retry {
                 if {[llength $line] != 5} {

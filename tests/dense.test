@@ -134,6 +134,18 @@ foreach {name edit message} $bad_sessions {
     } -returnCodes error -result $message
 }
 
+# At 30 fC the bisection ends on a run that leaves A at half the supply, which ngspice took as a flip
+test dense-read-session-undecided {a least charge that rests on an undecided run is kept and listed} -body {
+    set text [string map {{after 1 30 60 A 3.2} {after 1 30 60 A 1.6495} {after 1 30 60 Q 0.01} {after 1 30 60 Q 3.3}} $good_session]
+    set result [dense::read_session $reader_bench 1 $text $reader_cases {30 60} 3.3]
+    list [dict get $result least {1 30}] [dict get $result least {1 60}] [dict get $result undecided]
+} -result {60 30 {{1 30}}}
+
+test dense-read-session-undecided-other {an undecided run elsewhere does not excuse a least charge that the runs do not give} -body {
+    set text [string map {{after 1 30 30 A 3.2} {after 1 30 30 A 1.6495} {least 1 30 60} {least 1 30 45}} $good_session]
+    dense::read_session $reader_bench 1 $text $reader_cases {30 60} 3.3
+} -returnCodes error -result {dense: case 1 at 30 fC: the session steered to 45 fC, but its runs give 60 fC}
+
 test dense-read-session-truncated {a session cut off in a run line stops the reader} -body {
     set cut [string first "run 1 60 60 1" $good_session]
     dense::read_session $reader_bench 1 [string range $good_session 0 [expr {$cut + 16}]] $reader_cases {30 60} 3.3
@@ -293,6 +305,16 @@ proc damaged {name pattern replacement} {
 test svg-read-garbled {a garbled line of the data file stops the plotter} -body {
     svg::read_data [damaged garbled "^least $pair_case 1 30 .*\$" "least $pair_case 1 30 1o7"]
 } -returnCodes error -match glob -result "svg: *garbled.txt line * is garbled: 'least $pair_case 1 30 1o7'; write the data again with make upset"
+
+test svg-read-undecided {a least charge marked undecided is read, and the plot names it in a note} -body {
+    set data [svg::read_data [damaged undecided "^(least $pair_case 1 30 \\S+)\$" "\\1 undecided"]]
+    list [dict get $data undecided] [regexp {1 point rests on a run that left a storage node at half the supply} \
+        [svg::fig11 $data 1 {tclsh tests/dense.test}]]
+} -result [list [list [list $pair_case 30]] 1]
+
+test svg-read-undecided-garbled {a least line with another word after its charge stops the plotter} -body {
+    svg::read_data [damaged unsure "^(least $pair_case 1 30 \\S+)\$" "\\1 unsure"]
+} -returnCodes error -match glob -result "svg: *unsure.txt line * is garbled: 'least $pair_case 1 30 * unsure'; write the data again with make upset"
 
 test svg-read-truncated {a data file that lacks a least charge stops the plotter} -body {
     svg::read_data [damaged truncated "^least $pair_case 1 60 .*\n" ""]

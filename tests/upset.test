@@ -338,6 +338,20 @@ foreach {name edit message} $bad_outputs {
     } -returnCodes error -result $message
 }
 
+test upset-read-strikes-undecided-kept {a study keeps a run at half the supply as undecided, with no flip} -body {
+    set result [upset::read_strikes $reader_bench 1 [string map {{after 1 30 0 N1 0.01} {after 1 30 0 N1 1.6499}} $good_output] \
+        $reader_cases 3.3 keep]
+    lmap run [dict get $result runs] {list [dict get $run first] [dict get $run flipped] [dict get $run undecided]}
+} -result {{10 {} {}} {30 {} N1}}
+
+test upset-read-strikes-undecided-edge {a node 1.1 mV from half the supply is decided, on both sides} -body {
+    lmap voltage {1.6489 1.6511} {
+        set result [upset::read_strikes $reader_bench 1 [string map [list {after 1 30 0 N1 0.01} "after 1 30 0 N1 $voltage" \
+            {run 1 30 0 2} [expr {$voltage < 1.65 ? "run 1 30 0 2" : "run 1 30 0 1"}]] $good_output] $reader_cases 3.3 keep]
+        dict get [lindex [dict get $result runs] 1] flipped
+    }
+} -result {{N1 Q} Q}
+
 test upset-read-strikes-empty {an empty session output stops the engine} -body {
     upset::read_strikes $reader_bench 1 "" $reader_cases 3.3
 } -returnCodes error -result {upset: the strike session stopped before case 1 ended; the output is truncated}

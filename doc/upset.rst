@@ -575,25 +575,44 @@ The data file ``build/upset/dense_CORNER.txt`` names the command that wrote it o
 
 ``hardening/svg.tcl`` writes the plots beside the data file in plain Tcl. ``fig11_CORNER_qV.svg`` has log axes from 10 to 1000 fC and one curve for each pair that flips somewhere in stored value V. A pair that holds over the whole grid is named in a note as holding to the top of the range and is not drawn. A gap in a curve is a primary charge at which the pair holds, and a point on the lower axis flips with less than 10 fC on the secondary node. ``qcrit_CORNER.svg`` has a bar for each node and stored value on a log axis from 1 to 1000 fC, and a node that holds to 1000 fC has a bar to the top with a mark for above 1000 fC. Each plot names the command and the data file that made it. ``tests/dense.test`` runs the study on the ideal pair latch of ``tests/cases/dense_pair.cdl``, whose least flipping charge on B is 165 - 2 Q_A fC at tt by construction, and maps a marker of the plot back to the run line that made it (about 3 s).
 
-Time
-~~~~
+Results and time
+~~~~~~~~~~~~~~~~
 
-We have not yet run the whole study. Two slices of it ran on ``build/extracted/eg_rhllat_1.spice`` alone on a free core, each one pair in one stored value on a coarse grid:
+These figures come from one ``make upset`` on the drawn cell of the commit that brought the pairs QA, pinned to six free cores (``taskset -c 2-7``), with three sessions at a time for each corner. It made 4150 runs at tt in 836 s and 4168 at ss in 865 s, within the count of 7914, and took 865 s in all. No run was made again at a smaller step.
+
+- Every node struck alone holds to 1000 fC in both stored values at both corners, so every bar of ``qcrit_tt.svg`` and ``qcrit_ss.svg`` reaches the top of the axis.
+- Of the 39 pair cases at each corner, 37 hold at every point of the 10 x 10 grid and are named in the note of their plot.
+- (F11,S7), both struck out at Q = 0, flips at both corners once F11 takes some tens of fC, and the least charge on S7 then falls slowly as the charge on F11 grows (table below). Below 77 fC on F11 at tt and 46 fC at ss it holds with 1000 fC on S7.
+- (F11,S6), both struck in at Q = 1, flips only at ss and only with 1000 fC on F11, from 864 fC on S6, as in the gate.
 
 .. list-table::
    :header-rows: 1
 
-   * - command
-     - runs
-     - time
-     - strike
-   * - ``tclsh hardening/dense.tcl tt -only S2+S4 -values 1 -grid "10 100 1000" -workers 1 -cap 41``
-     - 11
-     - 8.7 s
-     - 0.69 s
-   * - ``tclsh hardening/dense.tcl ss -only S6+F11 -values 1 -grid "100 300 1000" -workers 1 -cap 41``
-     - 21
-     - 18.1 s
-     - 0.83 s
+   * - charge on F11 (fC)
+     - 46
+     - 77
+     - 129
+     - 215
+     - 359
+     - 599
+     - 1000
+   * - least flipping charge on S7, tt (fC)
+     - holds
+     - 402
+     - 382
+     - 377
+     - 375
+     - 371
+     - 319
+   * - least flipping charge on S7, ss (fC)
+     - 608
+     - 381
+     - 359
+     - 348
+     - 344
+     - 341
+     - 286
 
-The strike time is the session's time over its strikes. At these times a corner of about 4200 runs on three workers takes about 16 min at tt and 20 min at ss, and the worst count of 7914 runs about 37 min at ss, so ``make upset`` should end within 40 min on six cores. The estimate takes the strike time of a session alone, and six sessions at once may run slower. (S2,S4) held at all nine points at tt. (F11,S6) at ss with Q = 1 held with 100 and 300 fC on F11 up to 1000 fC on S6, and with 1000 fC on F11 it flipped from 864 fC on S6, which agrees with the one flip of the gate on the drawn cell.
+The (F11,S7) curve thus bounds the latch's tolerance of a shared strike on this pair at about 300 to 400 fC on S7, where every other pair but (F11,S6) at ss takes 1000 fC on each node. The polarity of these strikes is discussed under Close pairs from the pairs QA above: the close diffusions of this pair are PMOS, while the grid strikes both nodes out through their NMOS diffusions. One run at each corner left a storage node within 1 mV of half the supply at the observation time (S8 at tt, at 359 + 1000 fC, and S5 at ss, at 129 + 359 fC). The study keeps such a run as undecided. At ss it is the least charge at 129 fC, which the data file and the plot mark as resting on an undecided run. A first ``make upset`` stopped on that run, which is why the reader now keeps it.
+
+The gate's 3 x 3 results fit these curves. Its flips of (F11,S7) at 100 + 1000 and 300 + 1000 fC, and at ss also at 1000 + 300 fC, lie above them, and its holds at 100 + 300, 300 + 300 and, at tt, 1000 + 300 fC lie below them.

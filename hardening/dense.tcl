@@ -6,6 +6,7 @@ namespace eval dense {
 }
 
 source [file join $dense::root hardening upset.tcl]
+source [file join $dense::root hardening svg.tcl]
 
 proc dense::say {message} {
     variable corner
@@ -412,15 +413,6 @@ proc dense::progress {args} {
 }
 
 # DATA FILE
-proc dense::relative {path} {
-    variable root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
-}
-
 proc dense::write_data {file command result} {
     set lines [list "# written by $command" \
         "# every run of the dense grid with the stored value, the primary and secondary charges (fC) and the storage nodes" \
@@ -428,7 +420,7 @@ proc dense::write_data {file command result} {
     foreach key {cell corner} {
         lappend lines "$key [dict get $result $key]"
     }
-    lappend lines "netlist [dense::relative [dict get $result netlist]]" "values [dict get $result values]" \
+    lappend lines "netlist [svg::relative [dict get $result netlist]]" "values [dict get $result values]" \
         "grid [dict get $result grid]" "ladder [spec::get charge_ladder_fc]" "bisect [spec::get bisect_fc]"
 
     # CASES
@@ -523,7 +515,7 @@ proc dense::main {arguments} {
     set words [lmap word $arguments {expr {[string match "* *" $word] ? "\"$word\"" : $word}}]
     dense::write_data [dict get $options -out] "tclsh hardening/dense.tcl [join $words { }]" $result
     dense::say "[dict get $result made] runs of up to [dict get $result count] in [dict get $result seconds] s\
-        on [dict get $options -workers] workers, written to [dense::relative [dict get $options -out]]"
+        on [dict get $options -workers] workers, written to [svg::relative [dict get $options -out]]"
     set faults {}
     dict for {value wrong} [dict get $result unwritten] {
         lappend faults "Q = $value unwritten ([join $wrong {, }])"

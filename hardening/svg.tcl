@@ -294,6 +294,22 @@ proc svg::relative {path} {
     return $path
 }
 
+# The notes from Y down, wrapped at WIDTH characters, and the lines that name the command and
+# data file, as {ELEMENTS BOTTOM ORIGIN}
+proc svg::footer {notes y width data command} {
+    set elements {}
+    foreach note $notes {
+        lassign [svg::note 90 $y [svg::wrap $note $width]] lines y
+        lappend elements {*}$lines
+        set y [expr {$y + 6}]
+    }
+    set origin [svg::origin $data $command]
+    lassign [svg::note 90 [expr {$y + 10}] [concat {*}[lmap line $origin {svg::wrap $line 140}]] \
+        {class origin font-size 10 fill #555555}] lines y
+    lappend elements {*}$lines
+    return [list $elements $y $origin]
+}
+
 proc svg::origin {data command} {
     set file [svg::relative [dict get $data file]]
     return [list "written by $command from $file" "$file written by [dict get $data command]"]
@@ -409,16 +425,8 @@ proc svg::fig11 {data value command} {
             a storage node at half the supply at the observation time, which decides nothing; the bisection took it as\
             ngspice read it (case and primary charge: [join [lmap key $unsure {join $key { at }}] {, }] fC)."
     }
-    set y 570
-    foreach note $notes {
-        lassign [svg::note 90 $y [svg::wrap $note 110]] lines y
-        lappend elements {*}$lines
-        set y [expr {$y + 6}]
-    }
-    set origin [svg::origin $data $command]
-    lassign [svg::note 90 [expr {$y + 10}] [concat {*}[lmap line $origin {svg::wrap $line 140}]] \
-        {class origin font-size 10 fill #555555}] lines y
-    lappend elements {*}$lines
+    lassign [svg::footer $notes 570 110 $data $command] footer y origin
+    lappend elements {*}$footer
     return [svg::document 960 [expr {max($y, 110 + 18 * [llength $legend])}] $elements $origin]
 }
 
@@ -499,16 +507,8 @@ proc svg::qcrit {data command} {
         lappend notes "Q = $value is unwritten: [join $wrong {, }] did not hold the value in the control, so no node was struck."
     }
     set width [expr {max(960, $right + 140)}]
-    set y 500
-    foreach note $notes {
-        lassign [svg::note 90 $y [svg::wrap $note [expr {($width - 120) / 7}]]] lines y
-        lappend elements {*}$lines
-        set y [expr {$y + 6}]
-    }
-    set origin [svg::origin $data $command]
-    lassign [svg::note 90 [expr {$y + 10}] [concat {*}[lmap line $origin {svg::wrap $line 140}]] \
-        {class origin font-size 10 fill #555555}] lines y
-    lappend elements {*}$lines
+    lassign [svg::footer $notes 500 [expr {($width - 120) / 7}] $data $command] footer y origin
+    lappend elements {*}$footer
     return [svg::document $width $y $elements $origin]
 }
 

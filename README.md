@@ -78,6 +78,8 @@ make          # every view into build/: layouts, GDS, LEF, Liberty, Verilog, the
 make check    # builds what is missing, then the tcltest suite, then signoff run signoff/eghv.toml
 ```
 
+`make upset`, outside `make`, `make check` and CI, runs the dense pair study of eg_rhllat_1 (a 10 x 10 grid of primary and secondary charge with a bisection at each primary charge, for every pair that upset_rhl strikes) at tt and ss and plots it as the paper's Fig. 11 into `build/upset/`, as `doc/upset.rst` describes.
+
 The Makefile takes the cells, the corners and the Liberty file names from `spec/query.tcl`, which reads `spec/eghv.tcl` and `spec/cells.tcl` through the same checks as every other tool, so a corner or a cell is added in the spec alone. The characteriser prints a line for each arc and side state as it goes.
 
 `make views-commit` copies the rebuilt LEF, Liberty and Verilog views over the committed ones in `lef/`, `lib/` and `verilog/`, and the block's timing report into `reports/`. signoff compares each pair on every run, so a change to a layout, a schematic or the characteriser must be followed by it.

@@ -221,16 +221,17 @@ proc pairs_qa::clocks {transistors pins} {
 }
 
 # Each island of the layout as {TYPE NET DRAIN TILES}, where DRAIN is 1 for an island that is
-# the drain of some device beside it. NETS gives the net of each island and GATES the gate net
-# of each channel. Every device of the layout must be a transistor of the CDL, and both ends
-# of a device gated by a clock that touches no supply are drains.
-proc pairs_qa::islands {geometry nets gates schematic cell clock_pins} {
+# the drain of some device beside it. SIDES are those of pairs_qa::sides, NETS gives the net of
+# each island and GATES the gate net of each channel. Every device of the layout must be a
+# transistor of the CDL, and both ends of a device gated by a clock that touches no supply are
+# drains.
+proc pairs_qa::islands {geometry sides nets gates schematic cell clock_pins} {
     variable supplies
     set transistors [netlist::transistors $schematic $cell]
     set clocks [pairs_qa::clocks $transistors $clock_pins]
     set islands [dict get $geometry islands]
     set drains [lrepeat [llength $islands] 0]
-    foreach side [pairs_qa::sides $geometry] {
+    foreach side $sides {
         lassign $side type channel a b
         set gate [string toupper [lindex $gates $channel]]
         set ends [lsort [list [string toupper [lindex $nets $a]] [string toupper [lindex $nets $b]]]]
@@ -454,9 +455,9 @@ proc pairs_qa::magic_net {layer rect scale} {
 
 # The extracted netlist must hold the very transistors read from the layout, each by its type,
 # gate and ends, so that the figures are those of the netlist that signoff extracted
-proc pairs_qa::agree {geometry nets gates netlist_file cell} {
+proc pairs_qa::agree {sides nets gates netlist_file cell} {
     set layout {}
-    foreach side [pairs_qa::sides $geometry] {
+    foreach side $sides {
         lassign $side type channel a b
         lappend layout [list $type [string toupper [lindex $gates $channel]] {*}[lsort [string toupper [list [lindex $nets $a] [lindex $nets $b]]]]]
     }
@@ -498,9 +499,7 @@ proc pairs_qa::magic_run {cell layout cdl pairs work {netlist_file ""}} {
     save pairs_qa_flat
     cd $here
     set flat [file join $work pairs_qa_flat.mag]
-    set channel [open $flat r]
-    set text [read $channel]
-    close $channel
+    set text [spec::text $flat "pairs_qa: Magic did not save the flat copy $flat"]
     if {![regexp -line {^magscale (\d+) (\d+)$} $text - up down] || [list $up $down] ne [tech lambda]} {
         error "pairs_qa: $flat was not written at Magic's internal scale"
     }
@@ -518,10 +517,11 @@ proc pairs_qa::magic_run {cell layout cdl pairs work {netlist_file ""}} {
             error "pairs_qa: the layout has the net $net, which is no node of $cell in $cdl; label every node with its schematic name"
         }
     }
+    set sides [pairs_qa::sides $geometry]
     if {$netlist_file ne ""} {
-        pairs_qa::agree $geometry $nets $gates $netlist_file $cell
+        pairs_qa::agree $sides $nets $gates $netlist_file $cell
     }
-    set islands [pairs_qa::islands $geometry $nets $gates $schematic $cell [spec::get clock_pins]]
+    set islands [pairs_qa::islands $geometry $sides $nets $gates $schematic $cell [spec::get clock_pins]]
     set strips [lmap strip [dict get $geometry ptaps] {lmap value $strip {expr {$value * $scale}}}]
     return [pairs_qa::measure [pairs_qa::in_um $islands $scale] $strips $pairs]
 }
@@ -609,26 +609,16 @@ proc pairs_qa::main {arguments} {
     if {[catch {exec magic -dnull -noconsole -rcfile $rc [file normalize [info script]] \
             {*}$forwarded -work $work -report $report >& $log} message] || ![file exists $report]} {
         if {[file exists $report.error]} {
-            error [string trim [read_file $report.error]]
+            error [string trim [spec::text $report.error "pairs_qa: cannot read $report.error"]]
         }
         error "pairs_qa: Magic wrote no report; see $log"
     }
-    set text [read_file $report]
+    set text [spec::text $report "pairs_qa: cannot read the report $report"]
     if {[dict get $options -table] ne ""} {
         file mkdir [file dirname [dict get $options -table]]
         file copy -force $report [dict get $options -table]
     }
     return [string trimright $text]
-}
-
-proc pairs_qa::read_file {file} {
-    if {![file readable $file]} {
-        return ""
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

@@ -213,7 +213,7 @@ proc one_device {cdl_line} {
         channels {{n {{hvnmos {10 0 20 10}}}}} ptaps {}]
     set schematic [netlist::parse ".SUBCKT one G CLK X Y VSS\n$cdl_line\n.ENDS one" one]
     set gate [lindex $cdl_line 2]
-    return [lmap island [pairs_qa::islands $geometry {X Y} [list $gate] $schematic one CLK] {lrange $island 1 2}]
+    return [lmap island [pairs_qa::islands $geometry [pairs_qa::sides $geometry] {X Y} [list $gate] $schematic one CLK] {lrange $island 1 2}]
 }
 
 test pairs-qa-drain-order {a device gated by no clock has the drain its CDL names, in either order} -body {
@@ -228,7 +228,7 @@ test pairs-qa-drain-clocked {a device gated by a clock has both ends as drains, 
 
 test pairs-qa-drain-one-side {a channel with diffusion on one side only stops the QA} -body {
     set geometry [dict create islands {{n {{hvndiff {0 0 10 10}}}}} channels {{n {{hvnmos {10 0 20 10}}}}} ptaps {}]
-    pairs_qa::islands $geometry {X} {G} [netlist::parse ".SUBCKT one G X VSS\nMN X G VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1\n.ENDS one" one] one CLK
+    pairs_qa::islands $geometry [pairs_qa::sides $geometry] {X} {G} [netlist::parse ".SUBCKT one G X VSS\nMN X G VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1\n.ENDS one" one] one CLK
 } -returnCodes error -match glob -result {pairs_qa: the NMOS channel at (10, 0) has 1 diffusion islands beside it, not two;*}
 
 # THE DRAWN LATCH

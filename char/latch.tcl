@@ -357,7 +357,7 @@ proc char::search_value {kind edge} {
 
 # Control lines that compute the event times of a run at X (ns, the vector x) into t_data,
 # t_clock and t_end (s), with the first ramp no earlier than lead_ns
-proc char::event_lines {kind} {
+proc char::event_lines {kind {clocking ""}} {
     variable lead_ns
     variable closed_ns
     set lead [expr {$lead_ns * 1e-9}]
@@ -376,7 +376,15 @@ proc char::event_lines {kind} {
                 "let t_data = t_clock + x * 1e-9" "let t_end = t_clock + $phase"]
         }
         width {
-            # closing, data and opening edges fixed; the next closing edge X after the opening
+            # closing, data and opening edges fixed; the next closing edge X after the opening.
+            # A CLOCKING of {closed_ns T turn_ns U} holds the latch closed for T from the centre of
+            # the closing edge and turns D U after it, as a block's clock does.
+            if {$clocking ne ""} {
+                set closed [expr {[dict get $clocking closed_ns] * 1e-9}]
+                set turn [expr {[dict get $clocking turn_ns] * 1e-9}]
+                return [list "let t_shut = $lead + cramp_v / 2" "let t_data = t_shut + $turn" \
+                    "let t_open = t_shut + $closed" "let t_clock = t_open + x * 1e-9" "let t_end = t_clock + $phase"]
+            }
             set closed [expr {$closed_ns * 1e-9}]
             return [list "let t_shut = $lead + cramp_v / 2" "let t_data = t_shut + cramp_v / 2 + $lead + dramp_v / 2" \
                 "let t_open = t_data + dramp_v / 2 + $closed / 2 + cramp_v / 2" \
@@ -389,13 +397,13 @@ proc char::event_lines {kind} {
 # Q's extreme towards the other value over the judged span, and every storage node and Q at
 # the end of the hold phase. The run sets ok by the rule of char::judge_run and prints
 # 'run POINT X OK QX B... E...', with B and E in the order of latch::storage.
-proc char::run_lines {kind value point vdd} {
+proc char::run_lines {kind value point vdd {clocking ""}} {
     variable start_ns
     variable search_max_ps
     set half [expr {$vdd / 2.0}]
     set band [expr {[spec::get undecided_share] * $vdd}]
     set start_value [expr {$kind eq "hold" ? $value : !$value}]
-    set lines [char::event_lines $kind]
+    set lines [char::event_lines $kind $clocking]
     foreach name {t_data t_clock} param {td tc} {
         lappend lines "alterparam $param = \$&$name"
     }
@@ -459,8 +467,10 @@ proc char::base_lines {value point vdd} {
 # The search session of one kind and D edge over POINTS, each {i j clock_slew data_slew dref}
 # with dref the table delay (ns) that Q may be pushed out from. The first point starts from
 # the bracket of first_brackets, each later one from its neighbour's result widened by the
-# change of both ramps; a bracket that does not hold the edge is widened by doubling.
-proc char::search_deck {cell corner body latch kind edge points} {
+# change of both ramps; a bracket that does not hold the edge is widened by doubling. HEADER
+# replaces the corner's models, temperature and supply, and CLOCKING the closed phase of a
+# width search (char::event_lines).
+proc char::search_deck {cell corner body latch kind edge points {header ""} {clocking ""}} {
     variable first_brackets
     variable lead_ns
     lassign [char::latch_pins $latch] output data clock open
@@ -483,7 +493,7 @@ proc char::search_deck {cell corner body latch kind edge points} {
     }
     set data_wave [char::param_pwl $start $vdd {td} dramp]
     set title "eghv $kind search of $cell at $corner, D [expr {$edge eq "rise" ? "rising" : "falling"}]"
-    set lines [latch::prologue $title $corner $body $clock_wave $data_wave]
+    set lines [latch::prologue $title $corner $body $clock_wave $data_wave $header]
     set lines [linsert $lines 1 ".param cramp=1n dramp=1n td=1n tc=2n tshut=1n topen=2n"]
     lappend lines [latch::node_list nodeset [latch::start $start $open $start $vdd]] ".control" "set num_threads=1" \
         "let runs = 0"
@@ -493,6 +503,14 @@ proc char::search_deck {cell corner body latch kind edge points} {
         lassign $point i j clock_slew data_slew dref
         set clock_ramp [expr {$clock_slew / 0.6}]
         set data_ramp [expr {$data_slew / 0.6}]
+        if {$kind eq "width" && $clocking ne ""} {
+            set apart [expr {($clock_ramp + $data_ramp) / 2.0}]
+            set turn [dict get $clocking turn_ns]
+            if {$turn < $apart || [dict get $clocking closed_ns] - $turn < $apart} {
+                error "char: the clocking {$clocking} puts the D edge within a ramp of a clock edge at clock slew\
+                    $clock_slew ns and data slew $data_slew ns"
+            }
+        }
         lappend lines "* POINT $k: clock slew $clock_slew ns, data slew $data_slew ns" \
             "alterparam cramp=${clock_ramp}n" "alterparam dramp=${data_ramp}n" \
             "let cramp_v = ${clock_ramp}e-9" "let dramp_v = ${data_ramp}e-9" "let dref = ${dref}e-9" "let start = runs"
@@ -510,7 +528,7 @@ proc char::search_deck {cell corner body latch kind edge points} {
         if {$kind eq "hold"} {
             lappend lines {*}[char::base_lines $value $k $vdd]
         }
-        set run [char::run_lines $kind $value $k $vdd]
+        set run [char::run_lines $kind $value $k $vdd $clocking]
         # The bracket: widened upwards while its top fails; where the top passed at once, its
         # bottom is run and widened downwards while it passes. A pulse never narrows to nothing.
         lappend lines "let width = hi - lo" "let x = hi" {*}$run "let up = 0" \
@@ -696,15 +714,17 @@ proc char::grid_points {slews} {
 # Runs every search of SEARCHES in DIR, a dict of {kind edge} to its points, each
 # {i j clock_slew data_slew dref} with dref the table delay (ns) that Q may be pushed out
 # from: D to Q for setup, the opening edge for pulse width. Each kind and edge is one session,
-# at most WORKERS at a time. Returns {kind edge} to the results in the order of the points.
-proc char::run_searches {dir cell corner body latch searches workers} {
+# at most WORKERS at a time, with HEADER and CLOCKING as char::search_deck takes them. Returns
+# {kind edge} to the results in the order of the points.
+proc char::run_searches {dir cell corner body latch searches workers {header ""} {clocking ""}} {
     variable analyses
     set vdd [spec::corner $corner vdd]
     set decks {}
     dict for {key points} $searches {
         lassign $key kind edge
         set deck search_${kind}_$edge.sp
-        ngspice::write_file [file join $dir $deck] [char::search_deck $cell $corner $body $latch $kind $edge $points]
+        ngspice::write_file [file join $dir $deck] [char::search_deck $cell $corner $body $latch $kind $edge $points \
+            $header $clocking]
         lappend decks $deck
     }
     set results [dict create]

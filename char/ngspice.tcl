@@ -46,6 +46,19 @@ proc ngspice::header {title corner netlists} {
     return [join $lines \n]
 }
 
+# The models, temperature and supply that signoff gives a command bench in SIGNOFF_HEADER, or
+# else those of CORNER
+proc ngspice::bench_header {title corner} {
+    global env
+    if {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne ""} {
+        if {![file readable $env(SIGNOFF_HEADER)]} {
+            error "ngspice: cannot read the header $env(SIGNOFF_HEADER) that signoff gave"
+        }
+        return [join [list "* $title" ".include \"$env(SIGNOFF_HEADER)\"" ".options reltol=1e-4"] \n]
+    }
+    return [ngspice::header $title $corner {}]
+}
+
 # RUN
 # Runs DECK in DIR in batch mode and keeps its output beside it as DECK.out. The first error
 # line, or else a non-zero exit status, fails the run in one line. ngspice exits with 0 after

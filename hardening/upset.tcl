@@ -290,23 +290,12 @@ proc upset::bisections {low high resolution} {
 }
 
 # DECKS
-proc upset::header {title corner} {
-    global env
-    if {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne ""} {
-        if {![file readable $env(SIGNOFF_HEADER)]} {
-            error "upset: cannot read the header $env(SIGNOFF_HEADER) that signoff gave"
-        }
-        return [join [list "* $title" ".include \"$env(SIGNOFF_HEADER)\"" ".options reltol=1e-4"] \n]
-    }
-    return [ngspice::header $title $corner {}]
-}
-
 # A 1000 fC strike on F7 at Q = 0 stopped on a time step too small at its peak, at ss with the
 # trapezoidal rule and at tt with Gear's. An attofarad on every node (cshunt) lets both run
 # through and adds nothing that a node's femtofarads would notice. Gear's rule is kept, because
 # it does not ring after the sharp edge of a strike.
 proc upset::prologue {title corner body clock data} {
-    return [linsert [latch::prologue $title $corner $body $clock $data [upset::header $title $corner]] 1 \
+    return [linsert [latch::prologue $title $corner $body $clock $data [ngspice::bench_header $title $corner]] 1 \
         ".options method=gear cshunt=1e-18"]
 }
 

@@ -352,6 +352,34 @@ proc spec::corner {name {key ""}} {
     return [dict get $corners $name $key]
 }
 
+# A condition inside the range of a corner: BASE's corner with the models of PROCESS and the
+# supply VDD and temperature TEMP, under the name that it returns. Only the process's section of
+# the kit's corner models is checked, since such a condition is no corner of the specification.
+proc spec::condition {base process vdd temp {model_file ""}} {
+    variable corners
+    spec::corner $base
+    if {![regexp {^(tt|ss|ff|sf|fs)$} $process]} {
+        error "spec: '$process' is no process; give tt, ss, ff, sf or fs"
+    }
+    foreach {key value} [list vdd $vdd temp $temp] {
+        if {![spec::is_number $value]} {
+            error "spec: the $key '$value' of a condition of $base is no number"
+        }
+    }
+    if {$vdd <= 0} {
+        error "spec: the supply $vdd V of a condition of $base is not positive"
+    }
+    if {$model_file eq ""} {
+        set model_file [spec::model_file]
+    }
+    if {"mos_$process" ni [spec::model_sections $model_file]} {
+        error "spec: mos_$process is no .LIB section of the kit's corner models $model_file"
+    }
+    set name [format "%s_%s_%gV_%gC" $base $process $vdd $temp]
+    dict set corners $name [dict merge [dict get $corners $base] [dict create models mos_$process vdd $vdd temp $temp]]
+    return $name
+}
+
 proc spec::corner_names {} {
     variable corners
     return [dict keys $corners]

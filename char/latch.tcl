@@ -522,22 +522,25 @@ proc char::search_deck {cell corner body latch kind edge points {header ""} {clo
             set widen [expr {4 * $step + (abs($clock_ramp - $last_clock) + abs($data_ramp - $last_data)) / 2.0}]
             lappend lines "let lo = result - $widen" "let hi = result + $widen"
         }
+        # A pulse narrower than the clock's ramp would put the closing ramp before the end of the
+        # opening one, and the clock's PWL times would no longer increase
+        set floor [expr {max($step, $clock_ramp)}]
         if {$kind eq "width"} {
-            lappend lines "if lo lt $step" "let lo = $step" "end"
+            lappend lines "if lo lt $floor" "let lo = $floor" "end"
         }
         if {$kind eq "hold"} {
             lappend lines {*}[char::base_lines $value $k $vdd]
         }
         set run [char::run_lines $kind $value $k $vdd $clocking]
         # The bracket: widened upwards while its top fails; where the top passed at once, its
-        # bottom is run and widened downwards while it passes. A pulse never narrows to nothing.
+        # bottom is run and widened downwards while it passes. A pulse never narrows below its ramp.
         lappend lines "let width = hi - lo" "let x = hi" {*}$run "let up = 0" \
             "while (ok lt 0.5) * ((runs - start) lt $cap)" "let lo = hi" "let hi = hi + width" "let width = 2 * width" \
             "let x = hi" {*}$run "let up = 1" "end" \
             "if up lt 0.5" "let x = lo" {*}$run \
             "while (ok gt 0.5) * ((runs - start) lt $cap)" "let hi = lo" "let lo = lo - width" "let width = 2 * width"
         if {$kind eq "width"} {
-            lappend lines "if lo lt $step" "let lo = $step" "end"
+            lappend lines "if lo lt $floor" "let lo = $floor" "end"
         }
         lappend lines "let x = lo" {*}$run "end" "end" \
             "while ((hi - lo) gt $step) * ((runs - start) lt $cap)" "let x = (lo + hi) / 2" {*}$run \

@@ -381,6 +381,22 @@ test char-latch-ideal-session {the session's own brackets end where the reading 
     set wrong
 } -result {}
 
+# The ideal latch writes in about half a nanosecond, well within a clock ramp of 4.17 ns (a slew
+# of 2.5 ns), so its width search at that slew passes at its floor and finds no failing pulse.
+# No run may be narrower than the ramp, whose closing edge would then start before the opening
+# edge ends.
+test char-latch-width-floor {a width search never runs a pulse narrower than the clock's ramp} -body {
+    set dir [file join $scratch width_floor]
+    file mkdir $dir
+    ngspice::spiceinit $dir
+    lassign [latch::body [file join $cases char_latch_ideal.cdl] char_latch_ideal] netlist body
+    ngspice::write_file [file join $dir width.sp] [char::search_deck char_latch_ideal tt $body \
+        {output Q data D clock CLK open 0} width fall {{0 0 2.5 0.05 0.3}}]
+    set text [ngspice::run $dir width.sp]
+    set narrow [lmap row [ngspice::rows $text run 0 22 char] {expr {[lindex $row 1] < 2.5 / 0.6 - 1e-9 ? [lindex $row 1] : [continue]}}]
+    list $narrow [catch {char::read_search $text width fall 1 3.3 "width of the ideal latch"} message] $message
+} -result {{} 1 {char: width of the ideal latch, point 0 failed at no X, so its edge was not found below 4.16667 ns}}
+
 # ARC RUNS
 # Every window of an arc run starts before its own ramp and ends after it, no two overlap, the
 # arc's window runs on to the next ramp or the end, and every other one ends closed_ns past its

@@ -523,26 +523,33 @@ proc char::search_deck {cell corner body latch kind edge points {header ""} {clo
             lappend lines "let lo = result - $widen" "let hi = result + $widen"
         }
         # A pulse narrower than the clock's ramp would put the closing ramp before the end of the
-        # opening one, and the clock's PWL times would no longer increase
+        # opening one, and the clock's PWL times would no longer increase. A bracket below that
+        # floor moves up whole.
         set floor [expr {max($step, $clock_ramp)}]
         if {$kind eq "width"} {
-            lappend lines "if lo lt $floor" "let lo = $floor" "end"
+            lappend lines "echo \"floor $k $floor\"" "if lo lt $floor" "let hi = hi + $floor - lo" "let lo = $floor" "end"
         }
         if {$kind eq "hold"} {
             lappend lines {*}[char::base_lines $value $k $vdd]
         }
         set run [char::run_lines $kind $value $k $vdd $clocking]
         # The bracket: widened upwards while its top fails; where the top passed at once, its
-        # bottom is run and widened downwards while it passes. A pulse never narrows below its ramp.
+        # bottom is run and widened downwards while it passes. A pulse never narrows below its
+        # ramp, and one that writes at the floor closes the bracket there.
+        set above [expr {$kind eq "width" ? " * (lo gt $floor)" : ""}]
         lappend lines "let width = hi - lo" "let x = hi" {*}$run "let up = 0" \
             "while (ok lt 0.5) * ((runs - start) lt $cap)" "let lo = hi" "let hi = hi + width" "let width = 2 * width" \
             "let x = hi" {*}$run "let up = 1" "end" \
             "if up lt 0.5" "let x = lo" {*}$run \
-            "while (ok gt 0.5) * ((runs - start) lt $cap)" "let hi = lo" "let lo = lo - width" "let width = 2 * width"
+            "while (ok gt 0.5) * ((runs - start) lt $cap)$above" "let hi = lo" "let lo = lo - width" "let width = 2 * width"
         if {$kind eq "width"} {
             lappend lines "if lo lt $floor" "let lo = $floor" "end"
         }
-        lappend lines "let x = lo" {*}$run "end" "end" \
+        lappend lines "let x = lo" {*}$run "end"
+        if {$kind eq "width"} {
+            lappend lines "if ok gt 0.5" "let hi = lo" "end"
+        }
+        lappend lines "end" \
             "while ((hi - lo) gt $step) * ((runs - start) lt $cap)" "let x = (lo + hi) / 2" {*}$run \
             "if ok gt 0.5" "let hi = x" "else" "let lo = x" "end" "end" \
             "let result = hi" "let used = runs - start" "echo \"result $k \$&lo \$&hi \$&used\""
@@ -637,6 +644,13 @@ proc char::read_search {text kind edge count vdd what} {
         }
         dict lappend runs $point [list $x $passed $reasons]
     }
+    set floors [dict create]
+    if {$kind eq "width"} {
+        foreach row [ngspice::rows $text floor 0 2 char] {
+            lassign $row point floor
+            dict set floors [expr {int($point)}] $floor
+        }
+    }
     set reported [dict create]
     foreach row [ngspice::rows $text result 0 4 char] {
         lassign $row point low high
@@ -647,7 +661,11 @@ proc char::read_search {text kind edge count vdd what} {
         if {![dict exists $runs $point]} {
             error "char: $what, point $point has no run"
         }
-        set result [char::search_result [dict get $runs $point] $step "$what, point $point"]
+        if {$kind eq "width" && ![dict exists $floors $point]} {
+            error "char: $what, point $point has no floor line; the session was cut short"
+        }
+        set result [char::search_result [dict get $runs $point] $step "$what, point $point" \
+            [expr {$kind eq "width" ? [dict get $floors $point] : ""}]]
         if {![dict exists $reported $point]} {
             error "char: $what, point $point has no result line; the session was cut short"
         }
@@ -660,8 +678,9 @@ proc char::read_search {text kind edge count vdd what} {
 }
 
 # The least passing X of one point's runs, each {x passed reasons}. A failing X must lie
-# within STEP below it, and none above it.
-proc char::search_result {runs step what} {
+# within STEP below it, and none above it. A pulse width may instead pass at its FLOOR, the
+# narrowest pulse of its clock ramp, with no failing X at all.
+proc char::search_result {runs step what {floor ""}} {
     set least ""
     foreach run $runs {
         lassign $run x passed
@@ -683,6 +702,9 @@ proc char::search_result {runs step what} {
         }
     }
     if {$below eq ""} {
+        if {$floor ne "" && abs($least - $floor) <= 1e-5 * max(1.0, abs($floor))} {
+            return $least
+        }
         error "char: $what failed at no X, so its edge was not found below $least ns"
     }
     if {$least - $below > $step * (1 + 1e-6)} {

@@ -382,20 +382,41 @@ test char-latch-ideal-session {the session's own brackets end where the reading 
 } -result {}
 
 # The ideal latch writes in about half a nanosecond, well within a clock ramp of 4.17 ns (a slew
-# of 2.5 ns), so its width search at that slew passes at its floor and finds no failing pulse.
-# No run may be narrower than the ramp, whose closing edge would then start before the opening
-# edge ends.
-test char-latch-width-floor {a width search never runs a pulse narrower than the clock's ramp} -body {
-    set dir [file join $scratch width_floor]
-    file mkdir $dir
-    ngspice::spiceinit $dir
-    lassign [latch::body [file join $cases char_latch_ideal.cdl] char_latch_ideal] netlist body
-    ngspice::write_file [file join $dir width.sp] [char::search_deck char_latch_ideal tt $body \
-        {output Q data D clock CLK open 0} width fall {{0 0 2.5 0.05 0.3}}]
-    set text [ngspice::run $dir width.sp]
-    set narrow [lmap row [ngspice::rows $text run 0 22 char] {expr {[lindex $row 1] < 2.5 / 0.6 - 1e-9 ? [lindex $row 1] : [continue]}}]
-    list $narrow [catch {char::read_search $text width fall 1 3.3 "width of the ideal latch"} message] $message
-} -result {{} 1 {char: width of the ideal latch, point 0 failed at no X, so its edge was not found below 4.16667 ns}}
+# of 2.5 ns), so its width search at that slew passes at its floor, the ramp itself. No run may
+# be narrower than the ramp, whose closing edge would then start before the opening edge ends.
+proc floor_session {} {
+    global scratch cases floor_text
+    if {![info exists floor_text]} {
+        set dir [file join $scratch width_floor]
+        file mkdir $dir
+        ngspice::spiceinit $dir
+        lassign [latch::body [file join $cases char_latch_ideal.cdl] char_latch_ideal] netlist body
+        ngspice::write_file [file join $dir width.sp] [char::search_deck char_latch_ideal tt $body \
+            {output Q data D clock CLK open 0} width fall {{0 0 2.5 0.05 0.3}}]
+        set floor_text [ngspice::run $dir width.sp]
+    }
+    return $floor_text
+}
+
+test char-latch-width-floor {a width search runs no pulse narrower than the clock's ramp and gives the ramp where the latch writes within it} -body {
+    set text [floor_session]
+    set narrow [lmap row [ngspice::rows $text run 0 22 char] {expr {[lindex $row 1] < 2.5 / 0.6 - 1e-5 ? [lindex $row 1] : [continue]}}]
+    list $narrow [format %.4f [char::read_search $text width fall 1 3.3 "width of the ideal latch"]] \
+        [lindex [ngspice::rows $text runs 0 1 char] 0 0]
+} -result {{} 4.1667 2}
+
+# A pass at the floor stands alone only as a pulse width that reached its floor
+test char-latch-width-floor-only {a search that passes at no failing X is refused unless it passed at its floor} -body {
+    set runs {{4.16667 1 {}} {20 1 {}}}
+    list [char::search_result $runs 0.005 a 4.1666667] \
+        [catch {char::search_result $runs 0.005 b} m1] $m1 \
+        [catch {char::search_result {{4.2 1 {}} {20 1 {}}} 0.005 c 4.1666667} m2] $m2
+} -result {4.16667 1 {char: b failed at no X, so its edge was not found below 4.16667 ns} 1 {char: c failed at no X, so its edge was not found below 4.2 ns}}
+
+test char-latch-width-no-floor-line {a width session without its floor line is refused} -body {
+    set text [drop_lines [floor_session] {floor *}]
+    char::read_search $text width fall 1 3.3 "width of the ideal latch"
+} -returnCodes error -result {char: the run printed no floor lines}
 
 # ARC RUNS
 # Every window of an arc run starts before its own ramp and ends after it, no two overlap, the

@@ -32,7 +32,7 @@ BLOCK    := build/block/eghv_ctrl
 OPENROAD := openroad -no_init -no_splash -exit
 STA      := sta -no_init -no_splash -exit
 
-.PHONY: all cells lef lib verilog block timing hold pairs upset compare views-commit check test signoff kit clean
+.PHONY: all cells lef lib verilog block timing hold pairs upset range compare views-commit check test signoff kit clean
 .DELETE_ON_ERROR:
 
 all: cells lef lib verilog block timing hold pairs
@@ -139,6 +139,40 @@ reports/eg_rhllat_1_vs_kit.txt: char/compare.tcl char/liberty.tcl char/power.tcl
 	$(TCLSH) char/compare.tcl lib/eghv_slow_3p00V_125C.lib $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib \
 		"eg_rhllat_1 at ss (3.0 V, 125 C) and sg13g2_dlhq_1 at 1.08 V, 125 C" >> $@.tmp
 	@mv $@.tmp $@
+
+# WRITE OVER THE RANGE
+# Outside make all and CI: the bench write_rhl of signoff (char/bound.tcl) on the extracted latch
+# at every crossing of the processes, supplies and temperatures below, against the committed slow
+# Liberty, into reports/eg_rhllat_1_range.txt
+RANGE_PROCESSES ?= tt ss ff
+RANGE_VDDS      ?= 3.0 3.3
+RANGE_TEMPS     ?= -40 25 50 75 100 125
+RANGE    := $(foreach p,$(RANGE_PROCESSES),$(foreach v,$(RANGE_VDDS),$(foreach t,$(RANGE_TEMPS),build/range/$(p)_$(v)_$(t).txt)))
+range: reports/eg_rhllat_1_range.txt
+
+build/range/%.txt: build/extracted/eg_rhllat_1.spice char/bound.tcl char/latch.tcl blocks/eghv_ctrl.sdc $(wildcard lib/*.lib)
+	@mkdir -p build/range
+	$(TCLSH) char/bound.tcl eg_rhllat_1 -corner ss -process $(word 1,$(subst _, ,$*)) -vdd $(word 2,$(subst _, ,$*)) \
+		-temp $(word 3,$(subst _, ,$*)) -netlist build/extracted/eg_rhllat_1.spice -dir build/range/run_$* > $@.tmp
+	@mv $@.tmp $@
+
+reports/eg_rhllat_1_range.txt: $(RANGE)
+	@{ echo "# Written by make range (tclsh char/bound.tcl at each process, supply and temperature) on the extracted"; \
+	echo "# eg_rhllat_1 against lib/eghv_slow_3p00V_125C.lib, the clocking of blocks/eghv_ctrl.sdc and slews of 0.4 ns."; \
+	echo "# Times in ns; a margin is the Liberty's or the low phase's figure less the latch's."; \
+	printf '%-8s %5s %5s %8s %8s %8s %8s %8s %8s %8s\n' process vdd temp setup_r setup_f pulse_1 pulse_0 m_pulse m_setup m_block; \
+	for file in $^; do \
+		set -- $$(basename $$file .txt | tr _ ' '); \
+		printf '%-8s %5s %5s' $$1 $$2 $$3; \
+		for name in setup_rise_ns setup_fall_ns pulse_one_ns pulse_zero_ns pulse_margin_ns setup_margin_ns block_margin_ns; do \
+			value=$$(awk -v n=$$name '$$1 == n && $$2 == "=" {print $$3}' $$file); \
+			test -n "$$value" || { echo "make: $$file gives no $$name" >&2; exit 1; }; \
+			printf ' %8.3f' $$value; \
+		done; \
+		echo; \
+	done; } > $@.tmp
+	@mv $@.tmp $@
+	@cat $@
 
 # ROUTED BLOCK
 # The block is built from the committed LEF and Liberty, which signoff holds equal to the rebuilt ones.

@@ -14,7 +14,11 @@ MI3P DBUF DN VDD VDD sg13_hv_pmos w=2.70u l=0.45u ng=3 m=1
 MI3N DBUF DN VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=2 m=1
 
 * CELL-1 MODULE
-MTP1 S1 S2 VDD VDD sg13_hv_pmos w=0.45u l=0.45u ng=1 m=1
+* TC1 and TC7 cut the holders TP1 and TP7 from VDD while CLK = 0. Held on, TP1 and TP7 stall S1
+* and S5 near 2.3 V against the PMOS writers while a 0 is written over a long-held 1, and the
+* write then waits on currents below threshold: 54.9 ns of low phase at ss, 3.0 V and 25 C.
+MTC1 F17 CLKN VDD VDD sg13_hv_pmos w=0.45u l=0.45u ng=1 m=1
+MTP1 S1 S2 F17 VDD sg13_hv_pmos w=0.45u l=0.45u ng=1 m=1
 MTP2 S2 S1 VDD VDD sg13_hv_pmos w=0.45u l=0.45u ng=1 m=1
 * TP3, TP4, TP9 and TP10 are W/L = 2.5 in two fingers, because their gates sit at a weak zero.
 MTP3 S3 S5 VDD VDD sg13_hv_pmos w=1.125u l=0.45u ng=2 m=1
@@ -31,7 +35,8 @@ MTN6 S4 S3 F4 VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
 MTN2 F4 S7 VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 m=1
 
 * CELL-2 MODULE
-MTP7 S5 S6 VDD VDD sg13_hv_pmos w=0.45u l=0.45u ng=1 m=1
+MTC7 F18 CLKN VDD VDD sg13_hv_pmos w=0.45u l=0.45u ng=1 m=1
+MTP7 S5 S6 F18 VDD sg13_hv_pmos w=0.45u l=0.45u ng=1 m=1
 MTP8 S6 S5 VDD VDD sg13_hv_pmos w=0.45u l=0.45u ng=1 m=1
 MTP9 S7 S1 VDD VDD sg13_hv_pmos w=1.125u l=0.45u ng=2 m=1
 MTP10 S8 S2 VDD VDD sg13_hv_pmos w=1.125u l=0.45u ng=2 m=1

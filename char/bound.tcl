@@ -43,17 +43,6 @@ proc bound::clocking {file} {
 }
 
 # THE SLOW LIBERTY
-# The Liberty of the corner with slow transistors, which bounds a block's setup and pulse width
-proc bound::slow_liberty {} {
-    set found [lmap corner [spec::corner_names] {
-        expr {[spec::corner $corner models] eq "mos_ss" ? [spec::corner $corner lib] : [continue]}
-    }]
-    if {[llength $found] != 1} {
-        error "bound: the spec has [llength $found] corners with slow transistors, where one slow Liberty is read"
-    }
-    return [lindex $found 0]
-}
-
 # What the Liberty DOC gives LATCH at the constraint slew SLEW (ns) and load LOAD (pF): the
 # setup of each D edge, the least open pulse, and the delays that Q may be pushed out from, D to
 # Q for setup and the opening edge for the pulse width, of each Q edge
@@ -155,7 +144,7 @@ proc bound::main {arguments} {
     if {[dict get $latch open]} {
         error "bound: $cell opens while its clock is high, and the block's clock is read for a latch that closes on its rising edge"
     }
-    set liberty [bound::slow_liberty]
+    set liberty [spec::corner [spec::slow_corner] lib]
     set condition [spec::condition [dict get $settings corner] [dict get $settings process] [dict get $settings vdd] \
         [dict get $settings temp]]
     set header [ngspice::bench_header "$cell against the slow Liberty" $condition]

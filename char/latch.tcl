@@ -714,6 +714,22 @@ proc char::search_result {runs step what {floor ""}} {
     return $least
 }
 
+# Search results, a dict of {kind edge} to figures, with setup and pulse width raised by
+# slow_guard_share at the slow corner, so that its Liberty bounds them over the temperatures of
+# the range. Hold is left as searched.
+proc char::guard {corner found} {
+    if {$corner ne [spec::slow_corner]} {
+        return $found
+    }
+    set share [spec::get slow_guard_share]
+    dict for {key values} $found {
+        if {[lindex $key 0] in {setup width}} {
+            dict set found $key [lmap value $values {expr {$value * (1.0 + $share)}}]
+        }
+    }
+    return $found
+}
+
 # The larger of each entry of two lists of constraints, the one that both values need
 proc char::worst_each {a b} {
     if {[llength $a] != [llength $b]} {
@@ -843,7 +859,7 @@ proc char::latch_cell {dir cell corner netlist_file latch} {
         }]
     }
     set workers [expr {[info exists ::env(CHAR_WORKERS)] ? $::env(CHAR_WORKERS) : 1}]
-    set found [char::run_searches $dir $cell $corner $body $latch $searches $workers]
+    set found [char::guard $corner [char::run_searches $dir $cell $corner $body $latch $searches $workers]]
     set count 0
     dict for {key list} $searches {
         incr count [llength $list]

@@ -41,7 +41,7 @@ First review
      - Staggered taps meet a double-height cell every 10 um, so the storage cells cannot be placed.
      - high
      - eg_tap columns are aligned in every row at 36 um, and storage cells carry their own ties.
-     - The spec check ``tap_pitch`` (half the pitch within LU.a and LU.b), the column tests in ``tests/flow.test``, and the DRC of eghv_ctrl, whose deck runs LU.a and LU.b. eg_rhllat_1 ties its own wells with three ptap columns and an ntap in each of its four NWell islands, and ``template::end`` refuses a double-height cell without a column or with an untied island (``tests/template.test``). It is 30.72 um wide, within the 35 um between tap columns, and signoff routed places it in eghv_ctrl.
+     - The spec check ``tap_pitch`` (half the pitch within LU.a and LU.b), the column tests in ``tests/flow.test``, and the DRC of eghv_ctrl, whose deck runs LU.a and LU.b. eg_rhllat_1 ties its own wells with three ptap columns and an ntap in each of its four NWell islands, and ``template::end`` refuses a double-height cell without a column or with an untied island (``tests/template.test``). It is 32.64 um wide, within the 35 um between tap columns, and signoff routed places it in eghv_ctrl.
    * - 6
      - The PMOS writers of the RHL cannot pull S4 low against W/L = 2.5 holders on weak-zero gates, and no test wrote the latch.
      - high
@@ -76,7 +76,7 @@ First review
      - With TP6 open, S2 is never written, so the S2 bench catches the fault at zero charge whatever the injection does.
      - medium
      - Every case has a zero-charge control and counts as unwritten when it fails. upset_rhl_s2 starts from the intact cell's hold voltages.
-     - One control per stored value and corner, whose failure makes every case of that value unwritten (``upset-unwritten`` in ``tests/upset.test`` runs latches with no write path and gets 8 unwritten cases and no flip). upset_rhl_s2 reads the hold voltages that ``make hold`` writes from the intact CDL into build/, and the fault tp6_open is caught by ``rhl_s2_flips/schematic`` in every signoff run. The rhl_unwritten and rhl_s2_unwritten rows are judged on the schematic.
+     - One control per stored value and corner, whose failure makes every case of that value unwritten (``upset-unwritten`` in ``tests/upset.test`` runs latches with no write path and gets 8 unwritten cases and no flip). upset_rhl_s2 reads the hold voltages that ``make hold`` writes from the intact CDL into build/, and the fault tp6_open is caught by ``rhl_s2_flips`` in every signoff run. The rhl_unwritten and rhl_s2_unwritten rows are judged on the schematic.
    * - 13
      - The locked counts sat below the lists they guard, so a bench that drops nodes still passed.
      - medium
@@ -125,7 +125,7 @@ The four cases of the second reading concerned parts that were not built then. E
      - After 230 single-node runs and 36 named-pair runs, the 800-run cap leaves room for about 29 close pairs, fewer than a compact double-height latch is likely to have within 2.0 um.
      - The run count of upset_rhl is worked out from the floorplan of eg_rhllat_1 before the cell is drawn. Pair strikes that push either node towards the rail it already holds may be left out, because the single-node sweep covers them.
      - (was library:case:pair_budget)
-     - ``hardening/floorplan.tcl`` gave the close pairs of the sketch in ``doc/rhl_transcription.rst`` (Floorplan) before the cell was drawn. upset_rhl now takes them from the pairs table that ``hardening/pairs_qa.tcl`` measures on the drawn cell (55 pairs against the sketch's 52), and ``upset::count`` counts the bench from them before it starts. ``doc/upset.rst`` gives the count against 800 and the runs that the pruning saves. ``upset-rhl-count-tt`` and ``-ss`` hold the count of the real bench.
+     - ``hardening/floorplan.tcl`` gave the close pairs of the sketch in ``doc/rhl_transcription.rst`` (Floorplan) before the cell was drawn. upset_rhl now takes them from the pairs table that ``hardening/pairs_qa.tcl`` measures on the drawn cell (61 pairs against the sketch's 58), and ``upset::count`` counts the bench from them before it starts. ``doc/upset.rst`` gives the count against 800 and the runs that the pruning saves. ``upset-rhl-count-tt`` and ``-ss`` hold the count of the real bench.
 
 Review of the step 2 plan
 -------------------------
@@ -145,7 +145,7 @@ A reading of the step 2 plan against its work items found five faults between th
      - S4 is also the drain of the holder TP4 in the PMOS band, 1.24 um from F4's drain (TN2) across the band gap, where no ptap can lie, so (S4,F4) and (S8,F10) fail the layout rule on the intact cell.
      - high
      - TN2 is drawn across the central ptap column from every S4 diffusion and joined in metal (TN14 likewise from S8), and the QA counts a node's drains in both bands.
-     - The drawn eg_rhllat_1 (``layout/eg_rhllat_1.tcl``, ``doc/rhl_layout.rst``) puts TN2 on track 18 across cell-1's ptap column from every S4 diffusion and TN10 on track 45 across cell-2's from every S8 diffusion. ``tclsh hardening/floorplan.tcl drawn`` on the strips that the layout build records gives (S4,F4) 2.652 um and (S8,F10) 2.649 um between drains, with a column between each, and counts a node's drains in both bands (``floorplan-drawn-latch`` and ``floorplan-drawn-hand-s4-f4`` in ``tests/floorplan.test``). ``hardening/strips_check.py`` holds the recorded strips to the cell's GDS (``strips-check-built``). ``hardening/pairs_qa.tcl`` reads the layout itself in Magic, counts a node's drains in both bands (``pairs-qa-bands`` fails a node whose PMOS drain lies 1.24 um above its partner across the band gap) and passes every pairs_qa row on the drawn cell (``pairs-qa-latch``). ``pairs-qa-latch-second-measure`` finds the same guarded distances and close pairs in the recorded strips.
+     - The drawn eg_rhllat_1 (``layout/eg_rhllat_1.tcl``, ``doc/rhl_layout.rst``) puts TN2 on track 18 across cell-1's ptap column from every S4 diffusion and TN10 on track 49 across cell-2's from every S8 diffusion. ``tclsh hardening/floorplan.tcl drawn`` on the strips that the layout build records gives (S4,F4) 2.652 um and (S8,F10) 2.649 um between drains, with a column between each, and counts a node's drains in both bands (``floorplan-drawn-latch`` and ``floorplan-drawn-hand-s4-f4`` in ``tests/floorplan.test``). ``hardening/strips_check.py`` holds the recorded strips to the cell's GDS (``strips-check-built``). ``hardening/pairs_qa.tcl`` reads the layout itself in Magic, counts a node's drains in both bands (``pairs-qa-bands`` fails a node whose PMOS drain lies 1.24 um above its partner across the band gap) and passes every pairs_qa row on the drawn cell (``pairs-qa-latch``). ``pairs-qa-latch-second-measure`` finds the same guarded distances and close pairs in the recorded strips.
    * - S2
      - Single nodes alone fill most of the 800 runs of upset_rhl, and the close pairs that the band gaps create add hundreds more.
      - high
@@ -166,3 +166,21 @@ A reading of the step 2 plan against its work items found five faults between th
      - high
      - Candidates are judged on write margin and on what they change of the paper, and the smallest departure is chosen and recorded.
      - The comparison table in ``doc/rhl_transcription.rst``. The chosen NMOS writers TW4 and TW8 touch only S4 and S8, which already carry NMOS diffusion, so no node changes its type. ``rhl-sensitive-undriven-q1`` and ``-q0`` check the paper's lists and counts on the chosen schematic, and ``rhl-write-*`` its write.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 33 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A 0 written over a long-held 1 needed 54.9 ns at ss, 3.0 V and 25 C, past the slow Liberty.
+     - high
+     - TC1 and TC7 cut the holders of S1 and S5 while CLK = 0.
+     - Bench write_rhl, rows rhl_write_*.

@@ -51,7 +51,7 @@ The report starts with the four figures of the rows, then gives one line for eac
 The drawn eg_rhllat_1
 ---------------------
 
-These figures come from ``make pairs`` (``tclsh hardening/pairs_qa.tcl``) on the drawn cell of this commit, and signoff's pairs_qa bench gives the same. The QA takes 1.8 s.
+These figures come from ``make pairs`` (``tclsh hardening/pairs_qa.tcl``) on the drawn cell of this commit, and signoff's pairs_qa bench gives the same. One run of ``make pairs`` took 2.5 s.
 
 .. list-table::
    :header-rows: 1
@@ -63,13 +63,13 @@ These figures come from ``make pairs`` (``tclsh hardening/pairs_qa.tcl``) on the
      - 5.047
      - yes
    * - S2, S6
-     - 8.767
+     - 10.658
      - yes
    * - S3, S7
-     - 8.747
+     - 10.642
      - yes
    * - S4, S8
-     - 17.528
+     - 19.441
      - yes
    * - S4, F4
      - 2.652
@@ -92,7 +92,7 @@ These figures come from ``make pairs`` (``tclsh hardening/pairs_qa.tcl``) on the
 
 Every row of pairs_qa holds: no pair is untapped, the least spacing is 2.649 um, ten pairs are measured and none is missing. The counted writer ends change no figure here, because the writers' storage ends (S1, S4, S5 and S8) are drains in the CDL already, and DBUF is in no guarded pair.
 
-The cell has 55 pairs of signal nodes closer than 2.0 um, the same 55 that ``tclsh hardening/floorplan.tcl drawn`` gives from the strips that the layout build records, at the same distances. Against the floorplan sketch's 52, seven are new and four are gone.
+The cell has 61 pairs of signal nodes closer than 2.0 um, the same 61 that ``tclsh hardening/floorplan.tcl drawn`` gives from the strips that the layout build records, at the same distances. Against the floorplan sketch's 58, seven are new and four are gone.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +100,7 @@ The cell has 55 pairs of signal nodes closer than 2.0 um, the same 55 that ``tcl
    * - distance (um)
      - pairs
    * - 0.450
-     - (DBUF,Q), (DBUF,S1), (DBUF,S4), (DBUF,S5), (DBUF,S8), (F1,F2), (F1,S1), (F10,S8), (F11,F12), (F11,S6), (F13,F14), (F14,Q), (F15,F16), (F15,Q), (F3,S3), (F4,S4), (F5,F6), (F5,S2), (F7,F8), (F7,S5), (F9,S7)
+     - (DBUF,Q), (DBUF,S1), (DBUF,S4), (DBUF,S5), (DBUF,S8), (F1,F2), (F1,S1), (F10,S8), (F11,F12), (F11,S6), (F13,F14), (F14,Q), (F15,F16), (F15,Q), (F17,S1), (F18,S5), (F3,S3), (F4,S4), (F5,F6), (F5,S2), (F7,F8), (F7,S5), (F9,S7)
    * - 0.660
      - (DBUF,DN)
    * - 1.160
@@ -108,7 +108,7 @@ The cell has 55 pairs of signal nodes closer than 2.0 um, the same 55 that ``tcl
    * - 1.244
      - (CLKN,DBUF), (DBUF,F13)
    * - 1.410
-     - (CLKN,DN), (DBUF,F10), (DBUF,F4), (F10,F12), (F16,Q), (F2,F3), (F4,F6), (F8,F9), (Q,S8), (S1,S3), (S5,S7)
+     - (CLKN,DN), (DBUF,F10), (DBUF,F4), (F1,F17), (F10,F12), (F16,Q), (F17,S3), (F18,F7), (F18,S7), (F2,F3), (F4,F6), (F8,F9), (Q,S8)
    * - 1.470
      - (F13,F16), (F14,F15)
    * - 1.515
@@ -120,15 +120,17 @@ The cell has 55 pairs of signal nodes closer than 2.0 um, the same 55 that ``tcl
    * - 1.657
      - (F11,S7), (F5,S3)
    * - 1.675
-     - (F12,S6), (F2,S1), (F6,S2), (F8,S5)
+     - (F12,S6), (F17,F2), (F18,F8), (F6,S2)
+   * - 1.734
+     - (F2,S1), (F8,S5)
    * - 1.741
-     - (F11,S5), (F5,S1)
+     - (F11,F18), (F17,F5)
    * - 1.826
      - (DBUF,F14)
    * - 1.991
      - (F13,S8)
 
-The new pairs are (S1,DN), (S3,F5), (S7,F11), (F2,F3), (F4,F6), (F8,F9) and (F10,F12), and the sketch's (S1,S2), (S5,S6), (F1,F5) and (F7,F11) are now 2.0 um apart or more.
+The new pairs are (S1,DN), (S3,F5), (S7,F11), (F2,F3), (F4,F6), (F8,F9) and (F10,F12), and the sketch's (S1,F5), (S2,F17), (S5,F11) and (S6,F18) are 2.0 um apart or more.
 
 Tests
 -----
@@ -169,7 +171,7 @@ Tests
      - a garbled CDL, no layout, a gate that the CDL does not have, an extracted netlist that lacks a transistor
      - the QA stops and prints no figure
 
-Further tests check the crossing rule on rectangles whose bounds are worked out by hand (a strip 0.01 um short at either end fails, one that covers the bounds passes), the least distance in both orders, the drain of a device gated by no clock in both CDL orders, the clocks that inverters drive, and the Magic cell reader on garbled lines. ``pairs-qa-latch`` holds the drawn cell to the four rows, and ``pairs-qa-latch-second-measure`` compares every guarded distance and the 55 close pairs with the strips that the layout build records, a second measurement of the same cell by other code. The file runs in about 18 s.
+Further tests check the crossing rule on rectangles whose bounds are worked out by hand (a strip 0.01 um short at either end fails, one that covers the bounds passes), the least distance in both orders, the drain of a device gated by no clock in both CDL orders, the clocks that inverters drive, and the Magic cell reader on garbled lines. ``pairs-qa-latch`` holds the drawn cell to the four rows, and ``pairs-qa-latch-second-measure`` compares every guarded distance and the 61 close pairs with the strips that the layout build records, a second measurement of the same cell by other code. The file runs in about 18 s.
 
 Planted fault
 -------------

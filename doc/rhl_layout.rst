@@ -1,7 +1,7 @@
 Layout of eg_rhllat_1
 =====================
 
-eg_rhllat_1 is drawn by ``layout/eg_rhllat_1.tcl`` on the row template at double height: 64 sites, 30.72 x 7.56 um. Row 0 (y = 0 to 3.78 um) is upright and row 1 is flipped, so VSS runs on both outer edges and VDD along the middle, as site eghv_dbl requires. The script lists the transistor islands of each device band, and the template, ``layout/devices.tcl`` and ``layout/router.tcl`` turn them into diffusion, gates, contacts and wires. Every shape comes from the project's own scripts and the kit's Magic technology. The cell ties its own wells and needs no eg_tap beside it.
+eg_rhllat_1 is drawn by ``layout/eg_rhllat_1.tcl`` on the row template at double height: 68 sites, 32.64 x 7.56 um. Row 0 (y = 0 to 3.78 um) is upright and row 1 is flipped, so VSS runs on both outer edges and VDD along the middle, as site eghv_dbl requires. The script lists the transistor islands of each device band, and the template, ``layout/devices.tcl`` and ``layout/router.tcl`` turn them into diffusion, gates, contacts and wires. Every shape comes from the project's own scripts and the kit's Magic technology. The cell ties its own wells and needs no eg_tap beside it.
 
 Template for double height
 --------------------------
@@ -11,16 +11,16 @@ Template for double height
 Floorplan as drawn
 ------------------
 
-Positions are given by Metal2 track, at x = 0.24 + 0.48 k um. The ptap columns start at x = 7.99, 15.19 and 22.39 um. The central one divides the modules, and each module has one of its own between the drains of its storage nodes, as in the floorplan sketch of ``doc/rhl_transcription.rst``.
+Positions are given by Metal2 track, at x = 0.24 + 0.48 k um. The ptap columns start at x = 7.99, 16.15 and 24.31 um. The central one divides the modules, and each module has one of its own between the drains of its storage nodes, as in the floorplan sketch of ``doc/rhl_transcription.rst``.
 
 .. list-table::
    :header-rows: 1
 
    * - band
      - tracks 1 to 13
-     - tracks 18 to 28
-     - tracks 35 to 45
-     - tracks 50 to 62
+     - tracks 18 to 30
+     - tracks 37 to 49
+     - tracks 54 to 66
    * - row 1, NMOS
      - I3N (VSS I3N DBUF I3N VSS), TW4 and TN6 (DBUF TW4 S4 TN6 F4)
      - TN2, TN4, TN8 (F4 TN2 VSS TN4 F6 TN8 F5)
@@ -29,11 +29,11 @@ Positions are given by Metal2 track, at x = 0.24 + 0.48 k um. The ptap columns s
    * - row 1, PMOS
      - I3P, TP17, TP4 (VDD I3P DBUF I3P VDD I3P DBUF TP17 S4 TP4 VDD TP4 S4)
      - TP2, TP6 (VDD TP2 S2 TP6 F5)
-     - TP11, TP7, TP9 (F7 TP11 S5 TP7 VDD TP9 S7 TP9 VDD)
+     - TP11, TP7, TC7, TP9 (F7 TP11 S5 TP7 F18 TC7 VDD TP9 S7 TP9 VDD)
      - TP18 (S5 TP18 DBUF), C-element PMOS (VDD TP13 F13 TP14 F14 TP15 Q)
    * - row 0, PMOS
      - I1P, I2P (CLKN I1P VDD I2P DN), TP16 (DBUF TP16 S1)
-     - TP3, TP1, TP5 (VDD TP3 S3 TP3 VDD TP1 S1 TP5 F1)
+     - TP3, TC1, TP1, TP5 (VDD TP3 S3 TP3 VDD TC1 F17 TP1 S1 TP5 F1)
      - TP12, TP8 (F11 TP12 S6 TP8 VDD)
      - TP10, TP19, TP20 (S8 TP10 VDD TP10 S8 TP19 DBUF TP20 Q)
    * - row 0, NMOS
@@ -42,14 +42,14 @@ Positions are given by Metal2 track, at x = 0.24 + 0.48 k um. The ptap columns s
      - TN16, TN12, TN10 (F11 TN16 F12 TN12 VSS TN10 F10)
      - TN14, TW8, TN20 (F10 TN14 S8 TW8 DBUF TN20 Q)
 
-Cell-1 lies on tracks 1 to 28, left of the central column, and cell-2 on tracks 35 to 62 as cell-1 turned by half a turn: the image of a device on track c of one row lies on track 63 - c of the other row. I1 and I2 sit at the left end of row 0 and I3 at the left end of row 1, where its DBUF strips feed the writers TP17 and TW4. The transmission gate shares DBUF with TP19 and TW8 at the right end of row 0, and the C-element fills the right end of row 1.
+Cell-1 lies on tracks 1 to 30, left of the central column, and cell-2 on tracks 37 to 66 as cell-1 turned by half a turn: the image of a device on track c of one row lies on track 67 - c of the other row. I1 and I2 sit at the left end of row 0 and I3 at the left end of row 1, where its DBUF strips feed the writers TP17 and TW4. The transmission gate shares DBUF with TP19 and TW8 at the right end of row 0, and the C-element fills the right end of row 1.
 
 Each guarded pair's drains sit as follows:
 
 - S4 drains through TN6 and TW4 (track 10, row 1 NMOS), TP17 and TP4 (tracks 9 and 13, row 1 PMOS). F4 drains through TN2 alone, on track 18 across the module's ptap column, and the metal over the column joins it to TN6's source on track 12.
-- S8 drains through TN14 and TW8 (track 56, row 0 NMOS), TP10 and TP19 (tracks 50 and 54, row 0 PMOS). F10 drains through TN10 on track 45, across cell-2's column.
-- S1 drains through TP16 (track 9) and TP1 and TP5 (track 26) in row 0, S5 through TP18 (track 50) and TP7 and TP11 (track 37) in row 1, on the two sides of the central column.
-- S2 (track 22, row 1) and S6 (track 41, row 0), S3 (tracks 20 and 22, row 0) and S7 (tracks 41 and 43, row 1) lie in different modules and rows.
+- S8 drains through TN14 and TW8 (track 60, row 0 NMOS), TP10 and TP19 (tracks 54 and 58, row 0 PMOS). F10 drains through TN10 on track 49, across cell-2's column.
+- S1 drains through TP16 (track 9) and TP1 and TP5 (track 28) in row 0, S5 through TP18 (track 54) and TP7 and TP11 (track 39) in row 1, on the two sides of the central column.
+- S2 (track 22, row 1) and S6 (track 45, row 0), S3 (tracks 20 and 22, row 0) and S7 (tracks 45 and 47, row 1) lie in different modules and rows.
 
 Devices
 -------
@@ -74,7 +74,7 @@ The wiring now follows three rules on Metal3, as soft costs of the router, and e
 - S2 and S6 never run beside a net that falls while a 0 is written (S1, S4, S5, S8, CLK, DBUF, D or Q), and S1 and S5 never beside one that falls while a 1 is written (S2, S3, S6, S7, CLK, DN or D).
 - The rows in order, from the lowest: S8, S7, S4, S3, CLK, an empty row, S2, CLKN, S6, an empty row, S1, DBUF, S5 and an empty row.
 
-D and CLK enter on the shared gate contacts of I2 and I1 (x = 2.16 and 1.20 um, y = 1.05 um) and Q on the transmission gate's NMOS strip (x = 29.04 um, y = 0.63 um), all on the Metal1 and Metal2 tracks of the spec. The Metal2 track above each pin and the Metal3 node over it are kept for the pin's own net, so that the block's router can reach it. Every node of the CDL carries its name as a label in the top cell.
+D and CLK enter on the shared gate contacts of I2 and I1 (x = 2.16 and 1.20 um, y = 1.05 um) and Q on the transmission gate's NMOS strip (x = 30.96 um, y = 0.63 um), all on the Metal1 and Metal2 tracks of the spec. The Metal2 track above each pin and the Metal3 node over it are kept for the pin's own net, so that the block's router can reach it. Every node of the CDL carries its name as a label in the top cell.
 
 Figures
 -------
@@ -88,22 +88,22 @@ The area, the wiring capacitance and the check times come from ``signoff run sig
      - eg_rhllat_1
      - against
    * - area
-     - 232.24 um2 (30.72 x 7.56 um)
-     - 7.5 times sg13g2_dlhq_1 (30.84 um2, 1.2 V, thin oxide); 9.2 times the paper's RHL (25.35 um2 at 65 nm)
+     - 246.76 um2 (32.64 x 7.56 um)
+     - 8.0 times sg13g2_dlhq_1 (30.84 um2, 1.2 V, thin oxide); 9.7 times the paper's RHL (25.35 um2 at 65 nm)
    * - devices
-     - 48 (55 fingers)
+     - 50 (57 fingers)
      - 46 in the paper
    * - wiring capacitance of the extracted netlist
-     - 84.6 fF
+     - 83.5 fF
      - 1.0 fF for eg_inv_1, 1.6 fF for eg_nand2_1
    * - DRC, three decks
-     - 24.9 s (6.5 s front end, 10.9 s back end, 7.6 s maximal)
+     - 12.8 s (2.7 s front end, 5.5 s back end, 4.7 s maximal)
      -
    * - extraction
-     - 2.3 s
+     - 1.6 s
      -
-   * - Magic build (``make cells``), wiring included
-     - 27 s, with 33 passes of the router
+   * - Magic build (``make build/mag/eg_rhllat_1.mag``), wiring included
+     - 21 s, with 33 passes of the router
      -
 
 The area follows from the thick-oxide rules more than from the circuit. Every device is 0.45 um long, a device and its strip take two tracks (0.96 um), every PMOS island keeps 1.24 um from a ptap column (NW.c1 and NW.f1), and the device bands of a row lie 1.24 um apart.
@@ -120,14 +120,14 @@ The drawn spacing of each guarded pair comes from ``tclsh hardening/floorplan.tc
      - 5.047
      - 4.732
    * - S2, S6
-     - 8.767
-     - 6.648
+     - 10.658
+     - 8.523
    * - S3, S7
-     - 8.747
-     - 8.424
+     - 10.642
+     - 10.319
    * - S4, S8
-     - 17.528
-     - 16.647
+     - 19.441
+     - 18.561
    * - S4, F4
      - 2.652
      - 2.377
@@ -147,4 +147,4 @@ The drawn spacing of each guarded pair comes from ``tclsh hardening/floorplan.tc
      - 4.207
      - 3.931
 
-(S4,F4) is measured from the S4 strip of TP4 on track 13 of row 1 to the drain of TN2 on track 18, 2.10 um apart in x and 1.62 um in y. ``floorplan-drawn-hand-s4-f4`` in ``tests/floorplan.test`` works this figure out by hand from the track numbers. The drawn cell has 55 pairs of signal nodes closer than 2.0 um against the sketch's 52. Among the new ones are (S1,DN) at 1.515 um, the S1 strip of TP16 and the DN strip of I2 in the PMOS band of row 0, and (S3,F5) and (S7,F11) at 1.657 um, between the PMOS bands of the two rows across the VDD rail. upset_rhl now strikes the close pairs that the pairs QA measures on the layout in Magic, which are the same 55.
+(S4,F4) is measured from the S4 strip of TP4 on track 13 of row 1 to the drain of TN2 on track 18, 2.10 um apart in x and 1.62 um in y. ``floorplan-drawn-hand-s4-f4`` in ``tests/floorplan.test`` works this figure out by hand from the track numbers. The drawn cell has 61 pairs of signal nodes closer than 2.0 um against the sketch's 58. Among the new ones are (S1,DN) at 1.515 um, the S1 strip of TP16 and the DN strip of I2 in the PMOS band of row 0, and (S3,F5) and (S7,F11) at 1.657 um, between the PMOS bands of the two rows across the VDD rail. upset_rhl strikes the close pairs that the pairs QA measures on the layout in Magic, which are the same 61.

@@ -1,7 +1,7 @@
 Transcription of the RHL latch
 ==============================
 
-eg_rhllat_1 is the radiation-hardened latch (RHL) of "Design of Robust Latch for Multiple-Node Upset (MNU) Mitigation in Nanoscale CMOS Technology", redrawn for sg13_hv_nmos and sg13_hv_pmos at 3.3 V. It is transparent while CLK = 0. The paper's Fig. 2 survives only as its caption, so ``cdl/eg_rhllat_1.cdl`` is rebuilt from the text of Sections II.A and II.B, from Table 1 and from the caption's sizes. This note says which sentence fixes each connection, lists every detail that the text leaves open with the choice we made, and gives the one change that lets the latch be written. The figures come from ``tests/rhl.test`` (hold, write, recovery and sensitive nodes at tt and ss), run on the CDL with the kit's cornerMOShv models, except where a row names the study runs of the write candidates.
+eg_rhllat_1 is the radiation-hardened latch (RHL) of "Design of Robust Latch for Multiple-Node Upset (MNU) Mitigation in Nanoscale CMOS Technology", redrawn for sg13_hv_nmos and sg13_hv_pmos at 3.3 V. It is transparent while CLK = 0. The paper's Fig. 2 survives only as its caption, so ``cdl/eg_rhllat_1.cdl`` is rebuilt from the text of Sections II.A and II.B, from Table 1 and from the caption's sizes. This note says which sentence fixes each connection, lists every detail that the text leaves open with the choice we made, and gives the two changes that let the latch be written. The figures come from ``tests/rhl.test`` (hold, write, recovery and sensitive nodes at tt and ss), run on the CDL with the kit's cornerMOShv models, except where a row names the study runs of the write candidates.
 
 The circuit
 -----------
@@ -12,7 +12,8 @@ The latch has five parts:
 - Two modules hold the value. Cell-1 holds S1 to S4 with TP1 to TP6 and TN1 to TN8. Cell-2 holds S5 to S8 with TP7 to TP12 and TN9 to TN16. It is cell-1 with every storage node number raised by 4, every PMOS number by 6, every NMOS number by 8 and every floating node number by 6.
 - The clocked C-element TP13 to TP15 and TN17 to TN19 drives Q from S3 and S7 while CLK = 1.
 - The transmission gate TP20 and TN20 passes DBUF to Q while CLK = 0.
-- The writers TP16 to TP19 pass DBUF to S1, S4, S5 and S8 while CLK = 0. TW4 and TW8 are NMOS beside TP17 and TP19, so that S4 and S8 have full transmission-gate writers. They are the only devices that the paper does not have (see Write).
+- The writers TP16 to TP19 pass DBUF to S1, S4, S5 and S8 while CLK = 0. TW4 and TW8 are NMOS beside TP17 and TP19, so that S4 and S8 have full transmission-gate writers.
+- TC1 and TC7 are PMOS between VDD and the holders TP1 and TP7, gated by CLKN, so that S1 and S5 are held only while CLK = 1. With TW4 and TW8 they are the only devices that the paper does not have (see Write).
 
 With Q = 1 stored, S1, S4, S5 and S8 are at 1 and S2, S3, S6 and S7 at 0. The roles of the cell-1 nodes are:
 
@@ -29,7 +30,7 @@ With Q = 1 stored, S1, S4, S5 and S8 are at 1 and S2, S3, S6 and S7 at 0. The ro
      - 1
      - weak 0
      - PMOS only
-     - TP1 (gate S2)
+     - TP1 (gate S2), F17, TC1 (gate CLKN)
      - TP5 (gate S4), F1, TN7 (gate S2), F2, TN3 (gate S3)
    * - S2
      - weak 0
@@ -88,6 +89,10 @@ Every gate is 0.45 um long, and W/L = 1 is W = 0.45 um.
      - 0.45
      - 1
      - added, W/L = 1 like the other writers
+   * - TC1, TC7
+     - 0.45
+     - 1
+     - added, W/L = 1 like the holders they switch
    * - every other device
      - 0.45
      - 1
@@ -164,6 +169,12 @@ The paper numbers floating nodes up to F16 but never says where they are. We num
    * - F16
      - TN18 and TN19
      - C-element
+   * - F17
+     - TC1 and TP1
+     - cell-1, above the holder of S1 (added, see Write)
+   * - F18
+     - TC7 and TP7
+     - cell-2, above the holder of S5 (added, see Write)
 
 The evidence is:
 
@@ -173,6 +184,8 @@ The evidence is:
 - F1 collects charge of both signs in the paper's scenarios 4, 5 and 7, and as the junction of TP5 and TN7 it carries both diffusion types.
 - The value mirror maps the Q = 1 list onto the Q = 0 list (F1 to F5, F2 to F6, F4 to F3, F16 to F13), and ``rhl-mirror-lists`` checks it.
 - The lists name Q as F15 for Q = 1 and as F14 for Q = 0. While CLK = 1 the clocked TN17 joins F15 to Q, and for Q = 1 that joined node is the output's NMOS diffusion, the part that makes Q sensitive. For Q = 0 the clocked TP15 joins F14 to Q in the same way. We read "Q = F15" and "Q = F14" as one output node each, counted once.
+
+F17 and F18 are not the paper's. They touch PMOS diffusion alone, and in hold TC1 and TC7 tie them to VDD, so a strike can only push them towards the rail they hold. Neither is sensitive in either value, and the lists and counts above stand with 18 nodes in place of 16.
 
 Details the text leaves open
 ----------------------------
@@ -218,6 +231,9 @@ Details the text leaves open
      - the buffer's nets need names
    * - writers of S4 and S8
      - TP17 and TP19 with TW4 and TW8 beside them
+     - see Write
+   * - holders of S1 and S5 while CLK = 0
+     - cut from VDD by TC1 and TC7
      - see Write
 
 Write
@@ -276,6 +292,44 @@ We compared the ways to make it write in study runs of the schematic at tt and s
 The NMOS writers of S4 and S8 are the smallest departure that writes with margin at both corners. They add two devices but change no node's diffusion, no node count and no size the caption fixes, so the sensitive-node lists and the counts of Table 1 stand as the paper gives them. The writes at ss take 2.6 ns and 6.1 ns of the 10 ns phase. With the writers the latch also needs the stronger I3 of Sizes, because DBUF must stay high while TW4 and TW8 lift S4 and S8.
 
 ``rhl-write-*`` in ``tests/rhl.test`` writes each value over the other at tt and ss with the chosen schematic, and requires every storage node and Q to hold the new value at the end of the transparent phase and 10 ns after CLK rises. All four pass.
+
+The writes above start from a fresh write. After a long hold S2 and S6 have sunk to their weak zero or below, and TP1 and TP7 are fully on. When the latch opens to write a 0, the writers TP16 and TP18 fight TP1 and TP7, all W/L = 1, and S1 and S5 stall near 2.3 V. The write ends only when TP2 and TP8, gated by S1 and S5, lift S2 and S6, and at 2.3 V on their gates those two run below threshold. That write therefore slows steeply as the temperature falls. The drawn cell with the writers alone needed a low phase of 54.9 ns at ss, 3.0 V and 25 C after the clocking of the routed block, against 15.9 ns at ss and 125 C, the corner of the slow Liberty, and at -40 C it did not write within 80 ns.
+
+We compared remedies in study runs on the extracted netlist of that drawn cell, with the candidate devices written into the netlist rather than drawn. D and CLK each came through two eg_inv_1 from 0.4 ns edges, the latch was closed for 20 ns before the low phase with D turning 4 ns after the closing edge, Q carried 5 fF, and every storage node and Q was read 10 ns after the closing edge. The table gives the shortest low phase that writes, found to 0.05 ns, all at ss and 3.0 V. These runs were made with scripts that are not part of the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - 0 over a held 1 at -40, 25 and 125 C (ns)
+     - 1 over a held 0 at 25 and 125 C (ns)
+     - what changes of the paper
+   * - writers alone
+     - over 80 / 54.9 / 15.9
+     - 4.3 / 4.4
+     - nothing more
+   * - NMOS of I3 twice as wide, TW4 and TW8 four times
+     - over 80 / 68.0 / 16.9
+     - 2.0 / 2.5
+     - sizes of I3 and of the added writers
+   * - TP16 and TP18 at W/L = 2
+     - 8.9 / 7.8 / 5.1
+     - 4.4 / 4.5
+     - the writers break W/L = 1
+   * - NMOS beside TP16 and TP18
+     - 1.1 / 1.3 / 1.6
+     - 4.2 / 4.5
+     - S1 and S5 gain NMOS diffusion (16 sensitive nodes and 120 pairs against 14 and 91)
+   * - PMOS writers of S2 and S6 from DN
+     - 1.0 / 1.2 / 1.4
+     - 2.3 / 2.2
+     - two devices, no node's diffusion or count
+   * - TC1 and TC7 between VDD and TP1 and TP7 (chosen)
+     - 2.1 / 2.3 / 2.4
+     - 4.3 / 4.5
+     - two devices and two stack nodes (18 nodes against 16)
+
+A wider I3 and wider NMOS writers pull S4 and S8 down but leave S1 and S5 near 2.3 V, so the stall is at S1 and S5 and not in the driver of DBUF. Of the three that write quickly, the NMOS writers of S1 and S5 make both nodes sensitive at Q = 1, which the paper's PMOS-only nodes are built to avoid. The writers of S2 and S6 and the cut holders keep every size and every node's diffusion types, so we struck both on the same netlists with upset_rhl at tt and ss. With the writers of S2 and S6, S2 rises before S3, TP6 charges F5 to the supply, and (S3,F5) flipped the latch at Q = 0 in four grid points at tt and five at ss, a pair that held without them. With TC1 and TC7 no pair flipped at tt and only (S6,F11) at Q = 1 and 1000 + 1000 fC at ss, both fewer than without them. TC1 and TC7 are therefore the departure. They cut the holders of S1 and S5 only while the latch is open and the writers drive both nodes. They keep every size the caption fixes and every node's diffusion types, and they add the stack nodes F17 and F18, which are never sensitive (see Floating nodes). Drawn, they widen the cell by four sites. On the drawn cell a 0 is written over a long-held 1 after the block's clocking with a low phase of 2.2 ns at ss, 3.0 V and 25 C (the bench write_rhl, ``doc/latch_timing.rst``), and upset_rhl flips it in no case at tt or ss (``doc/upset.rst``).
 
 Hold
 ----
@@ -363,36 +417,36 @@ The islands of each band, from left to right, with x in um:
      x =  1.850 to  5.910  DBUF I3N VSS I3N DBUF TW4 S4 TN6 F4
      x =  7.900 to  9.080  F4 TN2 VSS
      x = 10.000 to 12.140  VSS TN4 F6 TN8 F5
-     x = 15.850 to 17.990  F7 TN15 F8 TN11 VSS
-     x = 18.360 to 20.500  VSS TN9 F9 TN13 S7
-     x = 25.570 to 28.670  VSS TN19 F16 TN18 F15 TN17 Q
+     x = 17.770 to 19.910  F7 TN15 F8 TN11 VSS
+     x = 20.280 to 22.420  VSS TN9 F9 TN13 S7
+     x = 27.490 to 30.590  VSS TN19 F16 TN18 F15 TN17 Q
    top_pmos, y = 4.36 to 5.26 um
      x =  0.130 to  6.110  VDD I3P DBUF I3P VDD I3P DBUF TP17 S4 TP4 VDD TP4 S4
      x =  9.850 to 11.990  VDD TP2 S2 TP6 F5
-     x = 15.810 to 19.870  F7 TP11 S5 TP7 VDD TP9 S7 TP9 VDD
-     x = 23.870 to 25.050  S5 TP18 DBUF
-     x = 25.570 to 28.670  VDD TP13 F13 TP14 F14 TP15 Q
+     x = 16.770 to 21.790  F7 TP11 S5 TP7 F18 TC7 VDD TP9 S7 TP9 VDD
+     x = 25.790 to 26.970  S5 TP18 DBUF
+     x = 27.490 to 30.590  VDD TP13 F13 TP14 F14 TP15 Q
    bottom_pmos, y = 2.30 to 3.20 um
      x =  0.130 to  1.310  CLKN I1P VDD
      x =  1.520 to  2.700  DN I2P VDD
      x =  3.750 to  4.930  DBUF TP16 S1
-     x =  8.930 to 12.990  VDD TP3 S3 TP3 VDD TP1 S1 TP5 F1
-     x = 16.810 to 18.950  F11 TP12 S6 TP8 VDD
-     x = 22.690 to 26.750  S8 TP10 VDD TP10 S8 TP19 DBUF TP20 Q
+     x =  8.930 to 13.950  VDD TP3 S3 TP3 VDD TC1 F17 TP1 S1 TP5 F1
+     x = 18.730 to 20.870  F11 TP12 S6 TP8 VDD
+     x = 24.610 to 28.670  S8 TP10 VDD TP10 S8 TP19 DBUF TP20 Q
    bottom_nmos, y = 0.30 to 1.06 um
      x =  0.130 to  1.310  CLKN I1N VSS
      x =  1.520 to  2.700  DN I2N VSS
      x =  8.300 to 10.440  S3 TN5 F3 TN1 VSS
      x = 10.810 to 12.950  VSS TN3 F2 TN7 F1
-     x = 16.660 to 18.800  F11 TN16 F12 TN12 VSS
-     x = 19.720 to 20.900  VSS TN10 F10
-     x = 22.890 to 25.990  F10 TN14 S8 TW8 DBUF TN20 Q
+     x = 18.580 to 20.720  F11 TN16 F12 TN12 VSS
+     x = 21.640 to 22.820  VSS TN10 F10
+     x = 24.810 to 27.910  F10 TN14 S8 TW8 DBUF TN20 Q
 
-The cell is 28.80 um wide (60 sites), inside the 35 um between two tap columns, and the ptap columns run at x from 7.35 um to 7.69 um, from 14.23 um to 14.57 um and from 21.11 um to 21.45 um. The central column divides the modules. Cell-1 lies left of it, and cell-2 lies right of it as cell-1 turned by half a turn, so each distance within cell-2 equals that of its image in cell-1. I1 and I2 sit at the left end, and I3 shares its DBUF strips with the writers TP17 and TW4. The transmission gate and the C-element sit at the right end, and TP20 and TN20 share DBUF with the writers TP19 and TW8.
+The cell is 30.72 um wide (64 sites), inside the 35 um between two tap columns, and the ptap columns run at x from 7.35 um to 7.69 um, from 15.19 um to 15.53 um and from 23.03 um to 23.37 um. The central column divides the modules. Cell-1 lies left of it, and cell-2 lies right of it as cell-1 turned by half a turn, so each distance within cell-2 equals that of its image in cell-1. I1 and I2 sit at the left end, and I3 shares its DBUF strips with the writers TP17 and TW4. The transmission gate and the C-element sit at the right end, and TP20 and TN20 share DBUF with the writers TP19 and TW8.
 
 Each module has a ptap column of its own. In cell-1 the diffusions of S4 (TP4, TP17, TN6 and TW4) lie left of it next to I3, and those of S2 and S3 (TP2, TP6, TP3 and TN5) lie right of it with the rest of the module. Cell-2 has S8 against S6 and S7 in the same way. We added these columns because four pairs flipped the schematic in the upset bench while they stood within 2.0 um of each other in the sketch with one column. With the charges given in the order of the pair, (S3,S4) and (S7,S8) flipped at Q = 0 from 300 + 100 fC at tt and at Q = 1 from 100 + 300 fC at ss, and (S6,S8) and (S2,S4) flipped at Q = 1 from 1000 + 100 fC at ss. The plan counts every pair that the schematic-level pair sweep shows to flip among the guarded pairs (section Layout rule and its QA), so these four are guarded as well.
 
-Each module is split over the two rows along the pairs that flip in the recovery study (see Recovery). In cell-1 the bottom row holds the pull-downs of S1 and S3 (TP5, TN7, TN3, TN5 and TN1) with TP1, TP3 and TP16, and the top row holds those of S2 and S4 (TP6, TN8, TN4, TN6 and TN2) with TP2, TP4, TP17 and TW4. Every pair of the recovery study that flips within a module then has one node in each row, so its NMOS strips are a row apart. The two PMOS bands face each other across VDD, 1.16 um to 1.61 um apart, so the PMOS strips of F1 are set off along x from those of S2, and those of F5 from those of S3.
+Each module is split over the two rows along the pairs that flip in the recovery study (see Recovery). In cell-1 the bottom row holds the pull-downs of S1 and S3 (TP5, TN7, TN3, TN5 and TN1) with TC1, TP1, TP3 and TP16, and the top row holds those of S2 and S4 (TP6, TN8, TN4, TN6 and TN2) with TP2, TP4, TP17 and TW4. Every pair of the recovery study that flips within a module then has one node in each row, so its NMOS strips are a row apart. The two PMOS bands face each other across VDD, 1.16 um to 1.61 um apart, so the PMOS strips of F1 are set off along x from those of S2, and those of F5 from those of S3.
 
 No ptap can lie between the NMOS band and the PMOS band of one row, because NW.f1 keeps a ptap 0.62 um from the NWell edge (item S1 in the section Review of the step 2 plan of the design review findings). TN2 (drain F4, gate S7, source VSS) is therefore an island of its own just right of the module column, across it from every S4 diffusion, and is joined to the source of TN6 in metal over the column. The plan (section Layout rule and its QA) names TN14 for the same place on the side of S8, but in the CDL F10 is the drain of TN10, the image of TN2, while TN14 drains S8. TN10 is therefore the island just left of the module column of cell-2.
 
@@ -406,11 +460,11 @@ Every guarded pair keeps its drains at least 2.0 um apart and on the two sides o
    * - S1, S5
      - 4.732
    * - S2, S6
-     - 6.648
+     - 8.523
    * - S3, S7
-     - 8.424
+     - 10.319
    * - S4, S8
-     - 16.647
+     - 18.561
    * - S4, F4
      - 2.377
    * - S8, F10
@@ -436,16 +490,16 @@ The pairs that flip in the recovery study at 1000 fC all lie at least 2.0 um apa
      - distance (um)
    * - F1, F4
      - F7, F10
-     - 5.705
+     - 6.469
    * - F1, S4
      - F7, S8
-     - 6.698
+     - 7.420
    * - F2, S4
      - F8, S8
      - 6.599
    * - F1, S2
      - F7, S6
-     - 2.167
+     - 2.898
    * - F5, F3
      - F11, F9
      - 4.188
@@ -459,9 +513,9 @@ The pairs that flip in the recovery study at 1000 fC all lie at least 2.0 um apa
      - F12, S7
      - 3.667
 
-The pairs across the modules lie further apart. (S1,S7) and (S3,S5) are 6.557 um apart, (S2,S7) and (S3,S6) 7.370 um, and (S1,S8) and (S4,S5) 10.515 um. No node of cell-1 lies within 2.0 um of a node of cell-2, and the nearest, F1 and F7, are 3.247 um apart.
+The pairs across the modules lie further apart. (S1,S7) and (S3,S5) are 7.493 um apart, (S2,S7) and (S3,S6) 9.290 um, and (S1,S8) and (S4,S5) 11.475 um. No node of cell-1 lies within 2.0 um of a node of cell-2, and the nearest, F1 and F7, are 3.247 um apart.
 
-The sketch has 52 pairs of signal nodes closer than 2.0 um. 14 lie within cell-1 and their 14 images within cell-2, 8 join a module node to a node of the shared parts, and 16 lie within the shared parts. Of these, 21 face each other across a single channel. The nodes of stacked devices cannot all be kept apart, and the sketch separates only the pairs above. The close pairs, each listed under the first of its two nodes:
+The sketch has 58 pairs of signal nodes closer than 2.0 um. 17 lie within cell-1 and their 17 images within cell-2, 8 join a module node to a node of the shared parts, and 16 lie within the shared parts. Of these, 23 face each other across a single channel. The nodes of stacked devices cannot all be kept apart, and the sketch separates only the pairs above. The close pairs, each listed under the first of its two nodes:
 
 .. list-table::
    :header-rows: 1
@@ -469,35 +523,39 @@ The sketch has 52 pairs of signal nodes closer than 2.0 um. 14 lie within cell-1
    * - node
      - closer than 2.0 um (distance in um)
    * - S1
-     - S2 1.683, S3 1.410, S4 1.571, F1 0.450, F2 1.620, F5 1.610, DBUF 0.450
+     - S4 1.571, F1 0.450, F2 1.692, F5 1.731, F17 0.450, DBUF 0.450
    * - S2
-     - S3 1.607, F5 0.450, F6 1.620
+     - S3 1.607, F5 0.450, F6 1.620, F17 1.683
    * - S3
-     - F3 0.450
+     - F3 0.450, F17 1.410
    * - S4
      - F4 0.450, DBUF 0.450
    * - S5
-     - S6 1.683, S7 1.410, S8 1.571, F7 0.450, F8 1.620, F11 1.610, DBUF 0.450
+     - S8 1.571, F7 0.450, F8 1.692, F11 1.731, F18 0.450, DBUF 0.450
    * - S6
-     - S7 1.607, F11 0.450, F12 1.620
+     - S7 1.607, F11 0.450, F12 1.620, F18 1.683
    * - S7
-     - F9 0.450
+     - F9 0.450, F18 1.410
    * - S8
      - Q 1.410, F10 0.450, F13 1.937, DBUF 0.450
    * - Q
      - F13 1.160, F14 0.450, F15 0.450, F16 1.410, DBUF 0.450
    * - F1
-     - F2 0.450, F5 1.731
+     - F2 0.450, F17 1.410
+   * - F2
+     - F17 1.620
    * - F4
      - DBUF 1.410
    * - F5
-     - F6 0.450
+     - F6 0.450, F17 1.610
    * - F7
-     - F8 0.450, F11 1.731
+     - F8 0.450, F18 1.410
+   * - F8
+     - F18 1.620
    * - F10
      - DBUF 1.410
    * - F11
-     - F12 0.450
+     - F12 0.450, F18 1.610
    * - F13
      - F14 0.450, F15 1.466, F16 1.395, DBUF 1.244
    * - F14

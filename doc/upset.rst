@@ -369,7 +369,7 @@ The first floorplan sketch put S3 within 1.56 um of S4, S7 of S8, and S2 and S6 
 Results on the drawn cell
 -------------------------
 
-Once eg_rhllat_1 was drawn, signoff ran both benches on the netlist of ``signoff extract``, with the devices' drawn diffusion areas and 84.6 fF of wiring capacitance. These figures come from ``signoff run signoff/eghv.toml`` on the drawn cell (the run that ``doc/rhl_layout.rst`` names). The close pairs are still the 52 of the floorplan sketch.
+signoff runs both benches on the netlist of ``signoff extract``, with the devices' drawn diffusion areas and 83.5 fF of wiring capacitance. The drawn-cell figures below come from ``signoff run signoff/eghv.toml`` on the cell with TC1 and TC7, in the change that added them. The schematic column is that of the commit that brought the engine, before TC1 and TC7.
 
 .. list-table::
    :header-rows: 1
@@ -382,21 +382,21 @@ Once eg_rhllat_1 was drawn, signoff ran both benches on the netlist of ``signoff
      - none / none
    * - flipping cases
      - 2 / 5
-     - 0 / 1
+     - 0 / 0
    * - cases, runs
      - 118, 546 / 118, 547
-     - 118, 546 / 118, 546
+     - 119, 523 / 119, 523
    * - unwritten, missing
      - 0, 0 / 0, 0
      - 0, 0 / 0, 0
    * - highest and lowest node voltage (V)
      - 20.9, -19.2 (ss)
-     - 19.5, -19.0 / 20.8, -19.2
+     - 19.4, -19.0 / 20.8, -19.2
    * - upset_rhl time
      - 433 s / 457 s
-     - 432 s / 455 s
+     - 251 s / 249 s
 
-Every qcrit line reads 1001 on the drawn cell as on the schematic, so no node's critical charge lies within the range. The one flip left is (S6,F11) at ss with Q = 1, 1000 fC in each, the drain and source of TP12, which flipped the schematic too. (S2,F5), (S1,F1), (S5,F7) and (S2,S4) now hold at every point of the grid. rhl_flips therefore fails with 1 at ss and stands on the pending list, and every other row of upset_rhl and upset_rhl_s2 passes.
+Every qcrit line reads 1001, so no node's critical charge lies within the range, and no case flips at either corner. rhl_flips and every other row of upset_rhl and upset_rhl_s2 pass. The drawn cell before TC1 and TC7 flipped in (S6,F11) at ss with Q = 1 and 1000 fC in each, the drain and source of TP12, and in the close pair (S7,F11) at Q = 0 at both corners. Both now hold at every point of the grid. F17 and F18 are struck in both stored values, once each at 1000 fC, since their PMOS diffusion can only push them towards the supply they hold.
 
 The weak zeros of the drawn cell in its start state, 4.8 ns after the closing edge, are lower on the side of the module whose weak zero sits beside CLKN, which falls with the closing edge and pulls it down:
 
@@ -409,22 +409,22 @@ The weak zeros of the drawn cell in its start state, 4.8 ns after the closing ed
      - S1 at Q = 0
      - S5 at Q = 0
    * - tt
-     - 0.864 V
-     - 0.524 V
-     - 1.439 V
-     - 1.264 V
+     - 0.696 V
+     - 0.455 V
+     - 1.444 V
+     - 1.311 V
    * - ss
-     - 0.764 V
-     - 0.467 V
-     - 1.426 V
-     - 1.239 V
+     - 0.628 V
+     - 0.400 V
+     - 1.433 V
+     - 1.255 V
 
 Two earlier wirings of the cell passed every drawn check and failed here. In the first, S2 and S6 ran beside S4, S5, S8 and DBUF, and the latch could not be written to 0 at tt or ss, so every case of Q = 0 counted as unwritten. In the second, S2 and S6 ran beside S7, and single strikes flipped the latch: S7 from 970 fC at tt, S7 from 627 fC and S3 from 829 fC at ss, all at Q = 0. The same netlist without its coupling capacitances held at 1000 fC. ``doc/rhl_layout.rst`` (Wiring) gives the rules that the wiring now follows.
 
 Close pairs from the pairs QA
 -----------------------------
 
-upset_rhl now takes its close pairs from the table that ``make pairs`` writes from the drawn cell (``doc/pairs_qa.rst``), every pair of signal nodes whose diffusions lie closer than 2.0 um, in place of the floorplan sketch. The table has 55 such pairs against the sketch's 52, the same 55 that the strips of the layout build give.
+upset_rhl takes its close pairs from the table that ``make pairs`` writes from the drawn cell (``doc/pairs_qa.rst``), every pair of signal nodes whose diffusions lie closer than 2.0 um, in place of the floorplan sketch. The table has 61 such pairs against the sketch's 58, the same 61 that the strips of the layout build give.
 
 .. list-table::
    :header-rows: 1
@@ -436,30 +436,14 @@ upset_rhl now takes its close pairs from the table that ``make pairs`` writes fr
      - (S1,DN), (S3,F5), (S7,F11), (F2,F3), (F4,F6), (F8,F9), (F10,F12)
      - (S1,DN) at Q = 0, (S3,F5) and (S7,F11) at Q = 1 and Q = 0
    * - no longer close
-     - (S1,S2), (S5,S6), (F1,F5), (F7,F11)
-     - (F1,F5) and (F7,F11) at Q = 1 and Q = 0 are no longer struck
+     - (S1,F5), (S2,F17), (S5,F11), (S6,F18)
+     - none would be struck, since F17, F18 and S1 or S5 at Q = 1 can only be pushed towards the rail they hold
 
-The other new pairs and the two pairs of storage nodes are not struck in either value, because one of their nodes can only be pushed towards the rail it holds. The pair cases thus go from 38 to 39 and the count from 546 to 555 runs at each corner, within the cap of 800 (``upset-rhl-count-tt`` and ``-ss`` count it again from the lists).
+The other pairs are not struck in a value where one of their nodes can only be pushed towards the rail it holds. The bench thus strikes 35 pair cases, the two pairs of the paper in both values and 31 close pairs, and counts 523 runs at each corner, within the cap of 800 (``upset-rhl-count-tt`` and ``-ss`` count it again from the lists).
 
-These results come from ``signoff run signoff/eghv.toml`` on the commit that brought the pairs QA. Every single node holds to 1000 fC as before, and of the 39 pair cases at each corner all hold at every point of the 3 x 3 grid except these:
+Every single node holds to 1000 fC, and all 35 pair cases hold at every point of the 3 x 3 grid at tt and ss.
 
-.. list-table::
-   :header-rows: 1
-
-   * - pair
-     - stored value
-     - tt, flipping grid points (fC)
-     - ss, flipping grid points (fC)
-   * - (F11,S6), both in
-     - Q = 1
-     - none
-     - 1000 + 1000
-   * - (F11,S7), both out
-     - Q = 0
-     - 100 + 1000, 300 + 1000, 1000 + 1000
-     - 100 + 1000, 300 + 1000, 1000 + 300, 1000 + 1000
-
-rhl_flips is thus 1 at tt and 2 at ss. (S7,F11) is new to the bench, and its image in cell-1, (S3,F5), holds at both corners. Note how the bench strikes it. The engine pushes each node of a pair away from its level through whichever diffusion can, so at Q = 0 it pulls S7 (at 1) down through its NMOS diffusion and F11 likewise. The diffusions that lie 1.657 um apart are PMOS on both nodes, the S7 drain of TP9 and the F11 source of TP12 on the two sides of the VDD rail, while the NMOS diffusions of S7 and F11 are 6.066 um apart (measured on the strips of the layout build). A PMOS strike can only push S7 towards the rail it holds at Q = 0. The flip therefore comes from a pair of polarities that the close diffusions do not give. The bench keeps striking the pair as it does every close pair, and the flip stands on the pending list for the remedy study of the last flipping pairs, since a rule that strikes a close pair only through its close diffusions would strike fewer cases.
+(S7,F11) and its image in cell-1, (S3,F5), hold at both corners from the settle run's start. Note how the bench strikes them. The engine pushes each node of a pair away from its level through whichever diffusion can, so at Q = 0 it pulls S7 (at 1) down through its NMOS diffusion, and F11 in the direction its start level gives. The diffusions that lie 1.657 um apart are PMOS on both nodes, the S7 drain of TP9 and the F11 source of TP12 on the two sides of the VDD rail, while the NMOS diffusions of S7 and F11 are 6.066 um apart (measured on the strips of the layout build). From a long hold of Q = 0, where F5 and F11 sit near the supply, the engine's rule pulls both nodes of each pair down, and both pairs then flip the latch at tt at 100 + 1000, 300 + 1000 and 1000 + 1000 fC (F5 or F11 first) and hold at ss. These figures come from study runs made with a script that is not part of the repository: upset_rhl on the drawn cell, with a settle run that holds Q = 0 with D at 0 through its transparent phase in place of writing it, struck 5 ns after the closing edge as the gate strikes. The case stands on the pending list (``library:case:rhl_long_hold``) for the bench that strikes from a real write at the worst time of the hold phase.
 
 Runs and time
 -------------
@@ -475,34 +459,34 @@ Runs and time
    * - upset_rhl
      - tt
      - 119
-     - 555
-     - 337 s
+     - 523
+     - 251 s
    * - upset_rhl
      - ss
      - 119
-     - 555
-     - 349 s
+     - 523
+     - 249 s
    * - upset_rhl_s2
      - tt
      - 2
      - 8
-     - 9 s
+     - 4 s
    * - upset_rhl_s2
      - ss
      - 2
      - 8
-     - 9 s
+     - 5 s
 
-These times come from the ``signoff run`` with the close pairs of the pairs QA (the section above), on a machine of eight cores with both corners side by side, where the spec check took 356 s in all. With the sketch's close pairs, upset_rhl took 416 s at tt and 421 s at ss in a clean-clone run of ``.ci/run`` pinned to two cores, and signoff as a whole 490 s. The count before the strikes is 555 at each corner against the cap of 800: 4 settle runs and controls, 30 ladders of 5 runs, 50 top runs and 39 pairs of 9 runs (the two pairs of the paper in both values and 35 close pairs in the values where both nodes are pushed away). No single node flipped, so no bisection ran. ``upset-rhl-count-tt`` and ``-ss`` in ``tests/upset.test`` count the bench again from the lists, apart from the engine's plan, and get 555.
+These times come from the ``signoff run`` of the change that added TC1 and TC7, on a machine of eight cores with both corners side by side, where the spec check took 251 s in all with write_rhl running beside it. The count before the strikes is 523 at each corner against the cap of 800: 4 settle runs and controls, 30 ladders of 5 runs, 54 top runs and 35 pairs of 9 runs (the two pairs of the paper in both values and 31 close pairs in the values where both nodes are pushed away). No single node flipped, so no bisection ran. ``upset-rhl-count-tt`` and ``-ss`` in ``tests/upset.test`` count the bench again from the lists, apart from the engine's plan, and get 523.
 
-The pruning saves 974 runs against a bench that runs the whole ladder for every single case, gives every case its own control and strikes every close pair in both values: 50 top runs save 4 runs each, 117 controls are saved, and 73 close pairs in one stored value each are left out, which saves 657 runs.
+The pruning saves 1134 runs against a bench that runs the whole ladder for every single case, gives every case its own control and strikes every close pair in both values: 54 top runs save 4 runs each, 117 controls are saved, and 89 close pairs in one stored value each are left out, which saves 801 runs.
 
 One strike of eg_rhllat_1 took 1.07 s to 1.35 s as an ngspice process of its own (three runs of the same deck with signoff's header on one free core), and 0.57 s a strike within a session (the session of upset_rhl at tt with Q = 1 on the first floorplan sketch, 262 strikes in 148 s, run again alone on one free core). The session therefore halves the time, because the models are loaded once for all the strikes of a stored value.
 
 The fault tp6_open
 ------------------
 
-``tests/faults/tp6_open.patch`` moves the drain of TP6 from S2 to a net of its own, S2_OPEN, in the schematic and in the layout, where TP6 becomes an island of its own and TP2 keeps the strip of S2, so that the two still match. signoff applies it to a copy, remakes the layouts there (``make cells``), extracts the copy and runs upset_rhl_s2, which starts from the intact cell's hold voltages in build/. The control holds, because S2 keeps its weak zero for the 10 ns of the run with nothing to move it. S2 struck at Q = 1 then flips the latch from 9 fC at tt and at ss on the drawn cell (4 fC and 2 fC on the schematic), where the intact cell holds past 1000 fC. signoff's faults check passes on it, because rhl_s2_flips passes on the intact cell and fails on the copy.
+``tests/faults/tp6_open.patch`` moves the source of TP6 from F5 to a net of its own, F5_OPEN, in the schematic and in the layout, where the island of TP2 and TP6 keeps its place and only its outer strip changes net, so that the two still match and S2 has no pull-down. signoff applies it to a copy, remakes the layouts there (``make cells``), extracts the copy and runs upset_rhl_s2, which starts from the intact cell's hold voltages in build/. The control holds, because S2 keeps its weak zero for the 10 ns of the run with nothing to move it. S2 struck at Q = 1 then flips the latch from 12 fC at tt and 11 fC at ss on the drawn cell (4 fC and 2 fC on the schematic before TC1 and TC7), where the intact cell holds past 1000 fC. signoff's faults check passes on it, because rhl_s2_flips passes on the intact cell and fails on the copy.
 
 Dense grid and plots
 --------------------
@@ -578,7 +562,7 @@ The data file ``build/upset/dense_CORNER.txt`` names the command that wrote it o
 Results and time
 ~~~~~~~~~~~~~~~~
 
-These figures come from one ``make upset`` on the drawn cell of the commit that brought the pairs QA, pinned to six free cores (``taskset -c 2-7``), with three sessions at a time for each corner. It made 4150 runs at tt in 836 s and 4168 at ss in 865 s, within the count of 7914, and took 865 s in all. No run was made again at a smaller step.
+These figures come from one ``make upset`` on the drawn cell of the commit that brought the pairs QA, before TC1 and TC7, and the study has not been run again on the cell with them. It ran pinned to six free cores (``taskset -c 2-7``), with three sessions at a time for each corner. It made 4150 runs at tt in 836 s and 4168 at ss in 865 s, within the count of 7914, and took 865 s in all. No run was made again at a smaller step.
 
 - Every node struck alone holds to 1000 fC in both stored values at both corners, so every bar of ``qcrit_tt.svg`` and ``qcrit_ss.svg`` reaches the top of the axis.
 - Of the 39 pair cases at each corner, 37 hold at every point of the 10 x 10 grid and are named in the note of their plot.

@@ -9,7 +9,7 @@
 bench upset_rhl {
     cell     eg_rhllat_1
     storage  {S1 1 S2 0 S3 0 S4 1 S5 1 S6 0 S7 0 S8 1 Q 1}
-    struck   {S1 S2 S3 S4 S5 S6 S7 S8 Q F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 CLKN DN DBUF}
+    struck   {S1 S2 S3 S4 S5 S6 S7 S8 Q F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18 CLKN DN DBUF}
     pairs    {{S2 S3} {S2 S4}}
     close    build/hardening/eg_rhllat_1.pairs
     values   {1 0}

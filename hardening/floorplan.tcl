@@ -6,7 +6,7 @@ namespace eval floorplan {
     variable inner_strip 0.51   ;# um between two gates, contacted or not, as in eg_nand2_1
     variable bands {top_nmos n top_pmos p bottom_pmos p bottom_nmos n}   ;# top to bottom
     variable supplies {VDD VSS}
-    variable order {S1 S2 S3 S4 S5 S6 S7 S8 Q F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16}
+    variable order {S1 S2 S3 S4 S5 S6 S7 S8 Q F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18}
     variable schematic ""       ;# the CDL as netlist::read gives it, read once
 
     # SKETCH
@@ -16,38 +16,38 @@ namespace eval floorplan {
     # its leading M. columns gives the left edge of each ptap column. Every column crosses the
     # whole cell height and is as wide as the ptap of eg_tap.
     variable sketch {
-        columns {7.35 14.23 21.11}
+        columns {7.35 15.19 23.03}
         top_nmos {
             {1.85   {DBUF I3N VSS I3N DBUF TW4 S4 TN6 F4}}
             {7.90   {F4 TN2 VSS}}
             {10.00  {VSS TN4 F6 TN8 F5}}
-            {15.85  {F7 TN15 F8 TN11 VSS}}
-            {18.36  {VSS TN9 F9 TN13 S7}}
-            {25.57  {VSS TN19 F16 TN18 F15 TN17 Q}}
+            {17.77  {F7 TN15 F8 TN11 VSS}}
+            {20.28  {VSS TN9 F9 TN13 S7}}
+            {27.49  {VSS TN19 F16 TN18 F15 TN17 Q}}
         }
         top_pmos {
             {0.13   {VDD I3P DBUF I3P VDD I3P DBUF TP17 S4 TP4 VDD TP4 S4}}
             {9.85   {VDD TP2 S2 TP6 F5}}
-            {15.81  {F7 TP11 S5 TP7 VDD TP9 S7 TP9 VDD}}
-            {23.87  {S5 TP18 DBUF}}
-            {25.57  {VDD TP13 F13 TP14 F14 TP15 Q}}
+            {16.77  {F7 TP11 S5 TP7 F18 TC7 VDD TP9 S7 TP9 VDD}}
+            {25.79  {S5 TP18 DBUF}}
+            {27.49  {VDD TP13 F13 TP14 F14 TP15 Q}}
         }
         bottom_pmos {
             {0.13   {CLKN I1P VDD}}
             {1.52   {DN I2P VDD}}
             {3.75   {DBUF TP16 S1}}
-            {8.93   {VDD TP3 S3 TP3 VDD TP1 S1 TP5 F1}}
-            {16.81  {F11 TP12 S6 TP8 VDD}}
-            {22.69  {S8 TP10 VDD TP10 S8 TP19 DBUF TP20 Q}}
+            {8.93   {VDD TP3 S3 TP3 VDD TC1 F17 TP1 S1 TP5 F1}}
+            {18.73  {F11 TP12 S6 TP8 VDD}}
+            {24.61  {S8 TP10 VDD TP10 S8 TP19 DBUF TP20 Q}}
         }
         bottom_nmos {
             {0.13   {CLKN I1N VSS}}
             {1.52   {DN I2N VSS}}
             {8.30   {S3 TN5 F3 TN1 VSS}}
             {10.81  {VSS TN3 F2 TN7 F1}}
-            {16.66  {F11 TN16 F12 TN12 VSS}}
-            {19.72  {VSS TN10 F10}}
-            {22.89  {F10 TN14 S8 TW8 DBUF TN20 Q}}
+            {18.58  {F11 TN16 F12 TN12 VSS}}
+            {21.64  {VSS TN10 F10}}
+            {24.81  {F10 TN14 S8 TW8 DBUF TN20 Q}}
         }
     }
 }

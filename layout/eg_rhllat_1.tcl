@@ -2,13 +2,13 @@
 # Row 0 (y = 0 to 3.78) is upright and row 1 (3.78 to 7.56) is flipped, so VSS runs on both
 # outer edges and VDD in the middle. Cell-1 of the paper lies left of the central ptap column
 # and cell-2 right of it, as cell-1 turned by half a turn: the cell-2 image of a cell-1 device on
-# Metal2 track c of one row lies on track 63 - c of the other row. Each module has a ptap
+# Metal2 track c of one row lies on track 67 - c of the other row. Each module has a ptap
 # column of its own between the drains of its storage nodes, as the floorplan of
 # doc/rhl_transcription.rst has it. Each island is {TYPE ROW FIRST-TRACK CHAIN}.
 
 namespace eval template {
-    set sites 64
-    set ptap_columns {7.99 15.19 22.39}
+    set sites 68
+    set ptap_columns {7.99 16.15 24.31}
     begin eg_rhllat_1 $sites 2 $ptap_columns
 
     set islands {
@@ -21,19 +21,19 @@ namespace eval template {
 
         {n 1 18 {F4 TN2 VSS TN4 F6 TN8 F5}}
         {p 1 20 {VDD TP2 S2 TP6 F5}}
-        {p 0 20 {VDD TP3 S3 TP3 VDD TP1 S1 TP5 F1}}
+        {p 0 20 {VDD TP3 S3 TP3 VDD TC1 F17 TP1 S1 TP5 F1}}
         {n 0 20 {S3 TN5 F3 TN1 VSS TN3 F2 TN7 F1}}
 
-        {n 1 35 {F7 TN15 F8 TN11 VSS TN9 F9 TN13 S7}}
-        {p 1 35 {F7 TP11 S5 TP7 VDD TP9 S7 TP9 VDD}}
-        {p 0 39 {F11 TP12 S6 TP8 VDD}}
-        {n 0 39 {F11 TN16 F12 TN12 VSS TN10 F10}}
+        {n 1 39 {F7 TN15 F8 TN11 VSS TN9 F9 TN13 S7}}
+        {p 1 37 {F7 TP11 S5 TP7 F18 TC7 VDD TP9 S7 TP9 VDD}}
+        {p 0 43 {F11 TP12 S6 TP8 VDD}}
+        {n 0 43 {F11 TN16 F12 TN12 VSS TN10 F10}}
 
-        {p 0 50 {S8 TP10 VDD TP10 S8 TP19 DBUF TP20 Q}}
-        {n 0 54 {F10 TN14 S8 TW8 DBUF TN20 Q}}
-        {p 1 50 {S5 TP18 DBUF}}
-        {p 1 56 {VDD TP13 F13 TP14 F14 TP15 Q}}
-        {n 1 56 {VSS TN19 F16 TN18 F15 TN17 Q}}
+        {p 0 54 {S8 TP10 VDD TP10 S8 TP19 DBUF TP20 Q}}
+        {n 0 58 {F10 TN14 S8 TW8 DBUF TN20 Q}}
+        {p 1 54 {S5 TP18 DBUF}}
+        {p 1 60 {VDD TP13 F13 TP14 F14 TP15 Q}}
+        {n 1 60 {VSS TN19 F16 TN18 F15 TN17 Q}}
     }
 
     # NTAPS, ONE IN EACH NWELL ISLAND
@@ -52,7 +52,7 @@ namespace eval template {
     # D and CLK enter on the shared gate contacts of I2 and I1, and Q on its NMOS strip of the
     # transmission gate; the Metal2 above each and the Metal3 node over it are kept for the net,
     # so that the block's router reaches the pin.
-    set pin_places {D {4 2 input} CLK {2 2 input} Q {60 1 output}}
+    set pin_places {D {4 2 input} CLK {2 2 input} Q {64 1 output}}
     set reserved {}
     foreach {name where} $pin_places {
         lassign $where k j

@@ -358,10 +358,10 @@ library (eghv_slow_3p00V_125C) {
     area : 1.8144;
   }
   cell (eg_rhllat_1) {
-    area : 232.2432;
-    cell_leakage_power : 0.552974;
+    area : 246.7584;
+    cell_leakage_power : 0.548892;
     leakage_power () {
-      value : 0.561783;
+      value : 0.537294;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
@@ -381,7 +381,7 @@ library (eghv_slow_3p00V_125C) {
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 0.394545;
+      value : 0.394548;
       when : "CLK&D&Q";
     }
     latch (IQ, IQN) {
@@ -390,9 +390,9 @@ library (eghv_slow_3p00V_125C) {
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00270692;
-      rise_capacitance : 0.00270085;
-      fall_capacitance : 0.002713;
+      capacitance : 0.00271028;
+      rise_capacitance : 0.00270919;
+      fall_capacitance : 0.00271136;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -401,18 +401,18 @@ library (eghv_slow_3p00V_125C) {
           index_1 ("0.05, 0.4, 2.5");
           index_2 ("0.05, 0.4, 2.5");
           values ( \
-            "4.31152, 4.41379, 4.65924", \
-            "4.39085, 4.48825, 4.73715", \
-            "5.01312, 5.11051, 5.35942" \
+            "3.80682, 3.91113, 4.17207", \
+            "3.88277, 3.98211, 4.24658", \
+            "4.57742, 4.68174, 4.94268" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.05, 0.4, 2.5");
           index_2 ("0.05, 0.4, 2.5");
           values ( \
-            "15.4678, 15.5846, 16.0168", \
-            "15.5457, 15.6626, 16.0947", \
-            "16.2129, 16.3298, 16.7619" \
+            "1.92159, 2.04081, 2.46747", \
+            "1.93649, 2.05571, 2.48237", \
+            "2.65582, 2.77504, 3.19466" \
           );
         }
       }
@@ -423,53 +423,53 @@ library (eghv_slow_3p00V_125C) {
           index_1 ("0.05, 0.4, 2.5");
           index_2 ("0.05, 0.4, 2.5");
           values ( \
-            "-0.175781, -0.273177, -0.446029", \
-            "-0.00422526, -0.101621, -0.319414", \
-            "0.286165, 0.18877, -0.0151953" \
+            "-0.171875, -0.269271, -0.449036", \
+            "0.0185286, -0.0788672, -0.293203", \
+            "0.353861, 0.261335, 0.0539128" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.05, 0.4, 2.5");
           index_2 ("0.05, 0.4, 2.5");
           values ( \
-            "-0.296875, -0.41375, -0.842422", \
-            "-0.223197, -0.340072, -0.779115", \
-            "-0.00194661, -0.113952, -0.563366" \
+            "-0.28125, -0.398125, -0.830254", \
+            "-0.201289, -0.313294, -0.752337", \
+            "0.0545312, -0.0623438, -0.515215" \
           );
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.111018");
+          values ("0.115542");
         }
         fall_power (scalar) {
-          values ("0.145477");
+          values ("0.146969");
         }
       }
     }
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.019277;
-      rise_capacitance : 0.0190639;
-      fall_capacitance : 0.0194901;
+      capacitance : 0.0196614;
+      rise_capacitance : 0.0196234;
+      fall_capacitance : 0.0196995;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (width_3) {
           index_1 ("0.05, 0.4, 2.5");
-          values ("15.6846, 15.8892, 17.8562");
+          values ("3.83585, 4.01467, 5.32901");
         }
       }
       internal_power () {
         rise_power (passive_5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
-          values ("0.00944291, 0.00479605, 0.00737253, 0.0196341, 0.0583615");
+          values ("0.0269128, 0.0254507, 0.0269777, 0.0398266, 0.0780073");
         }
         fall_power (passive_5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
-          values ("0.181598, 0.171246, 0.168799, 0.181075, 0.217075");
+          values ("0.189821, 0.178142, 0.180655, 0.189556, 0.22499");
         }
       }
     }
@@ -485,44 +485,44 @@ library (eghv_slow_3p00V_125C) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.424186, 0.492767, 0.664631, 1.08824, 2.08323", \
-            "0.453767, 0.522146, 0.693637, 1.11766, 2.11274", \
-            "0.524825, 0.59293, 0.76319, 1.1859, 2.18071", \
-            "0.634319, 0.700663, 0.867345, 1.28627, 2.27825", \
-            "0.778274, 0.843176, 1.00583, 1.41757, 2.40397" \
+            "0.422191, 0.489739, 0.659799, 1.08117, 2.07881", \
+            "0.451689, 0.519329, 0.689387, 1.11064, 2.10831", \
+            "0.523357, 0.590272, 0.759143, 1.17935, 2.17659", \
+            "0.633545, 0.698875, 0.864056, 1.28087, 2.27524", \
+            "0.778531, 0.84284, 1.00395, 1.41355, 2.40156" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "1.12145, 1.2247, 1.56658, 2.56271, 4.5919", \
-            "1.12136, 1.22472, 1.56631, 2.56306, 4.59198", \
-            "1.12205, 1.22566, 1.56763, 2.56453, 4.59244", \
-            "1.13372, 1.23598, 1.57561, 2.56985, 4.59478", \
-            "1.17453, 1.27365, 1.60522, 2.58883, 4.60376" \
+            "1.09715, 1.2031, 1.54269, 2.51248, 4.41375", \
+            "1.09717, 1.20322, 1.54287, 2.5125, 4.41374", \
+            "1.09827, 1.20446, 1.54432, 2.51334, 4.41438", \
+            "1.11123, 1.21583, 1.55241, 2.51817, 4.41672", \
+            "1.1546, 1.25566, 1.58452, 2.53572, 4.42641" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.530143, 0.614754, 0.813199, 1.28571, 2.39029", \
-            "0.562257, 0.646983, 0.845269, 1.31792, 2.42422", \
-            "0.648082, 0.732476, 0.930223, 1.40299, 2.50724", \
-            "0.817508, 0.900898, 1.09663, 1.56709, 2.67155", \
-            "1.12231, 1.20431, 1.3972, 1.86279, 2.96562" \
+            "0.519683, 0.598873, 0.780219, 1.19521, 2.06928", \
+            "0.55175, 0.630886, 0.812114, 1.22778, 2.10135", \
+            "0.63735, 0.716275, 0.896915, 1.31265, 2.18603", \
+            "0.805556, 0.883466, 1.06255, 1.47589, 2.3478", \
+            "1.10649, 1.18333, 1.35984, 1.76967, 2.63837" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "6.73383, 6.74302, 6.77799, 6.88763, 7.43243", \
-            "6.7338, 6.74317, 6.77775, 6.88796, 7.43283", \
-            "6.73209, 6.74213, 6.77767, 6.8883, 7.43269", \
-            "6.72701, 6.73805, 6.77548, 6.88687, 7.43391", \
-            "6.72439, 6.73729, 6.77497, 6.88785, 7.43804" \
+            "0.850479, 0.892479, 1.07742, 1.53664, 2.37851", \
+            "0.850414, 0.892499, 1.07743, 1.53665, 2.37845", \
+            "0.849866, 0.89225, 1.07744, 1.53643, 2.37823", \
+            "0.852847, 0.895611, 1.07934, 1.5355, 2.37683", \
+            "0.87214, 0.913812, 1.0913, 1.53721, 2.3757" \
           );
         }
       }
@@ -532,22 +532,22 @@ library (eghv_slow_3p00V_125C) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "2.19952, 2.20322, 2.25056, 2.41482, 2.72223", \
-            "2.19211, 2.21403, 2.26469, 2.40567, 2.71533", \
-            "2.2251, 2.22594, 2.26801, 2.4104, 2.72567", \
-            "2.22681, 2.24168, 2.29072, 2.43177, 2.74575", \
-            "2.29323, 2.3075, 2.35407, 2.49099, 2.8011" \
+            "1.95497, 1.97883, 2.01911, 2.16553, 2.4943", \
+            "1.96263, 1.97471, 2.03271, 2.18108, 2.4989", \
+            "1.96586, 1.986, 2.03838, 2.19153, 2.50278", \
+            "1.99118, 2.00777, 2.06111, 2.20947, 2.52322", \
+            "2.05954, 2.07587, 2.12654, 2.26983, 2.57889" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "8.2488, 8.24501, 8.16278, 8.12044, 8.01264", \
-            "8.21075, 8.22692, 8.1836, 8.15632, 8.02146", \
-            "8.23204, 8.2193, 8.19571, 8.14447, 8.02155", \
-            "8.24121, 8.23367, 8.21199, 8.16132, 8.03521", \
-            "8.28503, 8.27851, 8.262, 8.21327, 8.09107" \
+            "1.35303, 1.3562, 1.36457, 1.40596, 1.36164", \
+            "1.38983, 1.37649, 1.37813, 1.37594, 1.38744", \
+            "1.36902, 1.37781, 1.35301, 1.40737, 1.37407", \
+            "1.40454, 1.39595, 1.39291, 1.39718, 1.39521", \
+            "1.45022, 1.44819, 1.43913, 1.43848, 1.44191" \
           );
         }
       }
@@ -559,44 +559,44 @@ library (eghv_slow_3p00V_125C) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.150972, 0.237916, 0.488555, 0.968551, 1.97204", \
-            "0.17605, 0.261671, 0.512414, 0.99494, 1.99921", \
-            "0.244566, 0.341091, 0.587098, 1.07272, 2.07708", \
-            "0.355347, 0.488124, 0.79342, 1.26875, 2.26259", \
-            "0.551631, 0.747639, 1.19011, 1.73881, 2.68543" \
+            "0.155184, 0.243781, 0.487448, 1.00233, 2.01017", \
+            "0.180059, 0.26736, 0.511026, 1.02876, 2.03699", \
+            "0.249251, 0.34597, 0.582764, 1.1059, 2.11499", \
+            "0.361461, 0.494197, 0.7841, 1.30524, 2.30663", \
+            "0.560208, 0.753221, 1.16871, 1.79799, 2.75001" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.168127, 0.796659, 1.46026, 2.49924, 4.50493", \
-            "0.168436, 0.785141, 1.46188, 2.4985, 4.50554", \
-            "0.219867, 0.621202, 1.46097, 2.49868, 4.50399", \
-            "0.317124, 0.650445, 1.53837, 2.5072, 4.49236", \
-            "0.535187, 0.797654, 1.90761, 2.68472, 4.52702" \
+            "0.171737, 0.365254, 1.41832, 2.46876, 4.32441", \
+            "0.17241, 0.361556, 1.4189, 2.47064, 4.32543", \
+            "0.222553, 0.38078, 1.41407, 2.47115, 4.32488", \
+            "0.322921, 0.494822, 1.48441, 2.4763, 4.31546", \
+            "0.538633, 0.736851, 1.85702, 2.66758, 4.34829" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.492129, 0.557179, 0.719127, 1.14387, 2.21308", \
-            "0.519034, 0.584837, 0.747654, 1.17402, 2.24231", \
-            "0.60264, 0.669965, 0.834367, 1.25922, 2.32334", \
-            "0.803974, 0.877366, 1.04818, 1.46867, 2.52112", \
-            "1.15143, 1.24184, 1.43342, 1.87534, 2.92683" \
+            "0.53683, 0.598315, 0.745334, 1.11538, 1.97509", \
+            "0.563314, 0.625681, 0.773711, 1.14472, 2.00496", \
+            "0.645929, 0.709581, 0.859538, 1.23018, 2.08901", \
+            "0.85455, 0.925407, 1.08113, 1.45002, 2.30402", \
+            "1.23165, 1.32051, 1.50273, 1.8994, 2.77589" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "7.3187, 7.29238, 7.26082, 7.2939, 7.73588", \
-            "7.30626, 7.28283, 7.25694, 7.29406, 7.73729", \
-            "7.263, 7.25971, 7.25549, 7.30809, 7.75351", \
-            "7.29172, 7.28713, 7.29808, 7.37938, 7.82918", \
-            "7.91923, 7.91381, 7.90704, 7.94532, 8.28552" \
+            "1.20816, 1.21371, 1.32909, 1.70762, 2.49485", \
+            "1.19264, 1.20101, 1.32188, 1.70595, 2.4947", \
+            "1.13678, 1.16394, 1.30617, 1.70787, 2.49983", \
+            "1.09563, 1.12101, 1.27564, 1.71987, 2.52652", \
+            "0.548469, 1.27766, 1.41766, 1.89219, 2.68839" \
           );
         }
       }
@@ -606,22 +606,22 @@ library (eghv_slow_3p00V_125C) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "2.25862, 2.23995, 2.30066, 2.40474, 2.71989", \
-            "2.27223, 2.28986, 2.27562, 2.32637, 2.65358", \
-            "2.26316, 2.24609, 2.28427, 2.39626, 2.70601", \
-            "2.27407, 2.27868, 2.29983, 2.41457, 2.70704", \
-            "2.41413, 2.40771, 2.43066, 2.5259, 2.80054" \
+            "2.10043, 2.08705, 2.07403, 2.20919, 2.53261", \
+            "2.04976, 2.01395, 2.04776, 2.11195, 2.50647", \
+            "2.05383, 2.07925, 2.08402, 2.17456, 2.46065", \
+            "2.07986, 2.08469, 2.09149, 2.20944, 2.49164", \
+            "2.2234, 2.21233, 2.22344, 2.32472, 2.59335" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "8.57772, 8.6247, 8.51485, 8.5158, 8.29109", \
-            "8.55359, 8.56658, 8.51132, 8.51749, 8.25515", \
-            "8.60963, 8.60327, 8.56101, 8.48697, 8.3163", \
-            "8.70743, 8.68904, 8.6486, 8.5643, 8.41823", \
-            "9.16174, 9.14352, 9.09986, 9.01038, 8.8366" \
+            "1.6228, 1.59985, 1.62295, 1.55503, 1.54618", \
+            "1.62258, 1.59578, 1.62736, 1.61318, 1.56297", \
+            "1.62838, 1.62897, 1.59417, 1.5919, 1.57128", \
+            "1.7008, 1.6907, 1.67707, 1.65843, 1.65303", \
+            "1.95653, 1.94696, 1.93034, 1.9072, 1.88889" \
           );
         }
       }

@@ -358,30 +358,30 @@ library (eghv_typ_3p30V_25C) {
     area : 1.8144;
   }
   cell (eg_rhllat_1) {
-    area : 232.2432;
-    cell_leakage_power : 0.00383479;
+    area : 246.7584;
+    cell_leakage_power : 0.00380279;
     leakage_power () {
-      value : 0.00335927;
+      value : 0.00316634;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 0.00263065;
+      value : 0.00263091;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 0.00419509;
+      value : 0.00419572;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 0.00535062;
+      value : 0.00535029;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 0.00464191;
+      value : 0.00464181;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 0.00283118;
+      value : 0.00283167;
       when : "CLK&D&Q";
     }
     latch (IQ, IQN) {
@@ -390,9 +390,9 @@ library (eghv_typ_3p30V_25C) {
     }
     pin (D) {
       direction : "input";
-      capacitance : 0.00281946;
-      rise_capacitance : 0.00281591;
-      fall_capacitance : 0.00282301;
+      capacitance : 0.00280667;
+      rise_capacitance : 0.0028099;
+      fall_capacitance : 0.00280345;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
@@ -401,18 +401,18 @@ library (eghv_typ_3p30V_25C) {
           index_1 ("0.05, 0.4, 2.5");
           index_2 ("0.05, 0.4, 2.5");
           values ( \
-            "2.1377, 2.21561, 2.35735", \
-            "2.2142, 2.29212, 2.4304", \
-            "2.87104, 2.94895, 3.08723" \
+            "1.87366, 1.95157, 2.09677", \
+            "1.93351, 2.01142, 2.16008", \
+            "2.63528, 2.71807, 2.86327" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.05, 0.4, 2.5");
           index_2 ("0.05, 0.4, 2.5");
           values ( \
-            "11.6713, 11.7881, 12.2203", \
-            "11.7784, 11.8904, 12.3225", \
-            "12.615, 12.7319, 13.164" \
+            "1.13794, 1.25481, 1.6662", \
+            "1.15742, 1.26942, 1.68081", \
+            "2.01822, 2.13022, 2.50358" \
           );
         }
       }
@@ -423,53 +423,53 @@ library (eghv_typ_3p30V_25C) {
           index_1 ("0.05, 0.4, 2.5");
           index_2 ("0.05, 0.4, 2.5");
           values ( \
-            "-0.101562, -0.179479, -0.245163", \
-            "0.0263151, -0.0516016, -0.138027", \
-            "0.188796, 0.120618, 0.0341927" \
+            "-0.09375, -0.171667, -0.244264", \
+            "0.052194, -0.0208529, -0.11765", \
+            "0.249245, 0.181068, 0.0911849" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.05, 0.4, 2.5");
           index_2 ("0.05, 0.4, 2.5");
           values ( \
-            "-0.1875, -0.304375, -0.719219", \
-            "-0.122148, -0.239023, -0.660781", \
-            "-0.00460937, -0.121484, -0.55707" \
+            "-0.175781, -0.292656, -0.7075", \
+            "-0.10069, -0.217565, -0.639323", \
+            "0.0445052, -0.0723698, -0.511413" \
           );
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.140058");
+          values ("0.143852");
         }
         fall_power (scalar) {
-          values ("0.179196");
+          values ("0.185199");
         }
       }
     }
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0195653;
-      rise_capacitance : 0.0193501;
-      fall_capacitance : 0.0197805;
+      capacitance : 0.0201365;
+      rise_capacitance : 0.0199146;
+      fall_capacitance : 0.0203583;
       max_transition : 2.5;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         fall_constraint (width_3) {
           index_1 ("0.05, 0.4, 2.5");
-          values ("11.8028, 12.0463, 14.3694");
+          values ("1.82701, 2.00232, 4.16667");
         }
       }
       internal_power () {
         rise_power (passive_5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
-          values ("0.00410069, 0.00466608, 0.0131635, 0.0452426, 0.134332");
+          values ("0.0303203, 0.0319041, 0.0395749, 0.0698779, 0.158311");
         }
         fall_power (passive_5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
-          values ("0.203854, 0.207314, 0.212809, 0.242365, 0.328871");
+          values ("0.231066, 0.21871, 0.226759, 0.253733, 0.336628");
         }
       }
     }
@@ -485,44 +485,44 @@ library (eghv_typ_3p30V_25C) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.278704, 0.319754, 0.424746, 0.687042, 1.3013", \
-            "0.30514, 0.346056, 0.450918, 0.713264, 1.32739", \
-            "0.358626, 0.398711, 0.50204, 0.762353, 1.37547", \
-            "0.425761, 0.464477, 0.564957, 0.821342, 1.43213", \
-            "0.489342, 0.527505, 0.625579, 0.877796, 1.4835" \
+            "0.277854, 0.318446, 0.42287, 0.68397, 1.29875", \
+            "0.304306, 0.344781, 0.449047, 0.709824, 1.32482", \
+            "0.358105, 0.397943, 0.500287, 0.759392, 1.37343", \
+            "0.425831, 0.464396, 0.563961, 0.81898, 1.43059", \
+            "0.490199, 0.528142, 0.625605, 0.876555, 1.4834" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.693495, 0.754912, 0.956083, 1.51561, 2.57596", \
-            "0.693479, 0.754575, 0.956242, 1.5156, 2.57593", \
-            "0.696577, 0.757914, 0.958796, 1.51744, 2.57708", \
-            "0.710489, 0.770415, 0.968676, 1.52354, 2.58095", \
-            "0.764106, 0.820294, 1.00896, 1.55102, 2.59904" \
+            "0.679567, 0.740594, 0.938338, 1.47345, 2.45789", \
+            "0.679573, 0.740704, 0.938576, 1.47348, 2.45799", \
+            "0.683195, 0.74413, 0.941052, 1.4753, 2.45927", \
+            "0.698392, 0.757668, 0.951291, 1.4818, 2.46315", \
+            "0.753041, 0.809015, 0.992449, 1.50968, 2.4818" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.356109, 0.412669, 0.547427, 0.873118, 1.64316", \
-            "0.39045, 0.446958, 0.581698, 0.907042, 1.67739", \
-            "0.476283, 0.532062, 0.666029, 0.990688, 1.75914", \
-            "0.634626, 0.689517, 0.821269, 1.14281, 1.90968", \
-            "0.938765, 0.992979, 1.12344, 1.4419, 2.20224" \
+            "0.345677, 0.39782, 0.517992, 0.795634, 1.37404", \
+            "0.38004, 0.432082, 0.55238, 0.829542, 1.40828", \
+            "0.465295, 0.516628, 0.635974, 0.912555, 1.49092", \
+            "0.621582, 0.67194, 0.789779, 1.0643, 1.64095", \
+            "0.918416, 0.968575, 1.08555, 1.35711, 1.92978" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "7.27149, 7.28367, 7.32416, 7.43693, 7.69221", \
-            "7.27125, 7.28323, 7.32319, 7.43664, 7.69221", \
-            "7.26929, 7.28175, 7.32285, 7.4379, 7.6938", \
-            "7.26846, 7.28171, 7.32386, 7.43999, 7.69724", \
-            "7.27993, 7.29602, 7.33675, 7.45102, 7.71054" \
+            "0.673539, 0.691533, 0.772329, 1.02391, 1.53946", \
+            "0.673449, 0.691384, 0.772323, 1.0239, 1.53946", \
+            "0.672339, 0.690637, 0.772099, 1.02377, 1.53943", \
+            "0.674302, 0.692917, 0.773996, 1.02407, 1.53938", \
+            "0.693396, 0.711654, 0.789158, 1.03048, 1.54118" \
           );
         }
       }
@@ -532,22 +532,22 @@ library (eghv_typ_3p30V_25C) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "2.26163, 2.27152, 2.30907, 2.47185, 2.80835", \
-            "2.269, 2.26896, 2.27181, 2.46035, 2.78814", \
-            "2.28268, 2.29927, 2.35158, 2.50208, 2.81625", \
-            "2.33575, 2.35304, 2.40835, 2.55064, 2.86198", \
-            "2.48536, 2.50178, 2.55162, 2.69076, 2.99264" \
+            "2.01354, 2.11889, 2.11573, 2.31943, 2.58981", \
+            "2.01285, 2.06558, 2.1252, 2.27157, 2.59364", \
+            "2.05496, 2.07295, 2.13151, 2.28468, 2.60176", \
+            "2.10662, 2.12607, 2.18298, 2.33585, 2.64517", \
+            "2.26145, 2.27657, 2.33167, 2.47486, 2.77651" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "12.6039, 12.5185, 12.555, 12.5553, 12.5341", \
-            "12.5463, 12.5386, 12.5396, 12.5318, 12.4681", \
-            "12.5389, 12.5673, 12.5559, 12.5424, 12.5023", \
-            "12.5993, 12.5992, 12.5894, 12.5786, 12.5359", \
-            "12.7143, 12.7122, 12.712, 12.6995, 12.6574" \
+            "1.77641, 1.74064, 1.74498, 1.72335, 1.69199", \
+            "1.68137, 1.7271, 1.72379, 1.7241, 1.73372", \
+            "1.76424, 1.7501, 1.73036, 1.73033, 1.73935", \
+            "1.77886, 1.77527, 1.77491, 1.77548, 1.78447", \
+            "1.88074, 1.87693, 1.87155, 1.87977, 1.89803" \
           );
         }
       }
@@ -559,44 +559,44 @@ library (eghv_typ_3p30V_25C) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.0987286, 0.154307, 0.308831, 0.592564, 1.20766", \
-            "0.129132, 0.182284, 0.336004, 0.621164, 1.23687", \
-            "0.18837, 0.25895, 0.418881, 0.703259, 1.31656", \
-            "0.29376, 0.392953, 0.611444, 0.902686, 1.49693", \
-            "0.493275, 0.645587, 0.978391, 1.32164, 1.93785" \
+            "0.10145, 0.157958, 0.313642, 0.614325, 1.22981", \
+            "0.131486, 0.185591, 0.339587, 0.64287, 1.25901", \
+            "0.191663, 0.262381, 0.418784, 0.724896, 1.33972", \
+            "0.298117, 0.396482, 0.607962, 0.930644, 1.52876", \
+            "0.498377, 0.647093, 0.963817, 1.37025, 1.98457" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.105211, 0.58094, 0.881497, 1.46119, 2.51051", \
-            "0.114645, 0.574087, 0.882028, 1.46175, 2.51037", \
-            "0.162437, 0.552218, 0.89582, 1.45951, 2.50698", \
-            "0.256611, 0.400606, 1.00952, 1.49777, 2.50245", \
-            "0.461567, 0.685205, 1.34702, 1.75534, 2.624" \
+            "0.107636, 0.23471, 0.865723, 1.4288, 2.39061", \
+            "0.116941, 0.231389, 0.865574, 1.42973, 2.39092", \
+            "0.166465, 0.269106, 0.875454, 1.42965, 2.38849", \
+            "0.262049, 0.367623, 0.989058, 1.47119, 2.38508", \
+            "0.461819, 0.622807, 1.32472, 1.73939, 2.50546" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "0.314845, 0.358207, 0.468506, 0.764213, 1.51136", \
-            "0.345083, 0.389005, 0.499748, 0.795294, 1.54183", \
-            "0.433333, 0.479069, 0.59122, 0.88366, 1.62349", \
-            "0.617519, 0.669477, 0.784788, 1.0739, 1.799", \
-            "0.926514, 0.989461, 1.11952, 1.41706, 2.15374" \
+            "0.341708, 0.381913, 0.478896, 0.726782, 1.29987", \
+            "0.37156, 0.412209, 0.509965, 0.758267, 1.33119", \
+            "0.460227, 0.502886, 0.602281, 0.849094, 1.41955", \
+            "0.656585, 0.706006, 0.810808, 1.05802, 1.62692", \
+            "0.985043, 1.04744, 1.17279, 1.44257, 2.0543" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "7.66606, 7.64799, 7.63114, 7.6779, 7.89068", \
-            "7.65344, 7.64291, 7.63155, 7.68154, 7.89601", \
-            "7.62816, 7.62392, 7.63287, 7.70348, 7.92287", \
-            "7.76638, 7.7605, 7.76168, 7.82281, 8.04101", \
-            "8.54993, 8.54882, 8.55129, 8.56565, 8.69798" \
+            "0.908461, 0.904587, 0.937883, 1.13105, 1.61069", \
+            "0.889598, 0.89491, 0.93311, 1.13161, 1.61201", \
+            "0.853036, 0.861511, 0.918046, 1.13743, 1.62113", \
+            "0.894685, 0.902118, 0.955428, 1.178, 1.66361", \
+            "0.3509, 0.997857, 1.09091, 1.40355, 1.88893" \
           );
         }
       }
@@ -606,22 +606,22 @@ library (eghv_typ_3p30V_25C) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "2.2963, 2.3096, 2.33766, 2.45763, 2.67733", \
-            "2.33645, 2.36633, 2.36943, 2.41891, 2.79161", \
-            "2.34463, 2.30457, 2.3562, 2.45319, 2.76285", \
-            "2.41974, 2.41271, 2.44254, 2.55006, 2.80834", \
-            "2.84226, 2.82861, 2.8429, 2.90866, 3.10052" \
+            "2.10851, 2.09029, 2.12633, 2.25656, 2.51735", \
+            "2.02712, 2.12393, 2.15181, 2.28485, 2.55445", \
+            "2.14587, 2.13658, 2.17033, 2.25927, 2.56038", \
+            "2.22788, 2.22642, 2.23776, 2.34812, 2.61173", \
+            "2.65437, 2.63703, 2.64187, 2.7042, 2.8991" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.05, 0.15, 0.4, 1, 2.5");
           index_2 ("0.001, 0.005, 0.015, 0.04, 0.1");
           values ( \
-            "13.0073, 13.0227, 12.9085, 12.8906, 12.7916", \
-            "13.0462, 13.0635, 12.9729, 12.8917, 12.7928", \
-            "13.1073, 13.0933, 13.054, 12.9569, 12.8311", \
-            "13.3548, 13.321, 13.2865, 13.174, 13.0605", \
-            "14.4326, 14.4188, 14.381, 14.2574, 14.0627" \
+            "2.05084, 2.0009, 1.99212, 1.96665, 1.99129", \
+            "2.0388, 1.99191, 2.00648, 1.97824, 1.90866", \
+            "2.05258, 2.03844, 2.06971, 2.034, 2.00671", \
+            "2.23249, 2.21832, 2.18332, 2.18067, 2.16766", \
+            "2.82854, 2.81777, 2.78313, 2.76246, 2.73003" \
           );
         }
       }

@@ -67,6 +67,10 @@ value undecided_share   0.05
 value hold_phase_ns     10     ;# CLK high for half of a 20 ns clock
 value constraint_step_ps 5
 value search_cap        20
+# The slow Liberty's setup and pulse width must bound the latch from -40 to 125 C. At ss and
+# 3.0 V a falling D needs up to 0.9 % more setup between 50 and 100 C than at 125 C, so the
+# corner with slow transistors writes both this share above the searched figure.
+value slow_guard_share  0.02
 
 # CHARGE INJECTION
 value tau_rise_ps       50

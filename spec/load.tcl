@@ -1,6 +1,7 @@
 namespace eval spec {
     variable values [dict create]
     variable corners [dict create]
+    variable conditions [dict create]   ;# conditions inside a corner's range, from spec::condition
     variable rules [dict create]
 
     # KEYS AND THEIR FORMS
@@ -22,6 +23,7 @@ namespace eval spec {
         slew_index_ns numbers  load_index_pf numbers
         constraint_slew_index_ns numbers  pushout_share number  glitch_share number
         undecided_share number  hold_phase_ns number  constraint_step_ps number  search_cap number
+        slow_guard_share number
     }
     variable corner_keys {models vdd temp lib}
     variable free_tracks 7
@@ -108,6 +110,7 @@ spec::bound undecided_share  0.005   0.25    share   ;# a band of half the suppl
 spec::bound hold_phase_ns    1       100     ns   ;# within five periods of the 20 ns clock
 spec::bound constraint_step_ps 0.5   100     ps
 spec::bound search_cap       4       64      runs ;# a bracket and a bisection, and no endless search
+spec::bound slow_guard_share 0       0.1     share   ;# a guard, not a tenth of the figure or more
 
 # CHARGE INJECTION
 # The least step and the longest observe time give at most 10^7 time points a run.
@@ -140,8 +143,10 @@ proc spec::is_number {text} {
 proc spec::load {file} {
     variable values
     variable corners
+    variable conditions
     set values [dict create]
     set corners [dict create]
+    set conditions [dict create]
     if {[catch {spec::_read $file} message]} {
         set values [dict create]
         set corners [dict create]
@@ -343,13 +348,27 @@ proc spec::get {key} {
 
 proc spec::corner {name {key ""}} {
     variable corners
-    if {![dict exists $corners $name]} {
+    variable conditions
+    if {[dict exists $corners $name]} {
+        set settings [dict get $corners $name]
+    } elseif {[dict exists $conditions $name]} {
+        set settings [dict get $conditions $name]
+    } else {
         error "spec: no corner $name"
     }
     if {$key eq ""} {
-        return [dict get $corners $name]
+        return $settings
     }
-    return [dict get $corners $name $key]
+    return [dict get $settings $key]
+}
+
+# The one corner of the spec with slow transistors, whose Liberty bounds setup and pulse width
+proc spec::slow_corner {} {
+    set found [lmap name [spec::corner_names] {expr {[spec::corner $name models] eq "mos_ss" ? $name : [continue]}}]
+    if {[llength $found] != 1} {
+        error "spec: [llength $found] corners have slow transistors, where one is the slow corner"
+    }
+    return [lindex $found 0]
 }
 
 # A condition inside the range of a corner: BASE's corner with the models of PROCESS and the
@@ -357,7 +376,10 @@ proc spec::corner {name {key ""}} {
 # the kit's corner models is checked, since such a condition is no corner of the specification.
 proc spec::condition {base process vdd temp {model_file ""}} {
     variable corners
-    spec::corner $base
+    variable conditions
+    if {![dict exists $corners $base]} {
+        error "spec: no corner $base"
+    }
     if {![regexp {^(tt|ss|ff|sf|fs)$} $process]} {
         error "spec: '$process' is no process; give tt, ss, ff, sf or fs"
     }
@@ -376,7 +398,7 @@ proc spec::condition {base process vdd temp {model_file ""}} {
         error "spec: mos_$process is no .LIB section of the kit's corner models $model_file"
     }
     set name [format "%s_%s_%gV_%gC" $base $process $vdd $temp]
-    dict set corners $name [dict merge [dict get $corners $base] [dict create models mos_$process vdd $vdd temp $temp]]
+    dict set conditions $name [dict merge [dict get $corners $base] [dict create models mos_$process vdd $vdd temp $temp]]
     return $name
 }
 

@@ -121,9 +121,10 @@ test bound-promised-no-width {a Liberty without the pulse width fails} -body {
     bound::promised [liberty::parse $text changed.lib bound] case_latch {output Q data D clock G open 1} 0.4 0.005
 } -returnCodes error -result {bound: changed.lib: no min_pulse_width timing of case_latch/G from G}
 
-test bound-slow-liberty {the slow Liberty is that of the ss corner} -body {
-    bound::slow_liberty
-} -result lib/eghv_slow_3p00V_125C.lib
+test bound-slow-corner {the slow corner is ss, and a condition with slow transistors is no corner} -body {
+    spec::condition ss ss 3.0 25
+    list [spec::slow_corner] [spec::corner [spec::slow_corner] lib] [spec::corner_names]
+} -result {ss lib/eghv_slow_3p00V_125C.lib {tt ss}}
 
 # MARGINS
 set promised {setup_rise 4.0 setup_fall 16.0 width 16.0}
@@ -158,13 +159,14 @@ test bound-margins-rounding {a measured figure that the Liberty would write as i
 # CONDITIONS
 test bound-condition {a condition takes the base corner with another process, supply and temperature} -body {
     set name [spec::condition ss ff 3.3 -40]
-    list $name [spec::corner $name models] [spec::corner $name vdd] [spec::corner $name temp] [spec::corner $name lib]
-} -result {ss_ff_3.3V_-40C mos_ff 3.3 -40 lib/eghv_slow_3p00V_125C.lib}
+    list $name [spec::corner $name models] [spec::corner $name vdd] [spec::corner $name temp] [spec::corner $name lib] \
+        [expr {$name in [spec::corner_names]}]
+} -result {ss_ff_3.3V_-40C mos_ff 3.3 -40 lib/eghv_slow_3p00V_125C.lib 0}
 
 test bound-condition-refusals {an unknown base, process or a garbled supply fails} -body {
-    list [catch {spec::condition xx tt 3.3 25} a] $a [catch {spec::condition tt xy 3.3 25} b] $b \
+    list [catch {spec::condition ss_ff_3.3V_-40C tt 3.3 25} z] $z [catch {spec::condition xx tt 3.3 25} a] $a [catch {spec::condition tt xy 3.3 25} b] $b \
         [catch {spec::condition tt tt 3,3 25} c] $c [catch {spec::condition tt tt 0 25} d] $d
-} -result {1 {spec: no corner xx} 1 {spec: 'xy' is no process; give tt, ss, ff, sf or fs} 1 {spec: the vdd '3,3' of a condition of tt is no number} 1 {spec: the supply 0 V of a condition of tt is not positive}}
+} -result {1 {spec: no corner ss_ff_3.3V_-40C} 1 {spec: no corner xx} 1 {spec: 'xy' is no process; give tt, ss, ff, sf or fs} 1 {spec: the vdd '3,3' of a condition of tt is no number} 1 {spec: the supply 0 V of a condition of tt is not positive}}
 
 # COMMAND LINE
 test bound-settings-missing {an option that neither the command nor signoff gives fails} -body {
@@ -239,7 +241,7 @@ test bound-second-simulation {a plain deck writes the 0 with a pulse 10 % wider 
     ngspice::spiceinit $dir
     set latch [dict get $char::latches eg_rhllat_1]
     set clocking [bound::clocking [file join $root blocks eghv_ctrl.sdc]]
-    set promised [bound::promised [liberty::read [file join $root [bound::slow_liberty]] bound] eg_rhllat_1 $latch 0.4 0.005]
+    set promised [bound::promised [liberty::read [file join $root [spec::corner [spec::slow_corner] lib]] bound] eg_rhllat_1 $latch 0.4 0.005]
     lassign [bound::measure [file join $dir bench] eg_rhllat_1 tt $netlist $latch $promised 0.4 $clocking ""] measured
     set width [dict get $measured width_fall]
     lassign [latch::body $netlist eg_rhllat_1] - body

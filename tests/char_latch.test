@@ -418,6 +418,19 @@ test char-latch-width-no-floor-line {a width session without its floor line is r
     char::read_search $text width fall 1 3.3 "width of the ideal latch"
 } -returnCodes error -result {char: the run printed no floor lines}
 
+# GUARD
+test char-latch-guard-slow {at the slow corner setup and pulse width rise by the guard share and hold stays} -body {
+    set found [dict create {setup rise} {1.0 2.0} {hold fall} {-0.5 0.25} {width fall} {4.0}]
+    set share [spec::get slow_guard_share]
+    set guarded [char::guard ss $found]
+    list [expr {[dict get $guarded {setup rise}] eq [list [expr {1.0 + $share}] [expr {2.0 * (1 + $share)}]]}] \
+        [dict get $guarded {hold fall}] [expr {[dict get $guarded {width fall}] == 4.0 * (1 + $share)}]
+} -result {1 {-0.5 0.25} 1}
+
+test char-latch-guard-typical {at the typical corner every figure stays as searched} -body {
+    char::guard tt [dict create {setup rise} {1.0 2.0} {width fall} {4.0}]
+} -result {{setup rise} {1.0 2.0} {width fall} 4.0}
+
 # ARC RUNS
 # Every window of an arc run starts before its own ramp and ends after it, no two overlap, the
 # arc's window runs on to the next ramp or the end, and every other one ends closed_ns past its

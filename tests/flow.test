@@ -175,17 +175,17 @@ test flow-small-die {a core too small for the netlist is refused} -body {
     run_flow $dir
 } -match glob -result {1 {block: the core of * um2 is too small for * um2 of cells} 0}
 
-# The latch is 64 sites wide and two rows high, and each core below is one site or one row short
+# The latch is 68 sites wide and two rows high, and each core below is one site or one row short
 test flow-latch-outside-core {a core narrower or lower than the latch is refused before the floorplan} -body {
     set results {}
-    foreach {sites rows} {63 40 1200 1} {
+    foreach {sites rows} {67 40 1200 1} {
         set dir [flow_copy]
         set floorplan [file join $dir blocks eghv_ctrl.tcl]
         write_text $floorplan [regsub {set core_rows \d+} [regsub {set core_sites \d+} [read_text $floorplan] "set core_sites $sites"] "set core_rows $rows"]
         lappend results {*}[run_flow $dir]
     }
     set results
-} -match glob -result {1 {block: u_hold0 (eg_rhllat_1, 30.72 x 7.56 um) does not fit in the 30.24 x 151.20 um core of blocks/eghv_ctrl.tcl; enlarge the core} 0 1 {block: u_hold0 (eg_rhllat_1, 30.72 x 7.56 um) does not fit in the 576.00 x 3.78 um core of blocks/eghv_ctrl.tcl; enlarge the core} 0}
+} -match glob -result {1 {block: u_hold0 (eg_rhllat_1, 32.64 x 7.56 um) does not fit in the 32.16 x 151.20 um core of blocks/eghv_ctrl.tcl; enlarge the core} 0 1 {block: u_hold0 (eg_rhllat_1, 32.64 x 7.56 um) does not fit in the 576.00 x 3.78 um core of blocks/eghv_ctrl.tcl; enlarge the core} 0}
 
 test flow-no-flow-home {FLOW_HOME unset stops the flow in one line naming the fix} -body {
     set dir [flow_copy]
@@ -414,22 +414,31 @@ proc timing_period {period} {
     return [run_timing $dir]
 }
 
-test timing-pulse-narrow {a 20 ns clock is too short for the latches at both corners} -body {
-    lassign [timing_period 20] failed output
+# At a 6 ns clock the low phase of 3 ns holds the latch's least low pulse at tt (2.0 ns) but not
+# at ss (4.0 ns), so only ss reports narrow pulses
+test timing-pulse-narrow {a 6 ns clock is too short for the latches at ss and long enough at tt} -body {
+    lassign [timing_period 6] failed output
     list $failed [lsearch -all -inline [split $output \n] {timing: * clock pulses *}]
-} -result {1 {{timing: tt 4 clock pulses narrower than their pins need} {timing: ss 4 clock pulses narrower than their pins need}}}
+} -result {1 {{timing: tt 0 clock pulses narrower than their pins need} {timing: ss 4 clock pulses narrower than their pins need}}}
 
-test timing-pulse-edge {a low phase just past the widest need passes, and just short of it fails} -body {
-    lassign [timing_period 20] - output
+# Setup fails at these short periods, so the gate's own verdict lines are read, not the exit status
+test timing-pulse-edge {a low phase just past the widest need passes the pulse check, and just short of it fails} -body {
+    lassign [timing_period 6] - output
     set widths [regexp -all -inline {\(low\)\s+([0-9.]+)\s} $output]
     set need 0.0
     foreach {- width} $widths {
         set need [expr {max($need, $width)}]
     }
-    lassign [timing_period [format %.3f [expr {2 * $need + 0.02}]]] above
-    lassign [timing_period [format %.3f [expr {2 * $need - 0.02}]]] below
-    list [expr {$need > 10}] $above $below
-} -result {1 0 1}
+    lassign [timing_period [format %.3f [expr {2 * $need + 0.02}]]] - above
+    lassign [timing_period [format %.3f [expr {2 * $need - 0.02}]]] - below
+    list [expr {$need > 3}] [lsearch -all -inline [split $above \n] {timing: ss * clock pulses *}] \
+        [lsearch -all -inline [split $below \n] {timing: ss * clock pulses *}]
+} -result {1 {{timing: ss 0 clock pulses narrower than their pins need}} {{timing: ss 4 clock pulses narrower than their pins need}}}
+
+test timing-period-20 {the routed block meets setup, hold and pulse width with a 20 ns clock at both corners} -body {
+    lassign [timing_period 20] failed output
+    list $failed [lsearch -all -inline [split $output \n] {timing: * clock pulses *}]
+} -result {0 {{timing: tt 0 clock pulses narrower than their pins need} {timing: ss 0 clock pulses narrower than their pins need}}}
 
 # A logic cell missing from both Liberty files would be linked as a black box as well
 test timing-logic-black-box {a logic cell that no Liberty file models stops the timing} -body {

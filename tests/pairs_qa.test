@@ -266,7 +266,7 @@ test pairs-qa-latch-second-measure {the guarded distances and close pairs agree 
         list {*}[lsort [list $a $b]] [format %.3f $distance]
     }]
     list [expr {$guarded eq $second}] [llength $close] [expr {[lsort $close] eq [lsort $second_close]}]
-} -result {1 55 1}
+} -result {1 61 1}
 
 file delete -force $scratch
 cleanupTests

@@ -51,7 +51,7 @@ test rhl-device-names {every device of the paper is there under its own name, wi
         }
     }
     list $missing [llength $devices]
-} -result {{} 48}
+} -result {{} 50}
 
 test rhl-gate-length {every transistor is 0.45 um long} -body {
     lmap device $devices {

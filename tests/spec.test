@@ -299,6 +299,7 @@ set value_bounds {
     hold_phase_ns    ns    1        0.999        100       100.001
     constraint_step_ps ps  0.5      0.499        100       100.001
     search_cap       runs  4        3.999        64        64.001
+    slow_guard_share share 0       -0.001       0.1       0.101
     tau_rise_ps      ps    1        0.999        1000      1000.001
     tau_fall_ps      ps    1        0.999        1000      1000.001
     step_max_ps      ps    0.1      0.099        100       100.001

@@ -38,7 +38,7 @@ test upset-bench-rhl-nodes {upset_rhl strikes S1 to S8, Q, every floating node a
     set inner [latch::inner_nodes $netlist eg_rhllat_1]
     set struck [dict get [upset::get upset_rhl] struck]
     list [lrange $struck 0 8] [lsort -dictionary [lrange $struck 9 end]] [lsort -dictionary [lmap node $inner {expr {[string match S* $node] ? [continue] : $node}}]]
-} -result {{S1 S2 S3 S4 S5 S6 S7 S8 Q} {CLKN DBUF DN F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16} {CLKN DBUF DN F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16}}
+} -result {{S1 S2 S3 S4 S5 S6 S7 S8 Q} {CLKN DBUF DN F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18} {CLKN DBUF DN F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 F16 F17 F18}}
 
 #   name             key       value                   message
 set bad_benches {
@@ -193,7 +193,7 @@ proc rhl_levels {corner} {
 }
 
 foreach corner {tt ss} {
-    test upset-rhl-count-$corner "upset_rhl needs 555 runs at $corner before any bisection, within its cap of 800" -body {
+    test upset-rhl-count-$corner "upset_rhl needs 523 runs at $corner before any bisection, within its cap of 800" -body {
         lassign [rhl_levels $corner] netlist levels
         set bench [upset::get upset_rhl]
         set close [upset::close_of $bench]
@@ -234,7 +234,7 @@ foreach corner {tt ss} {
             }
         }
         list $count $second [llength [dict get $plan cases]] [dict get $plan missing] [llength $close]
-    } -result {555 555 119 {} 55}
+    } -result {523 523 119 {} 61}
 }
 
 # CLOSE PAIRS FROM THE PAIRS TABLE

@@ -10,12 +10,12 @@ module eg_rhllat_1 (D, CLK, Q);
     if (!CLK) stored <= D;
   assign Q = stored;
   specify
-    (D => Q) = (0.346056, 0.446958);
-    (negedge CLK => (Q +: D)) = (0.182284, 0.389005);
-    $setup(D, posedge CLK, 11.8904);
-    // hold_rising rise_constraint of D from CLK at (1, 1) is -0.0516016. IEEE 1364 allows no negative $hold limit, so 0 is written.
+    (D => Q) = (0.344781, 0.432082);
+    (negedge CLK => (Q +: D)) = (0.185591, 0.412209);
+    $setup(D, posedge CLK, 2.01142);
+    // hold_rising rise_constraint of D from CLK at (1, 1) is -0.0208529. IEEE 1364 allows no negative $hold limit, so 0 is written.
     $hold(posedge CLK, D, 0);
-    $width(negedge CLK, 12.0463);
+    $width(negedge CLK, 2.00232);
   endspecify
 endmodule
 `endcelldefine

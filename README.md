@@ -13,7 +13,7 @@ Each cell has a CDL schematic in `cdl/` and a Magic Tcl script in `layout/` that
 | eg_tiel_1 | 3 | 1.44 x 3.78 | 5.4432 | L_LO = 0 | NMOS 0.30/0.45 gated by HI, PMOS 0.30/0.45 gated by L_LO |
 | eg_tap | 2 | 0.96 x 3.78 | 3.6288 | NWell tie to VDD, substrate tie to VSS | none |
 | eg_fill_1 | 1 | 0.48 x 3.78 | 1.8144 | rails, wells and implants | none |
-| eg_rhllat_1 | 64, double height | 30.72 x 7.56 | 232.2432 | Q = D while CLK = 0, held while CLK = 1 (RHL latch) | 48, listed in `cdl/eg_rhllat_1.cdl`; timing in `doc/latch_timing.rst` |
+| eg_rhllat_1 | 68, double height | 32.64 x 7.56 | 246.7584 | Q = D while CLK = 0, held while CLK = 1 (RHL latch) | 50, listed in `cdl/eg_rhllat_1.cdl`; timing in `doc/latch_timing.rst` |
 
 eg_inv_1 fits the footprint of the kit's sg13g2_inv_1 (5.4432 um2). eg_nand2_1 needs five sites where sg13g2_nand2_1 takes four (7.2576 um2), because its NMOS stack alone is 2.04 um wide: two contacts and two 0.45 um gates with Cnt.c, Cnt.f and the 0.25 um of Gat.b1 between the gates, plus half of Act.b on each side. eg_tiel_1 holds L_LO low through an NMOS whose gate HI is pulled up by a PMOS gated from L_LO, so neither gate is tied to a rail, and it takes three sites where sg13g2_tielo takes four.
 
@@ -31,7 +31,7 @@ These were printed by the benches `inv_threshold` and `inv_fo4` in `signoff sim 
 
 The Liberty files `lib/eghv_typ_3p30V_25C.lib` (tt, 3.3 V, 25 C) and `lib/eghv_slow_3p00V_125C.lib` (ss, 3.0 V, 125 C) are written by `char/characterise.tcl` and `char/merge.tcl` from ngspice runs on the netlist that `signoff extract` writes. Delays are taken at 50 % and slews from 20 % to 80 %, with a straight input ramp. The 5 x 5 tables span input slews of 0.05 to 2.5 ns and loads of 1 to 100 fF, and the reasoning for that range is given beside the indices in `spec/eghv.tcl`. Each table point takes one transient run that gives both output edges, the pin capacitance and the internal energy of both edges, and the leakage is given for every input state. The Verilog models in `verilog/` come from `verilog/gen.tcl`, and each specify delay is the typical table entry at the second slew index (0.15 ns) and the second load index (5 fF).
 
-eg_rhllat_1 carries a latch group, the D to Q arc while CLK is low, the CLK to Q arc of the falling edge, setup and hold to the rising edge and the least low pulse of CLK, written by `char/latch.tcl` through the decks of `hardening/latch.tcl`. Its setup, hold and pulse width are bisected on a 3 x 3 grid of clock and data slew, and a point passes only when Q and every storage node hold the new value at the end of the hold phase. The latch writes a 0 over a held 1 in 12.0 ns at tt and 15.9 ns at ss, far slower than the kit's sg13g2_dlhq_1, so the routed block runs at 40 ns. `doc/latch_timing.rst` gives the method and the figures, and `make compare` writes them beside the kit cell's into `reports/eg_rhllat_1_vs_kit.txt`. Its Verilog model is a behavioural latch whose specify block carries the delays, `$setup`, `$hold` and `$width` from the typical tables at their second indices, a negative hold being written as 0.
+eg_rhllat_1 carries a latch group, the D to Q arc while CLK is low, the CLK to Q arc of the falling edge, setup and hold to the rising edge and the least low pulse of CLK, written by `char/latch.tcl` through the decks of `hardening/latch.tcl`. Its setup, hold and pulse width are bisected on a 3 x 3 grid of clock and data slew, and a point passes only when Q and every storage node hold the new value at the end of the hold phase. The latch needs a low pulse of 2.0 ns at tt and 4.0 ns at ss to write either value, and a setup of 2.0 ns and 4.0 ns for a rising D, several times the figures of the kit's sg13g2_dlhq_1. The slow Liberty carries setup and pulse width 2 % above the searched figure, because a falling D needs up to 0.9 % more setup at ss near 50 C than at 125 C. signoff's bench write_rhl (`char/bound.tcl`) holds the latch to the slow Liberty's setup and pulse width and to the 20 ns low phase of eghv_ctrl at tt and ss, each at -40, 25, 50 and 125 C, and `make range` runs it at every crossing of tt, ss and ff transistors, 3.0 and 3.3 V and six temperatures from -40 to 125 C into `reports/eg_rhllat_1_range.txt`. `doc/latch_timing.rst` gives the method and the figures, and `make compare` writes them beside the kit cell's into `reports/eg_rhllat_1_vs_kit.txt`. Its Verilog model is a behavioural latch whose specify block carries the delays, `$setup`, `$hold` and `$width` from the typical tables at their second indices, a negative hold being written as 0.
 
 FO4 delays below come from `tclsh char/fo4.tcl LIBERTY CELL A Y`, which loads the cell with four times its own input capacitance and drives it with the edge that its own transition tables give at that load. The tt column reads `lib/eghv_typ_3p30V_25C.lib`, the ss column `lib/eghv_slow_3p00V_125C.lib`, and the kit's cells are read in the same way from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. The reader follows each table's template, so a library that lists the load first is read correctly, and the input pin is read by OpenSTA as well and the two readings must agree.
 
@@ -55,19 +55,19 @@ Port order in every view is inputs, outputs, VDD, VSS. eg_tap carries its ntap o
 
 ## The RHL latch
 
-eg_rhllat_1, the radiation-hardened latch (RHL) of "Design of Robust Latch for Multiple-Node Upset (MNU) Mitigation in Nanoscale CMOS Technology", is transparent while CLK = 0, with ports D, CLK, Q, VDD and VSS. Its schematic `cdl/eg_rhllat_1.cdl` is transcribed in `doc/rhl_transcription.rst`, which gives how each device follows from the paper, every detail the paper leaves open with the choice made, and the one departure: NMOS writers beside the PMOS writers of S4 and S8, because the paper's PMOS writers cannot write a 1 against the NMOS stacks below those nodes. `tests/rhl.test` holds the schematic to its hold, write, recovery and sensitive-node tests at tt and ss.
+eg_rhllat_1, the radiation-hardened latch (RHL) of "Design of Robust Latch for Multiple-Node Upset (MNU) Mitigation in Nanoscale CMOS Technology", is transparent while CLK = 0, with ports D, CLK, Q, VDD and VSS. Its schematic `cdl/eg_rhllat_1.cdl` is transcribed in `doc/rhl_transcription.rst`, which gives how each device follows from the paper, every detail the paper leaves open with the choice made, and the two departures. NMOS writers beside the PMOS writers of S4 and S8 are needed because the paper's PMOS writers cannot write a 1 against the NMOS stacks below those nodes. TC1 and TC7 cut the holders of S1 and S5 from VDD while the latch is open, because the held S1 and S5 otherwise stall a 0 written over a long-held 1 on currents below threshold, which took a low phase of 54.9 ns at ss, 3.0 V and 25 C. `tests/rhl.test` holds the schematic to its hold, write, recovery and sensitive-node tests at tt and ss.
 
-The cell is drawn at double height with VSS on both outer rails and VDD in the middle, on site eghv_dbl. Its two modules lie side by side with a ptap column between them that crosses the NWell band, each module has a ptap column of its own between the drains of its storage nodes, and every NWell island has an ntap on the VDD rail, so the cell ties its own wells. `doc/rhl_layout.rst` describes the floorplan as drawn, the devices and the wiring, and gives its figures: 7.5 times the area of the kit's sg13g2_dlhq_1 (30.84 um2) and 9.2 times the paper's 25.35 um2 at 65 nm, and 84.6 fF of wiring in the netlist of `signoff extract`. It passes signoff's drc, lvs, pex, lef, abutment and original checks. It has no Liberty or Verilog model yet, so `spec/cells.tcl` lists it as a `storage` cell, which the build draws and extracts but leaves out of the timing models.
+The cell is drawn at double height with VSS on both outer rails and VDD in the middle, on site eghv_dbl. Its two modules lie side by side with a ptap column between them that crosses the NWell band, each module has a ptap column of its own between the drains of its storage nodes, and every NWell island has an ntap on the VDD rail, so the cell ties its own wells. `doc/rhl_layout.rst` describes the floorplan as drawn, the devices and the wiring, and gives its figures: 8.0 times the area of the kit's sg13g2_dlhq_1 (30.84 um2) and 9.7 times the paper's 25.35 um2 at 65 nm, and 83.5 fF of wiring in the netlist of `signoff extract`. It passes signoff's drc, lvs, pex, lef, abutment and original checks.
 
-The shared pieces are in `hardening/`: a strict netlist reader that gives the diffusion types at each node and turns a CDL into an ngspice netlist with planned diffusion areas, the strike writer that adds a double-exponential current to a node in the direction its diffusion allows, and the latch benches. The upset engine `hardening/upset.tcl` runs as two signoff benches on the netlist that `signoff extract` writes, at tt and ss side by side: upset_rhl strikes every storage node, Q, every floating node and the inner clock and data nets in both stored values, the paper's pairs and the close pairs that the pairs QA measures on the drawn cell, and upset_rhl_s2 strikes S2 alone from the intact cell's hold voltages, which `make hold` writes into build/ from the extracted netlist. `doc/upset.rst` describes the engine and gives its results on the schematic and on the drawn cell. The planted fault tp6_open (`tests/faults/tp6_open.patch`) cuts TP6 from S2 in the schematic and the layout alike, and signoff requires upset_rhl_s2 to catch it.
+The shared pieces are in `hardening/`: a strict netlist reader that gives the diffusion types at each node and turns a CDL into an ngspice netlist with planned diffusion areas, the strike writer that adds a double-exponential current to a node in the direction its diffusion allows, and the latch benches. The upset engine `hardening/upset.tcl` runs as two signoff benches on the netlist that `signoff extract` writes, at tt and ss side by side: upset_rhl strikes every storage node, Q, every floating node and the inner clock and data nets in both stored values, the paper's pairs and the close pairs that the pairs QA measures on the drawn cell, and upset_rhl_s2 strikes S2 alone from the intact cell's hold voltages, which `make hold` writes into build/ from the extracted netlist. `doc/upset.rst` describes the engine and gives its results on the schematic and on the drawn cell. The planted fault tp6_open (`tests/faults/tp6_open.patch`) cuts TP6 from F5 in the schematic and the layout alike, which leaves S2 with no pull-down, and signoff requires upset_rhl_s2 to catch it.
 
 The library's own layout rule puts a ptap strip between the drains of each guarded node pair of `spec/eghv.tcl` and keeps those drains at least 2.0 um apart. `hardening/pairs_qa.tcl` checks it in Magic on the built layout, as signoff's bench pairs_qa: it finds each node's drain islands from Magic's nets and the CDL's drain terminals (both ends of every clocked writer and transmission-gate device), measures the least drain distance of every guarded pair and whether a ptap strip crosses every straight path between them, and prints the distance between the diffusions of every node pair. `make pairs` keeps that table as `build/hardening/eg_rhllat_1.pairs`, from which upset_rhl takes the pairs closer than 2.0 um. `doc/pairs_qa.rst` describes the QA and gives its figures for the drawn cell, and the planted fault s4_f4_close (`tests/faults/s4_f4_close.patch`) moves the drains of S4 and F4 together, which signoff requires pairs_qa to catch. `tclsh hardening/floorplan.tcl drawn` measures the same from the diffusion strips that the layout build records in `build/mag/eg_rhllat_1.strips`, and `hardening/strips_check.py` holds that record to the cell's GDS.
 
 ## Routed block
 
-`blocks/eghv_ctrl.v` is a four-bit match detector with a gated clock output and a constant-low output, written as structural Verilog so that eg_inv_1, eg_nand2_1, eg_tiel_1 and eg_rhllat_1 all appear and every instance reaches an output port. Each bit's match is held in an eg_rhllat_1 clocked by clk (transparent while clk is low), and the AND of the four held bits gives match. `flow/block.tcl` drives OpenROAD directly (no resizer and no clock tree, so the clock is routed as an ordinary net). It reads the kit's technology LEF, our site and cell LEFs and the typical Liberty, makes the tracks of the spec file, places eg_tap columns aligned in every row (one at each row start, one every 36 um, and one at the row end where a device would otherwise be more than 18 um from a tie), builds the power grid on the Metal1 rails with a VDD and a VSS strap on Metal4 over each tap column of the 36 um pitch, places, fills with eg_fill_1 and routes on Metal2 to Metal4. `flow/gds.tcl` has Magic read the DEF over the cells' own GDS and write the block's GDS. `flow/timing.tcl` times the routed netlist at tt and ss in OpenSTA with the OpenRCX parasitics, and `make views-commit` copies that report to `reports/eghv_ctrl_timing.rpt`. It fails on a negative setup or hold slack and on a clock pulse narrower than a pin's `min_pulse_width`, which OpenSTA's path slacks leave out. The clock runs at 40 ns, because the latches need a low phase of 15.9 ns at ss to write a 0. A storage cell listed in `spec/cells.tcl` without timing models would be linked as a black box, which the report then states in its header, and `flow/timing.tcl` stops if any other cell is linked as one.
+`blocks/eghv_ctrl.v` is a four-bit match detector with a gated clock output and a constant-low output, written as structural Verilog so that eg_inv_1, eg_nand2_1, eg_tiel_1 and eg_rhllat_1 all appear and every instance reaches an output port. Each bit's match is held in an eg_rhllat_1 clocked by clk (transparent while clk is low), and the AND of the four held bits gives match. `flow/block.tcl` drives OpenROAD directly (no resizer and no clock tree, so the clock is routed as an ordinary net). It reads the kit's technology LEF, our site and cell LEFs and the typical Liberty, makes the tracks of the spec file, places eg_tap columns aligned in every row (one at each row start, one every 36 um, and one at the row end where a device would otherwise be more than 18 um from a tie), builds the power grid on the Metal1 rails with a VDD and a VSS strap on Metal4 over each tap column of the 36 um pitch, places, fills with eg_fill_1 and routes on Metal2 to Metal4. `flow/gds.tcl` has Magic read the DEF over the cells' own GDS and write the block's GDS. `flow/timing.tcl` times the routed netlist at tt and ss in OpenSTA with the OpenRCX parasitics, and `make views-commit` copies that report to `reports/eghv_ctrl_timing.rpt`. It fails on a negative setup or hold slack and on a clock pulse narrower than a pin's `min_pulse_width`, which OpenSTA's path slacks leave out. The clock runs at 40 ns, the period at which the block was first signed off with the latch, and the latches need a low phase of 4.0 ns at ss (the `min_pulse_width` of eg_rhllat_1). The same routed block also meets setup, hold and pulse width at tt and ss with a 20 ns clock (`timing-period-20` in `tests/flow.test`), but its constraints keep 40 ns. A storage cell listed in `spec/cells.tcl` without timing models would be linked as a black box, which the report then states in its header, and `flow/timing.tcl` stops if any other cell is linked as one.
 
-The block has 29 logic instances (20 eg_nand2_1, 8 eg_inv_1, 1 eg_tiel_1), 4 eg_rhllat_1, 24 eg_tap in three columns of eight rows and 529 eg_fill_1, in a die of 78.72 x 37.80 um. The taps, logic and latches cover 1246.49 um2 of the 72.96 x 30.24 um core (2206.31 um2), a utilisation of 56.5 % that the flow prints and the cell count gives by hand as well. These figures and the slacks in the report come from `make block` and `make timing`.
+The block has 29 logic instances (20 eg_nand2_1, 8 eg_inv_1, 1 eg_tiel_1), 4 eg_rhllat_1, 24 eg_tap in three columns of eight rows and 497 eg_fill_1, in a die of 78.72 x 37.80 um. The taps, logic and latches cover 1304.55 um2 of the 72.96 x 30.24 um core (2206.31 um2), a utilisation of 59.1 % that the flow prints and the cell count gives by hand as well. These figures and the slacks in the report come from `make block` and `make timing`.
 
 The double-height rows that `initialize_floorplan -additional_sites eghv_dbl` adds are taken out while pdngen builds the rails and put back afterwards. pdngen gives a flipped row VDD on its bottom edge, which is wrong for a double-height row with VSS on both edges, and the first grid shorted VDD to VSS that way. Every double-height row starts on an upright single row, so the single rows' Metal1 rails run along the latch's own three rails (VSS at 0 and 7.56 um, VDD at 3.78 um). OpenROAD's global and detailed placement place the latches, with the flipped double-height rows taken out meanwhile, so every latch is upright between two tap columns. The router's pin access treats each orientation of a cell as a cell of its own and spends about nine minutes on the latch, so a second orientation would double the run time. The flow stops with a message if a latch lacks a VSS rail on either edge or a VDD rail in its middle, or if a Metal4 strap crosses it, because the strap's via stacks would meet the latch's own Metal2 and Metal3.
 
@@ -80,7 +80,7 @@ make          # every view into build/: layouts, GDS, LEF, Liberty, Verilog, the
 make check    # builds what is missing, then the tcltest suite, then signoff run signoff/eghv.toml
 ```
 
-`make upset`, outside `make`, `make check` and CI, runs the dense pair study of eg_rhllat_1 (a 10 x 10 grid of primary and secondary charge with a bisection at each primary charge, for every pair that upset_rhl strikes) at tt and ss and plots it as the paper's Fig. 11 into `build/upset/`, as `doc/upset.rst` describes.
+`make upset`, outside `make`, `make check` and CI, runs the dense pair study of eg_rhllat_1 (a 10 x 10 grid of primary and secondary charge with a bisection at each primary charge, for every pair that upset_rhl strikes) at tt and ss and plots it as the paper's Fig. 11 into `build/upset/`, as `doc/upset.rst` describes. `make range`, outside CI as well, runs the bench write_rhl at every crossing of tt, ss and ff transistors, 3.0 and 3.3 V and six temperatures from -40 to 125 C, as `doc/latch_timing.rst` describes.
 
 The Makefile takes the cells, the corners and the Liberty file names from `spec/query.tcl`, which reads `spec/eghv.tcl` and `spec/cells.tcl` through the same checks as every other tool, so a corner or a cell is added in the spec alone. The characteriser prints a line for each arc and side state as it goes.
 

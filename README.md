@@ -29,7 +29,7 @@ These were printed by the benches `inv_threshold` and `inv_fo4` in `signoff sim 
 
 ## Timing models
 
-The Liberty files `lib/eghv_typ_3p30V_25C.lib` (tt, 3.3 V, 25 C) and `lib/eghv_slow_3p00V_125C.lib` (ss, 3.0 V, 125 C) are written by `char/characterise.tcl` and `char/merge.tcl` from ngspice runs on the netlist that `signoff extract` writes. Delays are taken at 50 % and slews from 20 % to 80 %, with a straight input ramp. The 5 x 5 tables span input slews of 0.05 to 2.5 ns and loads of 1 to 100 fF, and the reasoning for that range is given beside the indices in `spec/eghv.tcl`. Each table point takes one transient run that gives both output edges, the pin capacitance and the internal energy of both edges, and the leakage is given for every input state. The Verilog models in `verilog/` come from `verilog/gen.tcl`, and each specify delay is the typical table entry at the second slew index (0.15 ns) and the second load index (5 fF).
+The Liberty files `lib/eghv_typ_3p30V_25C.lib` (tt, 3.3 V, 25 C) and `lib/eghv_slow_3p00V_125C.lib` (ss, 3.0 V, 125 C) are written by `char/characterise.tcl` and `char/merge.tcl` from ngspice runs on the netlist that `signoff extract` writes. The library is specified from 3.0 to 3.3 V and from -40 to 125 C, where the slow Liberty bounds the setup and pulse width of eg_rhllat_1 with typical, slow and fast transistors (`reports/eg_rhllat_1_range.txt`). Delays are taken at 50 % and slews from 20 % to 80 %, with a straight input ramp. The 5 x 5 tables span input slews of 0.05 to 2.5 ns and loads of 1 to 100 fF, and the reasoning for that range is given beside the indices in `spec/eghv.tcl`. Each table point takes one transient run that gives both output edges, the pin capacitance and the internal energy of both edges, and the leakage is given for every input state. The Verilog models in `verilog/` come from `verilog/gen.tcl`, and each specify delay is the typical table entry at the second slew index (0.15 ns) and the second load index (5 fF).
 
 eg_rhllat_1 carries a latch group, the D to Q arc while CLK is low, the CLK to Q arc of the falling edge, setup and hold to the rising edge and the least low pulse of CLK, written by `char/latch.tcl` through the decks of `hardening/latch.tcl`. Its setup, hold and pulse width are bisected on a 3 x 3 grid of clock and data slew, and a point passes only when Q and every storage node hold the new value at the end of the hold phase. The latch needs a low pulse of 2.0 ns at tt and 4.0 ns at ss to write either value, and a setup of 2.0 ns and 4.0 ns for a rising D, several times the figures of the kit's sg13g2_dlhq_1. The slow Liberty carries setup and pulse width 2 % above the searched figure, because a falling D needs up to 0.9 % more setup at ss near 50 C than at 125 C. signoff's bench write_rhl (`char/bound.tcl`) holds the latch to the slow Liberty's setup and pulse width and to the 20 ns low phase of eghv_ctrl at tt and ss, each at -40, 25, 50 and 125 C, and `make range` runs it at every crossing of tt, ss and ff transistors, 3.0 and 3.3 V and six temperatures from -40 to 125 C into `reports/eg_rhllat_1_range.txt`. `doc/latch_timing.rst` gives the method and the figures, and `make compare` writes them beside the kit cell's into `reports/eg_rhllat_1_vs_kit.txt`. Its Verilog model is a behavioural latch whose specify block carries the delays, `$setup`, `$hold` and `$width` from the typical tables at their second indices, a negative hold being written as 0.
 

@@ -43,26 +43,15 @@ proc bound::clocking {file} {
 }
 
 # THE SLOW LIBERTY
-# What the Liberty DOC gives LATCH at the constraint slew SLEW (ns) and load LOAD (pF): the
-# setup of each D edge, the least open pulse, and the delays that Q may be pushed out from, D to
-# Q for setup and the opening edge for the pulse width, of each Q edge
+# What the Liberty DOC gives LATCH at the constraint slew SLEW (ns) and load LOAD (pF), as
+# compare::latch reads it: setup_rise, setup_fall and width, and the delays that Q may be pushed
+# out from, D to Q for setup (d_rise, d_fall) and the opening edge for the pulse width (c_rise,
+# c_fall)
 proc bound::promised {doc cell latch slew load} {
     lassign [char::latch_pins $latch] output data clock
     set types [char::latch_types $latch]
-    set check [dict create related_pin_transition $slew constrained_pin_transition $slew]
-    set arc [dict create input_net_transition $slew total_output_net_capacitance $load]
-    set result [dict create]
-    foreach edge {rise fall} {
-        dict set result setup_$edge [compare::at [compare::table $doc $cell $data $clock [dict get $types setup] ${edge}_constraint] \
-            $check "$cell setup of a $edge of $data"]
-        dict set result data_delay_$edge [compare::at [compare::table $doc $cell $output $data combinational cell_$edge] \
-            $arc "$cell $data to $output, $edge"]
-        dict set result open_delay_$edge [compare::at [compare::table $doc $cell $output $clock [dict get $types opening] cell_$edge] \
-            $arc "$cell opening edge to $output, $edge"]
-    }
-    dict set result width [compare::at [compare::table $doc $cell $clock $clock min_pulse_width [dict get $types width]] \
-        $check "$cell pulse width"]
-    return $result
+    return [compare::latch $doc $cell $data $clock $output [dict get $types opening] \
+        [string map {setup_ {}} [dict get $types setup]] [dict get $types width] $slew $load]
 }
 
 # MARGINS
@@ -90,8 +79,8 @@ proc bound::measure {dir cell condition netlist_file latch promised slew clockin
     lassign [latch::body $netlist_file $cell] netlist body
     set searches [dict create]
     foreach edge {rise fall} {
-        dict set searches [list setup $edge] [list [list 0 0 $slew $slew [dict get $promised data_delay_$edge]]]
-        dict set searches [list width $edge] [list [list 0 0 $slew $slew [dict get $promised open_delay_$edge]]]
+        dict set searches [list setup $edge] [list [list 0 0 $slew $slew [dict get $promised d_$edge]]]
+        dict set searches [list width $edge] [list [list 0 0 $slew $slew [dict get $promised c_$edge]]]
     }
     set ::char::analyses 0
     set found [char::run_searches $dir $cell $condition $body $latch $searches 1 $header $clocking]

@@ -62,11 +62,16 @@ proc compare::at {table at what} {
 }
 
 # THE LATCHES
-# Figures of a latch in ns and pW at the comparison slew and load: the data and clock to Q
-# delays, the larger setup and hold of both data edges and the least transparent pulse width
-proc compare::latch {doc cell data clock output opening closing width} {
-    variable slew
-    variable load
+# Figures of a latch in ns and pW at the comparison slew and load, or at SLEW (ns) and LOAD (pF):
+# the data and clock to Q delays, the setup and hold of both data edges and the least
+# transparent pulse width
+proc compare::latch {doc cell data clock output opening closing width {slew ""} {load ""}} {
+    if {$slew eq ""} {
+        set slew $compare::slew
+    }
+    if {$load eq ""} {
+        set load $compare::load
+    }
     set arc [dict create input_net_transition $slew total_output_net_capacitance $load]
     set check [dict create related_pin_transition $slew constrained_pin_transition $slew]
     set result [dict create]

@@ -111,7 +111,7 @@ test bound-events-overlap {a D edge within a ramp of a clock edge is refused} -b
 test bound-promised-case {every figure of the case latch at 0.4 ns and 5 fF} -body {
     set promised [bound::promised [liberty::read [file join $cases compare_latch.lib] bound] case_latch \
         {output Q data D clock G open 1} 0.4 0.005]
-    lmap key {setup_rise setup_fall data_delay_rise data_delay_fall open_delay_rise open_delay_fall width} {
+    lmap key {setup_rise setup_fall d_rise d_fall c_rise c_fall width} {
         format %.4g [dict get $promised $key]
     }
 } -result {2.5 5 2.9 1 0.2 0.3 3}

@@ -157,8 +157,10 @@ build/range/%.txt: build/extracted/eg_rhllat_1.spice char/bound.tcl char/latch.t
 	@mv $@.tmp $@
 
 reports/eg_rhllat_1_range.txt: $(RANGE)
-	@{ echo "# Written by make range (tclsh char/bound.tcl at each process, supply and temperature) on the extracted"; \
-	echo "# eg_rhllat_1 against lib/eghv_slow_3p00V_125C.lib, the clocking of blocks/eghv_ctrl.sdc and slews of 0.4 ns."; \
+	@liberty=$$(sed -n 's/^# .* against \(.*\), in .*/\1/p' $(firstword $^)); \
+	test -n "$$liberty" || { echo "make: $(firstword $^) names no Liberty" >&2; exit 1; }; \
+	{ echo "# Written by make range (tclsh char/bound.tcl at each process, supply and temperature) on the extracted"; \
+	echo "# eg_rhllat_1 against $$liberty, the clocking of blocks/eghv_ctrl.sdc and slews of 0.4 ns."; \
 	echo "# Times in ns; a margin is the Liberty's or the low phase's figure less the latch's."; \
 	printf '%-8s %5s %5s %8s %8s %8s %8s %8s %8s %8s\n' process vdd temp setup_r setup_f pulse_1 pulse_0 m_pulse m_setup m_block; \
 	for file in $^; do \

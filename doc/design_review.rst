@@ -185,7 +185,7 @@ Later findings
      - TC1 and TC7 cut the holders of S1 and S5 while CLK = 0.
      - Bench write_rhl, rows rhl_write_*.
    * - L2
-     - From a long hold of Q = 0, (S3,F5) and (S7,F11) flip the latch at tt, which the fresh-write start of upset_rhl never strikes.
+     - (S3,F5) and (S7,F11) pulled down at Q = 0 flip the latch at tt and ss, after a write or a long hold. upset_rhl strikes F5 and F11 upwards from its start.
      - medium
      - None yet.
      - library:case:rhl_long_hold, until the bench strikes from a real write.

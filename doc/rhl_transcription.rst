@@ -329,7 +329,7 @@ We compared remedies in study runs on the extracted netlist of that drawn cell, 
      - 4.3 / 4.5
      - two devices and two stack nodes (18 nodes against 16)
 
-A wider I3 and wider NMOS writers pull S4 and S8 down but leave S1 and S5 near 2.3 V, so the stall is at S1 and S5 and not in the driver of DBUF. Of the three that write quickly, the NMOS writers of S1 and S5 make both nodes sensitive at Q = 1, which the paper's PMOS-only nodes are built to avoid. The writers of S2 and S6 and the cut holders keep every size and every node's diffusion types, so we struck both on the same netlists with upset_rhl at tt and ss. With the writers of S2 and S6, S2 rises before S3, TP6 charges F5 to the supply, and (S3,F5) flipped the latch at Q = 0 in four grid points at tt and five at ss, a pair that held without them. With TC1 and TC7 no pair flipped at tt and only (S6,F11) at Q = 1 and 1000 + 1000 fC at ss, both fewer than without them. TC1 and TC7 are therefore the departure. They cut the holders of S1 and S5 only while the latch is open and the writers drive both nodes. They keep every size the caption fixes and every node's diffusion types, and they add the stack nodes F17 and F18, which are never sensitive (see Floating nodes). Drawn, they widen the cell by four sites. On the drawn cell a 0 is written over a long-held 1 after the block's clocking with a low phase of 2.2 ns at ss, 3.0 V and 25 C (the bench write_rhl, ``doc/latch_timing.rst``), and upset_rhl flips it in no case at tt or ss (``doc/upset.rst``).
+A wider I3 and wider NMOS writers pull S4 and S8 down but leave S1 and S5 near 2.3 V, so the stall is at S1 and S5 and not in the driver of DBUF. Of the three that write quickly, the NMOS writers of S1 and S5 make both nodes sensitive at Q = 1, which the paper's PMOS-only nodes are built to avoid. The writers of S2 and S6 and the cut holders keep every size and every node's diffusion types, so we struck both on the same netlists with upset_rhl at tt and ss. With the writers of S2 and S6, S2 rises before S3, TP6 charges F5 to the supply, and (S3,F5) flipped the latch at Q = 0 in four grid points at tt and five at ss, a pair that held without them. With TC1 and TC7 no pair flipped at tt and only (S6,F11) at Q = 1 and 1000 + 1000 fC at ss, both fewer than without them. TC1 and TC7 are therefore the departure. They cut the holders of S1 and S5 only while the latch is open and the writers drive both nodes. They keep every size the caption fixes and every node's diffusion types, and they add the stack nodes F17 and F18, which are never sensitive (see Floating nodes). Drawn, they widen the cell by four sites. On the drawn cell a 0 is written over a long-held 1 after the block's clocking with a low phase of 2.2 ns at ss, 3.0 V and 25 C (the bench write_rhl, ``doc/latch_timing.rst``), and upset_rhl flips it in no case at tt or ss from its start, although (S3,F5) and (S7,F11) pulled down at Q = 0 flip it (``library:case:rhl_long_hold``, ``doc/upset.rst``).
 
 Hold
 ----

@@ -443,7 +443,7 @@ The other pairs are not struck in a value where one of their nodes can only be p
 
 Every single node holds to 1000 fC, and all 35 pair cases hold at every point of the 3 x 3 grid at tt and ss.
 
-(S7,F11) and its image in cell-1, (S3,F5), hold at both corners from the settle run's start. Note how the bench strikes them. The engine pushes each node of a pair away from its level through whichever diffusion can, so at Q = 0 it pulls S7 (at 1) down through its NMOS diffusion, and F11 in the direction its start level gives. The diffusions that lie 1.657 um apart are PMOS on both nodes, the S7 drain of TP9 and the F11 source of TP12 on the two sides of the VDD rail, while the NMOS diffusions of S7 and F11 are 6.066 um apart (measured on the strips of the layout build). From a long hold of Q = 0, where F5 and F11 sit near the supply, the engine's rule pulls both nodes of each pair down, and both pairs then flip the latch at tt at 100 + 1000, 300 + 1000 and 1000 + 1000 fC (F5 or F11 first) and hold at ss. These figures come from study runs made with a script that is not part of the repository: upset_rhl on the drawn cell, with a settle run that holds Q = 0 with D at 0 through its transparent phase in place of writing it, struck 5 ns after the closing edge as the gate strikes. The case stands on the pending list (``library:case:rhl_long_hold``) for the bench that strikes from a real write at the worst time of the hold phase.
+(S7,F11) and its image in cell-1, (S3,F5), flip the latch at Q = 0 at tt and ss when both nodes are pulled down through their NMOS diffusions, after a write in the 20 ns low phase of the block's clock as after a long hold. The gate holds them only because it strikes F5 and F11 in the direction their start level gives. Note how the bench strikes them. The engine pushes each node of a pair away from its level through whichever diffusion can, so at Q = 0 it pulls S7 (at 1) down through its NMOS diffusion, and F11 in the direction its start level gives. The diffusions that lie 1.657 um apart are PMOS on both nodes, the S7 drain of TP9 and the F11 source of TP12 on the two sides of the VDD rail, while the NMOS diffusions of S7 and F11 are 6.066 um apart (measured on the strips of the layout build). From a long hold of Q = 0, where F5 and F11 sit near the supply, the engine's rule pulls both nodes of each pair down, and both pairs then flip the latch at tt at 100 + 1000, 300 + 1000 and 1000 + 1000 fC (F5 or F11 first). These figures come from study runs made with a script that is not part of the repository: upset_rhl on the drawn cell, with a settle run that holds Q = 0 with D at 0 through its transparent phase in place of writing it, struck 5 ns after the closing edge as the gate strikes. The case stands on the pending list (``library:case:rhl_long_hold``) for the bench that strikes from a real write at the worst time of the hold phase.
 
 Runs and time
 -------------
